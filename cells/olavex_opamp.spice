@@ -1,0 +1,136 @@
+********************************************************************************
+* olavex_opamp.spice : switchable opamp, two class-AB stages, capacitive CMFB
+********************************************************************************
+.subckt olavex_opamp inp inn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss
+
+* bias reference
+* 10u/0.5u holds ib about 0.45 V below vdd at 10 uA
+xmb     ib      ib      vdd     vdd  sg13_lv_pmos w=10u    l=0.5u   ng=2  as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* input pair
+* 4 x ib tail; wide pair in weak inversion for gm and for headroom at 0 V input
+xmt     tail    ib      vdd     vdd  sg13_lv_pmos w=40u    l=0.5u   ng=8  as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm1p    firstp  inp     tail    vdd  sg13_lv_pmos w=48u    l=0.5u   ng=10 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+xm1n    firstn  inn     tail    vdd  sg13_lv_pmos w=48u    l=0.5u   ng=10 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+
+* first-stage loads
+* cross-coupled pair at 0.94 of the diodes: differential gain, diode common mode
+xmdp    firstp  firstp  vss     vss  sg13_lv_nmos w=4u     l=1u     ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdn    firstn  firstn  vss     vss  sg13_lv_nmos w=4u     l=1u     ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmxp    firstp  firstn  vss     vss  sg13_lv_nmos w=3.76u  l=1u     ng=1  as=1.278p ad=1.278p ps=8.2u pd=8.2u
+xmxn    firstn  firstp  vss     vss  sg13_lv_nmos w=3.76u  l=1u     ng=1  as=1.278p ad=1.278p ps=8.2u pd=8.2u
+
+* common-mode feedback pair, shared by both stages
+* the released stage's sense node is held at ground, so its device is the
+* reference of the pair; wide devices in weak inversion for loop gain
+xmct    cmtail  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmc1    cmfb1   sense1  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xmc2    cmfb2   sense2  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+
+********************************************************************************
+* Output stage 1
+********************************************************************************
+
+* output devices
+* NMOS at 4 x the first-stage diodes, PMOS at 20 x its gate diode
+xmn1p   o1p     firstp  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmn1n   o1n     firstn  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmp1p   o1p     gate1p  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* level shifter
+* the source current cancels most of the sinks, so the small diode carries
+* about 2 uA and the output mirror sees a large relative swing (class AB)
+* the CMFB sinks come from the pair at 1.6 x, footed with the level shifter
+xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xms1p   gate1p  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xms1n   gate1n  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xml1p   gate1p  firstn  foot1   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml1n   gate1n  firstp  foot1   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk1p   gate1p  cmfb1   foot1   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmk1n   gate1n  cmfb1   foot1   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* enable
+* an open footing cuts every sink, so the sources pull both gates to vdd and
+* the stage draws no current
+xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=4u     l=0.13u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* release switches
+* narrow on purpose: a slow release lets the other stage hold the virtual ground
+xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* stacked, because the sense node dips about 0.4 V below ground at turn-on and
+* a single switch would conduct from its source side and lose the stored charge
+xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr1t   stack1  rel1    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Miller capacitors, 0.8 pF
+xcc1p   firstp  o1p     cap_cmim w=23.1u  l=23.1u
+xcc1n   firstn  o1n     cap_cmim w=23.1u  l=23.1u
+
+* sense capacitors
+* Cout = Cdc = 0.2 pF; en1b falls by VDD while the sense node floats, so the
+* outputs end at VDD/2 when the sense node is back at ground
+xco1p   sense1  o1p     cap_cmim w=11.55u l=11.55u
+xco1n   sense1  o1n     cap_cmim w=11.55u l=11.55u
+xcd1    sense1  en1b    cap_cmim w=11.55u l=11.55u
+
+********************************************************************************
+* Output stage 2
+********************************************************************************
+
+* output devices
+xmn2p   o2p     firstp  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmn2n   o2n     firstn  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmp2p   o2p     gate2p  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmp2n   o2n     gate2n  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* level shifter
+xmq2p   gate2p  gate2p  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmq2n   gate2n  gate2n  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xms2p   gate2p  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xms2n   gate2n  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xml2p   gate2p  firstn  foot2   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml2n   gate2n  firstp  foot2   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk2p   gate2p  cmfb2   foot2   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmk2n   gate2n  cmfb2   foot2   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* enable
+xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* release switches
+xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr2s   sense2  rel2    stack2  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr2t   stack2  rel2    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Miller capacitors
+xcc2p   firstp  o2p     cap_cmim w=23.1u  l=23.1u
+xcc2n   firstn  o2n     cap_cmim w=23.1u  l=23.1u
+
+* sense capacitors
+xco2p   sense2  o2p     cap_cmim w=11.55u l=11.55u
+xco2n   sense2  o2n     cap_cmim w=11.55u l=11.55u
+xcd2    sense2  en2b    cap_cmim w=11.55u l=11.55u
+
+********************************************************************************
+* Wire load estimates
+********************************************************************************
+xwtail     tail    vss  cparasitic c=5f
+xwfirstp   firstp  vss  cparasitic c=10f
+xwfirstn   firstn  vss  cparasitic c=10f
+xwcmtail   cmtail  vss  cparasitic c=3f
+xwcmfb1    cmfb1   vss  cparasitic c=2f
+xwcmfb2    cmfb2   vss  cparasitic c=2f
+xwgate1p   gate1p  vss  cparasitic c=5f
+xwgate1n   gate1n  vss  cparasitic c=5f
+xwgate2p   gate2p  vss  cparasitic c=5f
+xwgate2n   gate2n  vss  cparasitic c=5f
+xwsense1   sense1  vss  cparasitic c=3f
+xwsense2   sense2  vss  cparasitic c=3f
+xwfoot1    foot1   vss  cparasitic c=3f
+xwfoot2    foot2   vss  cparasitic c=3f
+.ends olavex_opamp

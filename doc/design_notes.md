@@ -1,0 +1,103 @@
+# Olavex design notes
+
+## 1 Changes from the original circuit
+
+Olavex follows the two-path switched-opamp modulator of "A 0.8 V Switched-opamp
+Bandpass ΔΣ Modulator Using a Two-path Architecture" (Sections II and III). The
+table lists what changed on the way from that 0.25 um, 0.8 V design to IHP
+SG13G2 at 1.2 V, and why.
+
+| Item | Original | Olavex | Reason |
+|---|---|---|---|
+| Process | 0.25 um CMOS, MIM capacitors | SG13G2 thin-oxide sg13_lv devices, cap_cmim, rppd | the kit on hand; thin oxide keeps every gate within its 1.5 V rating without a booster |
+| Supply | 0.8 V | 1.2 V (1.08 to 1.32 V) | the kit's core supply; the sg13_lv switches still barely pass mid-rail at 1.08 V and -20 C, so the switched-opamp technique is kept |
+| Output stage | switchable output pairs | two class-AB output pairs with Miller capacitors, released to ground when off | class-AB drives the 11 pF feedback capacitors from little quiescent current; the release to ground gives the charge copy a defined start |
+| State scaling | A1 = A2 = 0.5 | HPF1 state scaled by 0.75 and HPF2 by 0.8 | keeps HPF1 within the 1.0 Vpp range where the gain row holds, with the same bitstream |
+| Capacitors | common-centroid MIM units | one cap_cmim instance of the full area for each capacitor | the kit's per-instance mismatch gives the same statistics as the units, with far fewer nodes to simulate |
+| Input | switched capacitor | switched-RC branch (rppd of 429 um^2, tau 11.7 ns at typical) | the IF at mid-rail never crosses a switch |
+| Sizing | 0.25 um devices | sized for 1.2 V, the kit's corners and 4.2 pF input capacitors | kT/C and the path-gain image set Cin; the opamps are sized for the 150 ns settling row |
+
+## 2 How the filter moves its state
+
+Each opamp has one input pair and two output pairs. Stage 1 is on in the path's
+compute phase p1 and stage 2 in its copy phase p2. A stage that is off has its
+outputs pulled to ground by release switches, but only while the other stage is
+on. In p2 the release of stage 1 empties Cf1 into the virtual ground, and stage 2
+takes the same charge onto CA1 (equal to Cf1), so stage 2 holds a copy of v1. In
+the next p1 the input plate of CA1 is moved to the opposite opamp input and
+stage 2 is released, which returns -v1 to Cf1 together with the new input and DAC
+charges. HPF2 receives v1 through Cin2, whose input plate sits on HPF1's stage-2
+output and sees it fall to 0 V in p1, so HPF2 uses v1 of the previous period.
+The inversion of v1 at that point takes the place of crossing Cdac2, so both DACs
+of a path are driven by the same gates.
+
+## 3 Design failures
+
+### 3.1 Charge copy lost 14 % a period (idealised check)
+
+Cause: in an idealised run of the filter (ideal switches and amplifiers, a design
+check outside the project), the outputs were grounded as soon as their stage was
+off, also during the non-overlap time. With no stage driving, the virtual ground
+followed the released output down by its whole common mode, and the charge then
+shared between the feedback and copy capacitors. The resonator lost 14 % of its
+state each period and the loop never toggled.
+Fix: a stage's outputs are released only while the other stage is on (rel1 = p2
+or reset, rel2 = p1 or reset), and float during the non-overlap time. The same
+run then read 70.5 dB SNDR at -6 dBFS, with HPF1 peaking at 0.39 V and HPF2 at
+0.30 V differential.
+
+### 3.2 Virtual grounds pulled below ground by the output release
+
+Cause: when a released output falls by its common mode (VDD/2) at once, its
+capacitor dumps that charge into the virtual ground before the active stage can
+answer. The virtual grounds dipped to -0.5 V, the NMOS switches on them (gates at
+0 V) conducted from their source side, and the charge copy lost 7 to 29 %.
+Fix: the release switches were made narrow (0.5 um), which slows the release, and
+the common-mode compensation capacitors were enlarged (3.3 pF in HPF1, 0.87 pF in
+HPF2) so that the virtual grounds sit 0.25 V above ground in steady state. The
+integrated run at tt then shows the virtual grounds at 0.26 to 0.30 V at the end
+of each phase and no lower than -0.19 V during a release.
+
+### 3.3 Whole-circuit transient stopped with "timestep too small"
+
+Cause: ngspice stopped the modulator run at a clock edge, at a different edge in
+each run: at reltol 1e-3 after 1.4, 3.0, 5.2, 8.8 and 10.4 us, at 2e-3 after
+4.5 us, and at 5e-4 after 25.7 and 26.1 us. The comparator also sat balanced on
+two exactly equal inputs for the whole reset, since it evaluated whenever p1 was
+low.
+Fix: reltol 5e-4 with a 1 Tohm shunt on every node (rshunt), which ran 160
+samples through, and the comparator is held in reset by rel2 (p1 or reset), so it
+is never left balanced on equal inputs.
+
+### 3.4 Bias current spread and supply sensitivity
+
+Cause: a PTAT-only beta multiplier spread from 0.63 to 1.52 times its typical
+current over the corners, and barrier lowering in the degenerated device and the
+output mirror moved it 8 to 10 % for a 10 % supply step.
+Fix: a Vgs/R branch summed with the PTAT branch (spread now -10 % to +2 %), a
+cascode on the degenerated device and a long strong-inversion output mirror (2 to
+2.8 % for 10 %).
+
+### 3.5 Level shifter leaked at ff_hot
+
+Cause: drv fell while the opamp output was still released at 0 V, so the outputs
+dipped to -VDD/3 and the clear switches conducted from their source side (gain
+0.10 to 1.1 per side).
+Fix: the free plates of Cdc are driven through an 83 kohm rppd (25 ns), and the
+clear switches are minimum size (0.15/0.13 um), which leak six times less. Gain is
+0.644 to 0.658 over the corners.
+
+### 3.6 Comparator threshold followed the previous bit
+
+Cause: the SR latch loaded the two regeneration nodes unequally, depending on the
+stored bit (+-7 mV).
+Fix: buffer inverters between the regeneration nodes and the latch (about 1 mV).
+
+### 3.7 Opamp first cut
+
+Cause and fix, in order: a 30 um single-finger PMOS gave a tenth of its current
+in the kit model (every device now has fingers of at most 5 um); the CMFB could
+not pull the common mode up through the level-shifter tail (it now sinks current
+at the PMOS gates directly, with a constant current into that node for class-AB
+boost); the CMFB sense node dipped 0.6 V below ground at turn-on and lost charge
+through its single reset switch (two stacked switches).
