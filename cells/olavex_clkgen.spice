@@ -10,17 +10,23 @@
 * clock inverter
 xclkn   clkb          clk           vss    vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xclkp   clkb          clk           vddd   vddd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* second clock inverter
+* The flops and the clock level shifter take clock_in and clkb, both sharp. On
+* the pin's 1 ns edge the two transmission gates of a flop were on together,
+* which raced the divider's loop through both latches.
+xclin   clock_in      clkb          vss    vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xclip   clock_in      clkb          vddd   vddd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * reset synchroniser, first flop
 * Each latch is a transmission gate into an inverter held by a weak keeper.
 * rst_n low forces the slave high through xs1clr, so reset asserts at once.
 xs1tin  rst_n         clkb          sync1_master  vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xs1tip  rst_n         clk           sync1_master  vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xs1tip  rst_n         clock_in      sync1_master  vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs1fn   sync1_inv     sync1_master  vss    vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs1fp   sync1_inv     sync1_master  vddd   vddd  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xs1kn   sync1_master  sync1_inv     vss    vss   sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 xs1kp   sync1_master  sync1_inv     vddd   vddd  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-xs1ton  sync1_inv     clk           sync1_slave   vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xs1ton  sync1_inv     clock_in      sync1_slave   vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs1top  sync1_inv     clkb          sync1_slave   vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs1on   sync1_out     sync1_slave   vss    vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs1op   sync1_out     sync1_slave   vddd   vddd  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -30,12 +36,12 @@ xs1clr  sync1_slave   rst_n         vddd   vddd  sg13_lv_pmos w=1.5u  l=0.13u as
 
 * reset synchroniser, second flop
 xs2tin  sync1_out     clkb          sync2_master  vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xs2tip  sync1_out     clk           sync2_master  vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xs2tip  sync1_out     clock_in      sync2_master  vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs2fn   sync2_inv     sync2_master  vss    vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs2fp   sync2_inv     sync2_master  vddd   vddd  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xs2kn   sync2_master  sync2_inv     vss    vss   sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 xs2kp   sync2_master  sync2_inv     vddd   vddd  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-xs2ton  sync2_inv     clk           sync2_slave   vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xs2ton  sync2_inv     clock_in      sync2_slave   vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs2top  sync2_inv     clkb          sync2_slave   vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs2on   sync2_out     sync2_slave   vss    vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xs2op   sync2_out     sync2_slave   vddd   vddd  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -53,12 +59,12 @@ xdnbp   div_next      sync2_out     vddd   vddd  sg13_lv_pmos w=0.5u  l=0.13u as
 * div_master holds the next phase from the falling clock edge onwards, so the
 * early phases can be cut by the rising edge itself.
 xdvtin  div_next      clkb          div_master    vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xdvtip  div_next      clk           div_master    vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xdvtip  div_next      clock_in      div_master    vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xdvfn   div_inv       div_master    vss    vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xdvfp   div_inv       div_master    vddd   vddd  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xdvkn   div_master    div_inv       vss    vss   sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 xdvkp   div_master    div_inv       vddd   vddd  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-xdvton  div_inv       clk           div_slave     vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xdvton  div_inv       clock_in      div_slave     vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xdvtop  div_inv       clkb          div_slave     vddd  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xdvon   sel           div_slave     vss    vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xdvop   sel           div_slave     vddd   vddd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -73,7 +79,7 @@ xwsel   sel           vss    cparasitic c=5f
 *=====================================================================
 
 * clock
-xlcn1   clk_high_b    clk           vss    vss   sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xlcn1   clk_high_b    clock_in      vss    vss   sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xlcn2   clk_high      clkb          vss    vss   sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xlcp1   clk_high_b    clk_high      vdd    vdd   sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xlcp2   clk_high      clk_high_b    vdd    vdd   sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u

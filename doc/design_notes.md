@@ -60,14 +60,20 @@ of each phase and no lower than -0.19 V during a release.
 
 ### 3.3 Whole-circuit transient stopped with "timestep too small"
 
-Cause: ngspice stopped the modulator run at a clock edge, at a different edge in
-each run: at reltol 1e-3 after 1.4, 3.0, 5.2, 8.8 and 10.4 us, at 2e-3 after
-4.5 us, and at 5e-4 after 25.7 and 26.1 us. The comparator also sat balanced on
-two exactly equal inputs for the whole reset, since it evaluated whenever p1 was
-low.
-Fix: reltol 5e-4 with a 1 Tohm shunt on every node (rshunt), which ran 160
-samples through, and the comparator is held in reset by rel2 (p1 or reset), so it
-is never left balanced on equal inputs.
+Cause: ngspice stopped the modulator run 0.3 to 0.7 ns into a clock edge, at a
+different edge in each run: at reltol 1e-3 after 1.4 to 10.4 us, at 2e-3 after
+4.5 us, and at 5e-4 after 4.2 to 39.6 us (the four tt runs of the first full
+attempt all stopped). Neither KLU, gmin 1e-12, itl4 100, trapezoidal
+integration nor a stiffer supply cured it. Two circuit faults took part. The
+comparator evaluated whenever p1 was low, so it sat balanced on two exactly equal
+inputs for the whole reset. The clock generator's flops took the clk pin (1 ns
+edge) and its inverse, so on each edge both transmission gates of a flop were
+partly on together, and the divider's loop raced through both latches.
+Fix: the comparator is held in reset by rel2 (p1 or reset); the flops take a
+second clock inverter's output and clkb, both sharp; and every node carries a
+10 Gohm shunt (rshunt), less than the leakage of a switch junction at 85 C. With
+all three, the nominal tt run and its three mismatch samples each ran their first
+14 us, where every earlier combination had stopped at least one of them.
 
 ### 3.4 Bias current spread and supply sensitivity
 
