@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build signoff pending unit test sim reset input-branch clean
+.PHONY: all build signoff pending unit test sim reset input-branch blocks clean
 
 all: build
 
@@ -50,6 +50,16 @@ reset: build
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10
+
+blocks: build
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim benches/design_runs.toml clkgen --corner $$corner; \
+	  signoff sim benches/design_runs.toml comp --corner $$corner; \
+	done
+	signoff sim benches/design_runs.toml clkgen --corner ff_hot --at vdd=1.32 --at vddd=1.08
+	signoff sim benches/design_runs.toml clkgen --corner ff_hot --at vdd=1.08 --at vddd=1.32
+	signoff sim benches/design_runs.toml clkgen --corner ss_cold --at vdd=1.32 --at vddd=1.08
+	signoff sim benches/design_runs.toml clkgen --corner ss_cold --at vdd=1.08 --at vddd=1.32
 
 clean:
 	rm -rf build

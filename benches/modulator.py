@@ -97,6 +97,16 @@ def samples(time, value, offset, count):
     return np.interp(edges + offset, time, value)
 
 
+def peak(records):
+    """Largest magnitude over several records of differential values."""
+    if not records or any(len(record) == 0 for record in records):
+        raise ValueError("no filter record to take a peak of")
+    values = np.concatenate([np.asarray(record, dtype=float) for record in records])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a filter record holds a value that is not finite")
+    return float(np.max(np.abs(values)))
+
+
 def measured(log, name):
     """The value of one ngspice measure, which must be printed exactly once."""
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
@@ -129,9 +139,8 @@ def main():
 
     # A filter's output is read just before each edge: at the end of its
     # active phase, or released at 0 V, so the peak over every edge holds.
-    peaks = {stage: max(np.max(np.abs(samples(time, waves[:, column], STATE_AT, count)[START_UP:]))
-                        for column in columns)
-             for stage, columns in (("hpf1", (2, 4)), ("hpf2", (3, 5)))}
+    states = {column: samples(time, waves[:, column], STATE_AT, count)[START_UP:] for column in (2, 3, 4, 5)}
+    peaks = {"hpf1": peak([states[2], states[4]]), "hpf2": peak([states[3], states[5]])}
 
     print(f"sndr_db = {result['sndr_db']:.3f}")
     print(f"fund_dbfs = {result['fund_dbfs']:.3f}")

@@ -107,3 +107,21 @@ not pull the common mode up through the level-shifter tail (it now sinks current
 at the PMOS gates directly, with a constant current into that node for class-AB
 boost); the CMFB sense node dipped 0.6 V below ground at turn-on and lost charge
 through its single reset switch (two stacked switches).
+
+## 4 Design runs outside CI
+
+The runs below are make targets. Each figure names its run and is from the
+schematic.
+
+### 4.1 Input branches (make input-branch)
+
+Both paths' input branches (rppd 6.5 um x 66 um, the ground switch, Cin and its
+early top-plate switch) were driven by a 1.2525 MHz tone through 100 ohm and
+sampled at the same instant. `signoff sim benches/design_runs.toml input_branch
+--corner tt --samples 10` gave a phase delay (about the time constant) of
+12.17 ns at tt and 14.92 ns at ss_hot (nominal runs), and an A-to-B delay of
+-10.2 to +24.0 ps over the 10 mismatch samples at tt, with a sigma of 9.4 ps
+against the 35 ps budget of the input branches (row input_skew of that
+configuration, met). The first deck, which read the held charge after the
+transfer phase had begun, gave a sigma of 713 ps from switch mismatch; the charge
+is now read before the transfer.
