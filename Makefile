@@ -41,8 +41,8 @@ test: build signoff pending unit
 # Design runs outside CI
 # ------------------------------------------------------------------------------
 sim: build
-	signoff sim signoff/olavex.toml modulator --corner $(CORNER)
-	$(PYTHON) benches/plot_spectrum.py build/signoff/olavex.sim.modulator/spec/modulator/$(CORNER)/dout.txt doc/spectrum_$(CORNER).png
+	signoff sim benches/design_runs.toml modulator --corner $(CORNER)
+	$(PYTHON) benches/plot_spectrum.py build/signoff/olavex_design_runs.sim.modulator/spec/modulator/$(CORNER)/dout.txt doc/spectrum_$(CORNER).png
 
 reset: build
 	signoff sim benches/design_runs.toml reset --corner ss_cold

@@ -1,4 +1,8 @@
 opamp_dc: incremental DC gain over the output swing in both filter networks
+
+********************************************************************************
+* opamp_dc.sp : opamp DC gain over the output swing
+********************************************************************************
 .include cells/olavex_hpf1.spice
 .include cells/olavex_hpf2.spice
 

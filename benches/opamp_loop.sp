@@ -1,5 +1,9 @@
 opamp_loop: differential and common-mode loop gain in the active phase's network
 
+********************************************************************************
+* opamp_loop.sp : opamp differential and common-mode loop margins
+********************************************************************************
+
 *-------------------------------------------------------------------------------
 * Supplies and bias
 *-------------------------------------------------------------------------------

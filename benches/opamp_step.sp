@@ -1,4 +1,8 @@
 opamp_step: off-to-on settling and output common mode in both filter networks
+
+********************************************************************************
+* opamp_step.sp : opamp recovery, settling and output common mode
+********************************************************************************
 .include cells/olavex_hpf1.spice
 .include cells/olavex_hpf2.spice
 

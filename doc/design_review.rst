@@ -24,9 +24,9 @@ that of the current tree.
        1.0 Vpp range of the gain row
      - critical
      - HPF1 scaled by 0.75 (Cin : Cf1 = 3 : 8), HPF2 by 0.8
-     - modulator bench prints hpf1_peak_v and hpf2_peak_v at every corner;
-       opamp_step prints settle_0p9_ns
-     - built
+     - modulator bench prints hpf1_peak_v and hpf2_peak_v; opamp_step prints
+       settle_0p9_ns (180 ns at tt)
+     - built; the modulator bench runs outside CI (make sim)
    * - R2
      - a 2000-sample record with a rectangular window reads 34 to 77 dB
        depending on the start phase
@@ -39,23 +39,24 @@ that of the current tree.
      - both DAC branches drawn alike give a double pole at Zp = -2
      - major
      - the DAC enters HPF1 with a minus sign and HPF2 with a plus sign
-     - modulator bench converts; planted fault on Cdac2's references waits
-       for the model bench
+     - an idealised run of the switched filters (70.5 dB) and the first
+       transistor runs show the loop toggling; the planted fault on the second
+       DAC waits for the model bench
      - built; fault pending
    * - R4
      - a difference of input time constant between the paths is a sampling
        skew (150 to 210 ps at 20 ns and 1 um rppd)
      - major
      - tau at most 15 ns, rppd of at least 350 um^2
-     - benches/input_branch.sp, 10 mismatch samples (make input-branch);
-       tran_sndr_mismatch
-     - built
+     - benches/input_branch.sp, 10 mismatch samples (make input-branch):
+       sigma 9.4 ps, tau 12.2 ns at tt; tran_sndr_mismatch
+     - built; tran_sndr_mismatch not measured in CI
    * - R5
      - the error budget lacked quantization and image terms
      - major
      - Cin 4.2 pF, Cdac1 1.68 pF, budget recomputed to 63.4 dB
      - tran_sndr_mismatch; model_sndr_mismatch with the model
-     - built; model pending
+     - sizes built; both rows pending
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
        live outputs
@@ -63,7 +64,7 @@ that of the current tree.
      - in reset both stages are off and released, every state plate is
        grounded, release through two flops on clk
      - benches/reset.sp at ss_cold and ff_hot (make reset)
-     - built
+     - built in the circuit; the reset deck is written but has not been run
    * - R7
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major
@@ -82,7 +83,7 @@ that of the current tree.
      - major
      - one kit instance per capacitor, few saved nodes, 15 minutes a run
      - modulator bench prints cpu_s
-     - built
+     - unmet: about 90 minutes a run, against 15 (design notes)
    * - R10
      - the swing written as 0.6 V +- 0.25 V misses the 40 mV row at 1.08 V
        and 1.32 V
@@ -116,4 +117,5 @@ Two more cases were found by reading the plan. Both held for the plan.
        pull-ups driven from vddd logic partly on
      - every phase that drives an analog switch or a pull-up leaves the clock
        generator through a level shifter to vdd
-     - clock generator run at 1.32/1.08 V and 1.08/1.32 V
+     - clock generator bench at 1.32/1.08 V and 1.08/1.32 V (make blocks),
+       run before its second clock inverter was added

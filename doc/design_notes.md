@@ -125,3 +125,25 @@ against the 35 ps budget of the input branches (row input_skew of that
 configuration, met). The first deck, which read the held charge after the
 transfer phase had begun, gave a sigma of 713 ps from switch mismatch; the charge
 is now read before the transfer.
+
+### 3.8 Whole-modulator run far over its CPU budget
+
+The budget is 15 minutes of one thread for 2200 samples at the slowest corner.
+Three attempts were recorded, each on the schematic at tt.
+1. Tolerances. At reltol 1e-3 the circuit needed 5 to 13 Newton iterations per
+   time point; reltol 2e-3 with looser abstol and vntol saved about 25 % but
+   stopped at 4.5 us, and a 20 ns step limit stopped at 4.5 us as well. At
+   reltol 5e-4 the run took 5.2 iterations per point, fewer than at 1e-3.
+2. Devices. The opamp went from 53 to 47 MOSFETs, the virtual-ground reset
+   switches (4 a path) and the comparator's strobe inverter were removed.
+3. Time points. About 225 time points a clock period were accepted, of which
+   some 150 fall within 20 ns of a clock edge. The clock generator alone, run by
+   itself, accepts 172 points a period and rejects a further 30 %, so its
+   sequential edges set the step for the whole circuit.
+Best figure: 160 samples took 407 s of one core with the machine loaded, about
+2.5 s a sample, so a full run needs about 90 minutes, six times the budget.
+Analysis: ngspice evaluates every one of the about 440 MOSFETs (PSP 103 through
+OSDI, about 4 us each) at every Newton iteration, so the cost is the product of
+devices, time points and iterations. Meeting the budget needs all three cut by
+about 1.8 times, the clock generator first. The whole-modulator rows are
+therefore run outside CI (make sim) and stay in the pending list.
