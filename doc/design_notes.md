@@ -74,6 +74,17 @@ second clock inverter's output and clkb, both sharp; and every node carries a
 10 Gohm shunt (rshunt), less than the leakage of a switch junction at 85 C. With
 all three, the nominal tt run and its three mismatch samples each ran their first
 14 us, where every earlier combination had stopped at least one of them.
+Still open: in the full-length attempt with these fixes, ngspice stopped three
+of the seven runs, sample 3 at 19.2 us, sample 2 at 42.4 us and ss_hot at
+72.8 us, before the attempt was ended at 23 minutes. Loosening abstol to 1 nA carried sample 3 past 19.2 us, but sample 2 of
+`make sim` then stopped at 31.3 us. Each stop falls 0.3 to 0.7 ns into a clock
+edge, while only the clock generator's input inverter is switching, and the
+clock generator alone runs through 200 us without a stop. In a reproducer that
+stopped at 6.02 us (sample 3, reltol 5e-4, 1 Tohm shunt), tying vddd to vdd did
+not help, but either an ideal clock source or a 2.1 kohm rppd between the clk pin
+and the clock inverter carried the run through 14 us. The pin node, fed through
+the source's 50 ohm into about 5 fF of gate, had a time constant of 0.25 ps. The
+clock generator now has that input resistor.
 
 ### 3.4 Bias current spread and supply sensitivity
 
