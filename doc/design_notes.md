@@ -84,7 +84,9 @@ stopped at 6.02 us (sample 3, reltol 5e-4, 1 Tohm shunt), tying vddd to vdd did
 not help, but either an ideal clock source or a 2.1 kohm rppd between the clk pin
 and the clock inverter carried the run through 14 us. The pin node, fed through
 the source's 50 ohm into about 5 fF of gate, had a time constant of 0.25 ps. The
-clock generator now has that input resistor.
+clock generator now has that input resistor, but it is no cure: with it,
+sample 3 of `make sim` (abstol 1 nA, 10 Gohm shunt) stopped at 5.62 us, again
+0.3 ns into a clock edge.
 
 ### 3.4 Bias current spread and supply sensitivity
 
@@ -158,3 +160,25 @@ OSDI, about 4 us each) at every Newton iteration, so the cost is the product of
 devices, time points and iterations. Meeting the budget needs all three cut by
 about 1.8 times, the clock generator first. The whole-modulator rows are
 therefore run outside CI (make sim) and stay in the pending list.
+
+### 4.2 Clock generator with the two supplies apart (make blocks)
+
+The clock-generator bench (benches/clkgen.sp, phase loads of 1 to 8 pF) was run
+on the current schematic at ff_hot with vdd and vddd 0.24 V apart both ways.
+
+| vdd / vddd | Non-overlap | Early fall ahead of the phase (a, b) | Sampling skew A to B | Static current vdd / vddd | Reset and phase order |
+|---|---|---|---|---|---|
+| 1.32 V / 1.08 V | 4.03 ns | 1.61 ns, 1.63 ns | -0.04 ps | 694 nA / 62 nA | both correct |
+| 1.08 V / 1.32 V | 4.51 ns | 1.48 ns, 1.46 ns | 1.33 ps | 560 nA / 75 nA | both correct |
+
+Every phase that drives an analog switch or a pull-up leaves through a level
+shifter to vdd, so no PMOS switch is driven from a vddd level.
+
+### 4.3 Comparator (benches/comp.sp)
+
+Driven through the level shifter with 7.5 mV at the shifter input (4.9 mV at the
+comparator), the comparator decided 0.97 ns (rising) and 1.22 ns (falling) after
+its hold input fell, at tt. Over 10 mismatch samples at tt its offset, referred
+to the shifter input, had a sigma of about 62 mV (one sample beyond the +-150 mV
+ramp, run before the hold input replaced the strobe inverter); the loop shapes
+it, but it is large and is not yet reduced.
