@@ -85,8 +85,15 @@ not help, but either an ideal clock source or a 2.1 kohm rppd between the clk pi
 and the clock inverter carried the run through 14 us. The pin node, fed through
 the source's 50 ohm into about 5 fF of gate, had a time constant of 0.25 ps. The
 clock generator now has that input resistor, but it is no cure: with it,
-sample 3 of `make sim` (abstol 1 nA, 10 Gohm shunt) stopped at 5.62 us, again
-0.3 ns into a clock edge.
+sample 3 of `make sim` (abstol 1 nA, 10 Gohm shunt) stopped at 5.62 us and
+sample 2 at 33.4 us, again 0.3 ns into a clock edge.
+With the clock generator replaced by ideal phase sources (a diagnostic run, not
+a bench of the project), the same circuit ran 40 us at tt for mismatch seeds 1,
+2 and 3 without a stop, in about half the time a microsecond. The clock
+generator, in the whole circuit, is therefore where both the stops and much of
+the run time come from; the next cut of it should use static CMOS gates only (no
+ratioed keepers, RC delay lines or cross-coupled level shifters on the clock
+path) and far fewer sequential edges.
 
 ### 3.4 Bias current spread and supply sensitivity
 
