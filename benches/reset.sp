@@ -48,63 +48,63 @@ let offsets = vector(3)
 let offsets[0] = 12.018e-6
 let offsets[1] = 12.0205e-6
 let offsets[2] = 12.022e-6
-let worst_mv = 0
-let order_ok = 1
 let n = 0
 while n < 3
   let treln = offsets[n]
+  let k = n + 1
   alterparam trel = $&treln
-  * clean run, then the run with the overload burst
+  * clean run: no burst before the reset
   alterparam burst = 0
   reset
   tran 2n 15u 0 5n
+  let s1a = v(xdut.xpa.v1p) - v(xdut.xpa.v1n)
+  let s2a = v(xdut.xpa.v2p) - v(xdut.xpa.v2n)
+  let s1b = v(xdut.xpb.v1p) - v(xdut.xpb.v1n)
+  let s2b = v(xdut.xpb.v2p) - v(xdut.xpb.v2n)
   meas tran ta when v(xdut.pa)=0.5 rise=1 from=$&treln
   meas tran tb when v(xdut.pb)=0.5 rise=1 from=$&treln
   let qa = ta + 180e-9
   let qb = tb + 180e-9
-  meas tran c1a find v(xdut.xpa.v1p,xdut.xpa.v1n) at=$&qa
-  meas tran c2a find v(xdut.xpa.v2p,xdut.xpa.v2n) at=$&qa
-  meas tran c1b find v(xdut.xpb.v1p,xdut.xpb.v1n) at=$&qb
-  meas tran c2b find v(xdut.xpb.v2p,xdut.xpb.v2n) at=$&qb
+  meas tran c1a find s1a at=$&qa
+  meas tran c2a find s2a at=$&qa
+  meas tran c1b find s1b at=$&qb
+  meas tran c2b find s2b at=$&qb
   meas tran idd_reset avg i(vvdd) from=10u to=11.8u
   meas tran idd_run avg i(vvdd) from=2u to=8u
+  let order = tb lt ta
   let reset_ua = -1e6*idd_reset
   let run_ua = -1e6*idd_run
-  if tb gt ta
-    let order_ok = 0
-  end
+  echo "b_phase_first_$&k = $&order"
+  echo "idd_reset_ua_$&k = $&reset_ua"
+  echo "idd_run_ua_$&k = $&run_ua"
+  set c1a = $&c1a
+  set c2a = $&c2a
+  set c1b = $&c1b
+  set c2b = $&c2b
+  * the same release after an overload burst
   alterparam burst = 1
   reset
   tran 2n 15u 0 5n
+  let s1a = v(xdut.xpa.v1p) - v(xdut.xpa.v1n)
+  let s2a = v(xdut.xpa.v2p) - v(xdut.xpa.v2n)
+  let s1b = v(xdut.xpb.v1p) - v(xdut.xpb.v1n)
+  let s2b = v(xdut.xpb.v2p) - v(xdut.xpb.v2n)
   meas tran ua when v(xdut.pa)=0.5 rise=1 from=$&treln
   meas tran ub when v(xdut.pb)=0.5 rise=1 from=$&treln
   let ra = ua + 180e-9
   let rb = ub + 180e-9
-  meas tran d1a find v(xdut.xpa.v1p,xdut.xpa.v1n) at=$&ra
-  meas tran d2a find v(xdut.xpa.v2p,xdut.xpa.v2n) at=$&ra
-  meas tran d1b find v(xdut.xpb.v1p,xdut.xpb.v1n) at=$&rb
-  meas tran d2b find v(xdut.xpb.v2p,xdut.xpb.v2n) at=$&rb
-  let e1 = 1e3*abs(d1a - c1a)
-  let e2 = 1e3*abs(d2a - c2a)
-  let e3 = 1e3*abs(d1b - c1b)
-  let e4 = 1e3*abs(d2b - c2b)
-  echo "release at $&treln s: state residue $&e1 $&e2 $&e3 $&e4 mV"
-  if e1 gt worst_mv
-    let worst_mv = e1
-  end
-  if e2 gt worst_mv
-    let worst_mv = e2
-  end
-  if e3 gt worst_mv
-    let worst_mv = e3
-  end
-  if e4 gt worst_mv
-    let worst_mv = e4
-  end
+  meas tran d1a find s1a at=$&ra
+  meas tran d2a find s2a at=$&ra
+  meas tran d1b find s1b at=$&rb
+  meas tran d2b find s2b at=$&rb
+  let e1 = 1e3*abs(d1a - $c1a)
+  let e2 = 1e3*abs(d2a - $c2a)
+  let e3 = 1e3*abs(d1b - $c1b)
+  let e4 = 1e3*abs(d2b - $c2b)
+  echo "residue_hpf1a_mv_$&k = $&e1"
+  echo "residue_hpf2a_mv_$&k = $&e2"
+  echo "residue_hpf1b_mv_$&k = $&e3"
+  echo "residue_hpf2b_mv_$&k = $&e4"
   let n = n + 1
 end
-echo "residue_mv = $&worst_mv"
-echo "path_a_first = $&order_ok"
-echo "idd_reset_ua = $&reset_ua"
-echo "idd_run_ua = $&run_ua"
 .endc

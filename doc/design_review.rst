@@ -64,7 +64,9 @@ that of the current tree.
      - in reset both stages are off and released, every state plate is
        grounded, release through two flops on clk
      - benches/reset.sp at ss_cold and ff_hot (make reset)
-     - built in the circuit; the reset deck is written but has not been run
+     - built; at tt the state residue after a burst is under 0.002 mV and
+       path A samples first for two of the three releases, the third run
+       stopped (design notes); ss_cold and ff_hot not run
    * - R7
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major

@@ -189,3 +189,23 @@ its hold input fell, at tt. Over 10 mismatch samples at tt its offset, referred
 to the shifter input, had a sigma of about 62 mV (one sample beyond the +-150 mV
 ramp, run before the hold input replaced the strobe inverter); the loop shapes
 it, but it is large and is not yet reduced.
+
+### 4.4 Reset and release (make reset)
+
+benches/reset.sp drives an overload burst (twice full scale) until 8 us, holds
+rst_n low from 9 us and releases it 2 ns before, 0.5 ns after and 2 ns after the
+clk edge at 12.02 us. For each release it runs once without the burst and once
+with it, and compares the four filter outputs at their first active phase. Run
+once at tt (`signoff sim benches/design_runs.toml reset --corner tt`, schematic):
+
+| Release | phi_b first (path A samples first) | Largest residue of the burst | Supply current in reset / running |
+|---|---|---|---|
+| 2 ns before the edge | yes | 0.0013 mV | 173 uA / 666 uA |
+| 0.5 ns after the edge | not measured | not measured | 173 uA / 666 uA |
+| 2 ns after the edge | yes | 0.0015 mV | 173 uA / 666 uA |
+
+The 5 mV limit of the review holds with a wide margin where it was measured. For
+the middle release the run without the burst stopped at 12.22 us, 0.3 ns into the
+first clock edge after the release ("timestep too small", section 3.3), so that
+case has no comparison; its printed residues compare against the previous
+release's run and are not valid. The run at ss_cold and ff_hot has not been made.
