@@ -8,8 +8,8 @@
 *=====================================================================
 
 * clock input resistor
-* 2.1 kohm rppd: the pin node, fed through the source's 50 ohm into 5 fF of
-* gate, had a 0.25 ps time constant, and Newton failed on it at clock edges
+* 2.1 kohm rppd in series with the first gates; without it the pin node is
+* 50 ohm of source into 5 fF, a time constant of 0.25 ps
 xrin    clk           clk_in        vss    rppd w=0.5u l=4u
 
 * clock inverter
