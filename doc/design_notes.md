@@ -64,8 +64,8 @@ Cause: ngspice stopped the modulator run 0.3 to 0.7 ns into a clock edge, at a
 different edge in each run: at reltol 1e-3 after 1.4 to 10.4 us, at 2e-3 after
 4.5 us, and at 5e-4 after 4.2 to 39.6 us (the four tt runs of the first full
 attempt all stopped). Neither KLU, gmin 1e-12, itl4 100, trapezoidal
-integration nor a stiffer supply cured it. Two circuit faults took part. The
-comparator evaluated whenever p1 was low, so it sat balanced on two exactly equal
+integration nor a stiffer supply cured it. Two circuit faults were found on the
+way and mended, though neither is shown to be the cause. The comparator evaluated whenever p1 was low, so it sat balanced on two exactly equal
 inputs for the whole reset. The clock generator's flops took the clk pin (1 ns
 edge) and its inverse, so on each edge both transmission gates of a flop were
 partly on together, and the divider's loop raced through both latches.
@@ -76,8 +76,9 @@ all three, the nominal tt run and its three mismatch samples each ran their firs
 14 us, where every earlier combination had stopped at least one of them.
 Still open: in the full-length attempt with these fixes, ngspice stopped three
 of the seven runs, sample 3 at 19.2 us, sample 2 at 42.4 us and ss_hot at
-72.8 us, before the attempt was ended at 23 minutes. Loosening abstol to 1 nA carried sample 3 past 19.2 us, but sample 2 of
-`make sim` then stopped at 31.3 us. Each stop falls 0.3 to 0.7 ns into a clock
+72.8 us, before the attempt was ended at 23 minutes. Loosening abstol to 1 nA
+carried sample 3 past 19.2 us, but sample 2 of `make sim` then stopped at
+31.3 us. Each stop falls 0.3 to 0.7 ns into a clock
 edge, while only the clock generator's input inverter is switching, and the
 clock generator alone runs through 200 us without a stop. In a reproducer that
 stopped at 6.02 us (sample 3, reltol 5e-4, 1 Tohm shunt), tying vddd to vdd did
@@ -89,9 +90,9 @@ sample 3 of `make sim` (abstol 1 nA, 10 Gohm shunt) stopped at 5.62 us and
 sample 2 at 33.4 us, again 0.3 ns into a clock edge.
 With the clock generator replaced by ideal phase sources (a diagnostic run, not
 a bench of the project), the same circuit ran 40 us at tt for mismatch seeds 1,
-2 and 3 without a stop, in about half the time a microsecond. The clock
-generator, in the whole circuit, is therefore where both the stops and much of
-the run time come from; the next cut of it should use static CMOS gates only (no
+2 and 3 without a stop, in about half the time a microsecond. This points at
+the clock generator, inside the whole circuit, as the source of the stops and of
+much of the run time; the next cut of it should use static CMOS gates only (no
 ratioed keepers, RC delay lines or cross-coupled level shifters on the clock
 path) and far fewer sequential edges.
 
