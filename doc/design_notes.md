@@ -65,8 +65,9 @@ different edge in each run: at reltol 1e-3 after 1.4 to 10.4 us, at 2e-3 after
 4.5 us, and at 5e-4 after 4.2 to 39.6 us (the four tt runs of the first full
 attempt all stopped). Neither KLU, gmin 1e-12, itl4 100, trapezoidal
 integration nor a stiffer supply cured it. Two circuit faults were found on the
-way and mended, though neither is shown to be the cause. The comparator evaluated whenever p1 was low, so it sat balanced on two exactly equal
-inputs for the whole reset. The clock generator's flops took the clk pin (1 ns
+way and mended, though neither is shown to be the cause. The comparator
+evaluated whenever p1 was low, so it sat balanced on two exactly equal inputs
+for the whole reset. The clock generator's flops took the clk pin (1 ns
 edge) and its inverse, so on each edge both transmission gates of a flop were
 partly on together, and the divider's loop raced through both latches.
 Fix: the comparator is held in reset by rel2 (p1 or reset); the flops take a
