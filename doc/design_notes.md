@@ -211,3 +211,14 @@ the middle release the run without the burst stopped at 12.22 us, 0.3 ns into th
 first clock edge after the release ("timestep too small", section 3.3), so that
 case has no comparison; its printed residues compare against the previous
 release's run and are not valid. The run at ss_cold and ff_hot has not been made.
+
+### 4.5 Longest whole-modulator run so far (make sim)
+
+The nominal tt run of `make sim` (schematic, abstol 1 nA, 10 Gohm shunt) ran
+131.7 us, 657 samples, before ngspice stopped it 0.3 ns into a clock edge. Over
+its 457 samples after start-up the largest differential outputs at the end of
+an active phase were 0.32 V in HPF1 and 0.29 V in HPF2, within the 0.5 V swing,
+and 55.6 % of the bits were high. A 400-sample Hann spectrum of that stretch
+peaks at 1.25 MHz with the noise notched around it. This shows the loop
+converting on transistors; it is not the specification's 2000-sample SNDR,
+which no run has reached yet.
