@@ -61,6 +61,10 @@ while n < 3
   let s2a = v(xdut.xpa.v2p) - v(xdut.xpa.v2n)
   let s1b = v(xdut.xpb.v1p) - v(xdut.xpb.v1n)
   let s2b = v(xdut.xpb.v2p) - v(xdut.xpb.v2n)
+  * a run that ngspice stops leaves old values in its measures, so the
+  * residues are printed only when both runs of a release reach 15 us
+  let clean_done = time[length(time)-1] ge 14.99e-6
+  set clean_ok = $&clean_done
   meas tran ta when v(xdut.pa)=0.5 rise=1 from=$&treln
   meas tran tb when v(xdut.pb)=0.5 rise=1 from=$&treln
   let qa = ta + 180e-9
@@ -74,9 +78,11 @@ while n < 3
   let order = tb lt ta
   let reset_ua = -1e6*idd_reset
   let run_ua = -1e6*idd_run
-  echo "b_phase_first_$&k = $&order"
-  echo "idd_reset_ua_$&k = $&reset_ua"
-  echo "idd_run_ua_$&k = $&run_ua"
+  if clean_done
+    echo "b_phase_first_$&k = $&order"
+    echo "idd_reset_ua_$&k = $&reset_ua"
+    echo "idd_run_ua_$&k = $&run_ua"
+  end
   set c1a = $&c1a
   set c2a = $&c2a
   set c1b = $&c1b
@@ -89,6 +95,7 @@ while n < 3
   let s2a = v(xdut.xpa.v2p) - v(xdut.xpa.v2n)
   let s1b = v(xdut.xpb.v1p) - v(xdut.xpb.v1n)
   let s2b = v(xdut.xpb.v2p) - v(xdut.xpb.v2n)
+  let burst_done = time[length(time)-1] ge 14.99e-6
   meas tran ua when v(xdut.pa)=0.5 rise=1 from=$&treln
   meas tran ub when v(xdut.pb)=0.5 rise=1 from=$&treln
   let ra = ua + 180e-9
@@ -101,10 +108,14 @@ while n < 3
   let e2 = 1e3*abs(d2a - $c2a)
   let e3 = 1e3*abs(d1b - $c1b)
   let e4 = 1e3*abs(d2b - $c2b)
-  echo "residue_hpf1a_mv_$&k = $&e1"
-  echo "residue_hpf2a_mv_$&k = $&e2"
-  echo "residue_hpf1b_mv_$&k = $&e3"
-  echo "residue_hpf2b_mv_$&k = $&e4"
+  if $clean_ok and burst_done
+    echo "residue_hpf1a_mv_$&k = $&e1"
+    echo "residue_hpf2a_mv_$&k = $&e2"
+    echo "residue_hpf1b_mv_$&k = $&e3"
+    echo "residue_hpf2b_mv_$&k = $&e4"
+  else
+    echo "release $&k: a run stopped early, no residue"
+  end
   let n = n + 1
 end
 .endc

@@ -10,11 +10,11 @@
 * clock input resistor
 * 2.1 kohm rppd in series with the first gates; without it the pin node is
 * 50 ohm of source into 5 fF, a time constant of 0.25 ps
-xrin    clk           clk_in        vss    rppd w=0.5u l=4u
+xrin    clk           clk_series        vss    rppd w=0.5u l=4u
 
 * clock inverter
-xclkn   clkb          clk_in        vss    vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xclkp   clkb          clk_in        vddd   vddd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xclkn   clkb          clk_series        vss    vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xclkp   clkb          clk_series        vddd   vddd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 * second clock inverter
 * The flops and the clock level shifter take clock_in and clkb, both sharp. On
 * the pin's 1 ns edge the two transmission gates of a flop were on together,
