@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build signoff pending unit test sim reset input-branch blocks clean
+.PHONY: all build signoff pending unit test sim accuracy sim-system reset input-branch blocks clean
 
 all: build
 
@@ -40,26 +40,37 @@ test: build signoff pending unit
 # ------------------------------------------------------------------------------
 # Design runs outside CI
 # ------------------------------------------------------------------------------
+SLOWEST ?= ss_cold
+
 sim: build
-	signoff sim benches/design_runs.toml modulator --corner $(CORNER)
-	$(PYTHON) benches/plot_spectrum.py build/signoff/olavex_design_runs.sim.modulator/spec/modulator/$(CORNER)/dout.txt doc/spectrum_$(CORNER).png
+	signoff sim signoff/olavex.toml modulator --corner $(CORNER)
+	$(PYTHON) benches/plot_spectrum.py build/signoff/olavex.sim.modulator/spec/modulator/$(CORNER)/dout.txt \
+	  doc/spectrum_$(CORNER).png --skip 40
+
+accuracy: build
+	signoff sim signoff/olavex.toml modulator --corner tt,$(SLOWEST) --out build/accuracy/bench
+	signoff sim benches/design_runs.toml modulator_reference --corner tt,$(SLOWEST) --out build/accuracy/reference
+	for corner in tt $(SLOWEST); do \
+	  echo "accuracy at $$corner:"; \
+	  $(PYTHON) benches/accuracy.py build/accuracy/bench/spec/modulator/$$corner \
+	    build/accuracy/reference/spec/modulator_reference/$$corner; \
+	done
+
+sim-system: build
+	signoff sim benches/design_runs.toml modulator_companion --corner tt
 
 reset: build
-	signoff sim benches/design_runs.toml reset --corner ss_cold
-	signoff sim benches/design_runs.toml reset --corner ff_hot
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/design_runs.toml reset --corner $$corner --out build/reset/$$corner; \
+	done
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10
 
 blocks: build
 	for corner in tt ss_cold ss_hot ff_hot; do \
-	  signoff sim benches/design_runs.toml clkgen --corner $$corner; \
 	  signoff sim benches/design_runs.toml comp --corner $$corner; \
 	done
-	signoff sim benches/design_runs.toml clkgen --corner ff_hot --at vdd=1.32 --at vddd=1.08
-	signoff sim benches/design_runs.toml clkgen --corner ff_hot --at vdd=1.08 --at vddd=1.32
-	signoff sim benches/design_runs.toml clkgen --corner ss_cold --at vdd=1.32 --at vddd=1.08
-	signoff sim benches/design_runs.toml clkgen --corner ss_cold --at vdd=1.08 --at vddd=1.32
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# modulator.py : whole-modulator transient, spectrum, power and CPU time
+# modulator.py : whole-modulator transient on bench phases, SNDR, power, CPU
 # ==============================================================================
+import argparse
 import os
 import re
 import resource
@@ -17,35 +18,157 @@ import spectrum  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["olavex_hpf1", "olavex_hpf2", "olavex_path", "olavex"]
 
+# ------------------------------------------------------------------------------
 # Stimulus
-FS          = 5e6
-PERIOD      = 1 / FS
-FIRST_EDGE  = 20e-9
-RESET_END   = 4.1e-6          # 20 clock periods, away from any clk edge
-START_UP    = 200
-RECORD      = 2000
-TONE        = 1.2525e6
-AMPLITUDE   = 0.2             # peak differential, -6 dBFS of 0.4 V
-SAMPLE_AT   = 150e-9          # dout is read 150 ns after each rising clk edge
-STATE_AT    = -2e-9           # filter outputs are read 2 ns before the edge
+# ------------------------------------------------------------------------------
+FS         = 5e6
+PERIOD     = 1 / FS
+RELEASE    = 1.0e-6           # rst falls at this clock edge, edge 0
+START_UP   = 40               # samples dropped ahead of the record
+RECORD     = 2000
+LATENCY    = 2                # edges from release to the first bit on dout
+TONE       = 1.2525e6
+AMPLITUDE  = 0.2              # peak differential, -6 dBFS of 0.4 V
+SAMPLE_AT  = 100e-9           # dout is read mid-period
+STATE_AT   = -2e-9            # filter outputs are read 2 ns before an edge
+
+# Phase contract at its worst: 3 ns non-overlap, early phases 1 ns ahead,
+# 1 ns edges (10 to 90 %, so 1.25 ns ramps). Complements and releases move
+# with their phases and sel with the edge, so that the edges of an instant
+# share one simulator breakpoint.
+NON_OVERLAP = 3e-9
+EARLY       = 1e-9
+RAMP        = 1.25e-9
+
+# Driver resistance of each phase output of the clock generator, from the
+# sizes of its last stages at tt (ohms)
+DRIVER = {
+    "pa": 40, "pab": 40, "pb": 40, "pbb": 40,
+    "pae": 80, "pbe": 80,
+    "ra": 250, "rb": 250,
+    "rst": 200, "rstb": 200,
+    "sel": 500,
+}
+PORTS = ["pa", "pab", "pb", "pbb", "pae", "pbe", "ra", "rb", "rst", "rstb", "sel"]
+
+# Simulator settings of this bench alone, chosen for run time and shown
+# against reltol 1e-4 by the accuracy run of the design notes. trtol stays at
+# its default: at 20 a comparator's regeneration fell between two time points
+# and a third of the decisions went against the input.
+FAST  = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-5 klu"
+STEP  = 40e-9
+RETRY = [(FAST, STEP), (FAST.replace("2e-3", "1e-3"), STEP), (FAST.replace("2e-3", "5e-4"), STEP)]
+
+# The reference of the accuracy run: the block benches' tolerances at reltol 1e-4
+REFERENCE = "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
+REFERENCE_RETRY = [(REFERENCE, 10e-9), (REFERENCE.replace("1e-4", "5e-5"), 10e-9)]
+
+# The run is cut into segments of this many clock periods, each started from
+# the node voltages at the end of the one before, mid-phase
+SEGMENT  = 100
+BOUNDARY = 150e-9
 
 
-def deck(vdd, vddd, header, netlist, stop, save_states=True):
-    """The bench around the top cell: real source impedances, real edges."""
-    half = PERIOD / 2
+def pulse(low, high, rise_centre, fall_centre, period, shift):
+    """A pulse source whose 50 % crossings fall at the two centres."""
+    start = rise_centre - RAMP / 2 - shift
+    width = fall_centre - rise_centre - RAMP
+    return f"pulse({low} {high} {start:.12g} {RAMP:.12g} {RAMP:.12g} {width:.12g} {period:.12g})"
+
+
+def held(level, until, shift):
+    """A level that ends with a ramp centred on a time, 0 after it."""
+    if until + RAMP / 2 <= shift:
+        return "0"
+    return f"pwl(0 {level} {until - RAMP / 2 - shift:.12g} {level} {until + RAMP / 2 - shift:.12g} 0)"
+
+
+def phase_sources(vdd, shift):
+    """Bench phases: path A's phase starts after edge 0, path B's after edge 1.
+
+    In reset pa and pb are low, their complements, the early phases, the
+    releases and sel are high. Each port with a reset level has a held
+    source in series with its running pulse. A segment that starts at
+    'shift' sees the same waveforms moved back by that time.
+    """
+    edge = RELEASE
+    slot = 2 * PERIOD
+    a_on, a_off = edge + NON_OVERLAP, edge + PERIOD
+    b_on, b_off = edge + PERIOD + NON_OVERLAP, edge + 2 * PERIOD
+    running = {
+        "pa":   pulse(0, vdd, a_on, a_off, slot, shift),
+        "pab":  pulse(vdd, 0, a_on, a_off, slot, shift),
+        "pb":   pulse(0, vdd, b_on, b_off, slot, shift),
+        "pbb":  pulse(vdd, 0, b_on, b_off, slot, shift),
+        "pae":  pulse(0, vdd, a_on, a_off - EARLY, slot, shift),
+        "pbe":  pulse(0, vdd, b_on, b_off - EARLY, slot, shift),
+        "ra":   pulse(0, vdd, a_on, a_off, slot, shift),
+        "rb":   pulse(0, vdd, b_on, b_off, slot, shift),
+        "rst":  "0",
+        "rstb": f"pwl(0 0 {edge - RAMP / 2:.12g} 0 {edge + RAMP / 2:.12g} {vdd})" if not shift else f"{vdd}",
+        "sel":  pulse(0, vdd, edge + PERIOD, edge + 2 * PERIOD, slot, shift),
+    }
+    resets = {
+        "pae": held(vdd, edge - EARLY, shift), "pbe": held(vdd, edge - EARLY, shift),
+        "ra": held(vdd, edge, shift), "rb": held(vdd, edge, shift),
+        "rst": held(vdd, edge, shift), "sel": held(vdd, edge, shift),
+    }
+    lines = []
+    for port in PORTS:
+        node = f"{port}_s"
+        if port in resets:
+            lines.append(f"vr{port:<5} {node:<8} {port}_h {resets[port]}")
+            lines.append(f"v{port:<6} {port}_h   0 {running[port]}")
+        else:
+            lines.append(f"v{port:<6} {node:<8} 0 {running[port]}")
+        lines.append(f"rd{port:<5} {node:<8} {port} {DRIVER[port]}")
+    return lines
+
+
+def clock_sources(vddd, shift):
+    """clk and rst_n into the companion clock generator, which makes the phases.
+
+    rst_n rises two and a half periods ahead of edge 0, so that the
+    generator's synchroniser lets rst fall near edge 0.
+    """
+    rise = RELEASE - 2.5 * PERIOD
+    return [
+        f"vclk   clk_s  0      {pulse(0, vddd, 0.0, PERIOD / 2, PERIOD, shift - RELEASE)}",
+        "rclk   clk_s  clk    50",
+        f"vrstn  rstn_s 0      " + (f"pwl(0 0 {rise - 0.5e-9:.12g} 0 {rise + 0.5e-9:.12g} {vddd})" if not shift else f"{vddd}"),
+        "rrstn  rstn_s rst_n  1k",
+        "xclk   clk rst_n " + " ".join(PORTS) + " vdd vddd 0 olavex_clkgen",
+    ]
+
+
+def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, step=STEP, start=None,
+         companion=False):
+    """One segment of the bench, from 'shift' for 'length' seconds.
+
+    A segment after the first starts from the node voltages that the one
+    before it wrote (start), with every source moved back by 'shift'. With
+    companion, the clock generator drives the phase ports from clk and rst_n.
+    """
+    if 0 < shift <= RELEASE + RAMP:
+        raise ValueError("a later segment must start after the release")
+    sources = clock_sources(vddd, shift) if companion else phase_sources(vdd, shift)
+    phase = (360.0 * TONE * shift) % 360.0
+    measure_from = max(record_from - shift, 0.0)
+    phase_power = " + ".join(
+        f"(abs(i(v{port})) - i(v{port}))" for port in PORTS)
     lines = [
-        "* olavex whole-modulator transient",
+        "* olavex whole-modulator transient on bench phases",
         f".include {header}",
+        f".option {options}",
         f".include {netlist}",
         *(f".include {ROOT}/cells/{name}.spice" for name in PARENTS),
+        *([f".include {start}"] if start else []),
         "",
-        "* supplies through their source resistance, decoupled on the board",
+        "* supplies through their source resistance",
         f"vvdd   vdd_s  0      {vdd}",
         "rvdd   vdd_s  vdd    0.2",
-        "cvdd   vdd    0      1n",
         f"vvddd  vddd_s 0      {vddd}",
         "rvddd  vddd_s vddd   0.2",
-        "cvddd  vddd   0      1n",
         "",
         "* references through 50 ohm",
         "vvrefp vrefp_s 0     1.0",
@@ -54,47 +177,64 @@ def deck(vdd, vddd, header, netlist, stop, save_states=True):
         "rvrefn vrefn_s vrefn 50",
         "",
         "* IF input, 100 ohm per side",
-        f"vinp   inp_s  0      sin({vdd / 2} {AMPLITUDE / 2} {TONE} 0 0 0)",
+        f"vinp   inp_s  0      sin({vdd / 2} {AMPLITUDE / 2} {TONE} 0 0 {phase:.12g})",
         "rinp   inp_s  vinp   100",
-        f"vinn   inn_s  0      sin({vdd / 2} {-AMPLITUDE / 2} {TONE} 0 0 0)",
+        f"vinn   inn_s  0      sin({vdd / 2} {-AMPLITUDE / 2} {TONE} 0 0 {phase:.12g})",
         "rinn   inn_s  vinn   100",
         "",
-        "* clock and reset, 1 ns edges",
-        f"vclk   clk_s  0      pulse(0 {vddd} {FIRST_EDGE} 1n 1n {half - 1e-9} {PERIOD})",
-        "rclk   clk_s  clk    50",
-        f"vrst   rst_s  0      pwl(0 0 {RESET_END} 0 {RESET_END + 1e-9} {vddd})",
-        "rrst   rst_s  rst_n  1k",
+        "* phases through the clock generator's driver resistance" if not companion else "* the companion clock generator",
+        *sources,
         "",
         "* load on dout",
         "xcload dout   0      cparasitic c=100f",
         "",
-        "xdut   vinp vinn clk rst_n vrefp vrefn dout vdd vddd 0 olavex",
+        "xdut   vinp vinn " + " ".join(PORTS) + " vrefp vrefn dout vdd vddd 0 olavex",
         "",
-        ".save v(dout) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn)",
-    ]
-    if save_states:
-        for path in ("xpa", "xpb"):
-            lines.append(f".save v(xdut.{path}.v1p) v(xdut.{path}.v1n) v(xdut.{path}.v2p) v(xdut.{path}.v2n)")
-    lines += [
-        f".tran 2n {stop} 0 5n",
+        ".save v(dout) i(vvdd) i(vvddd) i(vvrefp)" + "".join(f" i(v{port})" for port in PORTS if not companion),
+        *(f".save v(xdut.{path}.v1p) v(xdut.{path}.v1n) v(xdut.{path}.v2p) v(xdut.{path}.v2n)"
+          for path in ("xpa", "xpb")),
+        f".tran 2n {length:.12g} 0 {step:.12g}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "run",
-        f"let power = -({vdd}*i(vvdd) + {vddd}*i(vvddd) + 1.0*i(vvrefp))",
-        f"meas tran power_w avg power from={FIRST_EDGE + START_UP * PERIOD} to={stop}",
+        "wrnodev end.ic",
         "wrdata waves.txt v(dout)" + "".join(
-            f" v(xdut.{p}.v1p)-v(xdut.{p}.v1n) v(xdut.{p}.v2p)-v(xdut.{p}.v2n)" for p in ("xpa", "xpb")) * save_states,
-        ".endc",
-        ".end",
+            f" v(xdut.{p}.v1p)-v(xdut.{p}.v1n) v(xdut.{p}.v2p)-v(xdut.{p}.v2n)" for p in ("xpa", "xpb")),
     ]
+    if measure_from < length:
+        lines += [
+            "* a phase source counts as a driver from vdd: vdd times the charge",
+            "* it pushes into its port",
+            f"let supply = -({vdd}*i(vvdd) + {vddd}*i(vvddd) + 1.0*i(vvrefp))",
+            f"let phases = {vdd / 2}*({phase_power})" if not companion else "let phases = 0*supply",
+            f"meas tran supply_w avg supply from={measure_from:.12g} to={length:.12g}",
+            f"meas tran phase_w avg phases from={measure_from:.12g} to={length:.12g}",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def samples(time, value, offset, count):
-    """Values at each rising clk edge plus offset."""
-    edges = FIRST_EDGE + np.arange(count) * PERIOD
-    return np.interp(edges + offset, time, value)
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def edges(count, first=LATENCY):
+    """Times of the clock edges from edge 'first' on."""
+    return RELEASE + (first + np.arange(count)) * PERIOD
+
+
+def samples(time, value, offset, count, first=LATENCY):
+    """Values at each clock edge plus offset."""
+    return np.interp(edges(count, first) + offset, time, value)
+
+
+def extra_transitions(time, value, threshold, count, first=LATENCY):
+    """Crossings of the threshold beyond one in each clock period."""
+    above = np.asarray(value) > threshold
+    crossings = np.asarray(time)[1:][above[1:] != above[:-1]]
+    bounds = edges(count + 1, first)
+    per_period = np.histogram(crossings, bins=bounds)[0]
+    return int(np.sum(np.maximum(per_period - 1, 0)))
 
 
 def peak(records):
@@ -115,40 +255,94 @@ def measured(log, name):
     return float(found[0])
 
 
-def main():
+def run_segment(folder, text):
+    """Run one segment's deck; returns its log, or None when ngspice stopped."""
+    folder.mkdir(exist_ok=True)
+    (folder / "segment.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    stopped = done.returncode != 0 or "Timestep too small" in log or not (folder / "end.ic").exists()
+    return None if stopped else log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="whole-modulator transient")
+    parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion"], default="bench",
+                        help="bench phases at the bench's settings (default), the same at reltol 1e-4, "
+                             "or phases from the companion clock generator")
+    mode = parser.parse_args(argv).mode
+    settings = REFERENCE_RETRY if mode == "reference" else RETRY
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     count = START_UP + RECORD
-    stop = FIRST_EDGE + (count + 1) * PERIOD
-    (folder / "modulator.sp").write_text(deck(vdd, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop))
+    stop = RELEASE + (LATENCY + count) * PERIOD
+    record_from = RELEASE + (LATENCY + START_UP) * PERIOD
+    bounds = [0.0] + [RELEASE + k * PERIOD + BOUNDARY for k in range(SEGMENT, LATENCY + count, SEGMENT)] + [stop]
 
+    # Segments
+    # ngspice does not recover once a device returns NaN in a Newton step:
+    # every retry of that time point starts from the same iterate. A segment
+    # that stops is run again from its own start with the next settings.
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
+    pieces, supply, phases, retries = [], [], [], 0
+    start = None
+    for index, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
+        for options, step in settings:
+            log = run_segment(folder / f"segment{index:02d}",
+                              deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step, start,
+                                   companion=mode == "companion"))
+            if log is not None:
+                break
+            retries += 1
+        else:
+            sys.exit(f"segment {index} stopped at every setting, {begin * 1e6:.1f} us reached; "
+                     f"see {folder / f'segment{index:02d}'}")
+        waves = np.loadtxt(folder / f"segment{index:02d}" / "waves.txt", ndmin=2)
+        if waves[-1, 0] < (end - begin) * (1 - 1e-9):
+            sys.exit(f"segment {index} ended at {begin + waves[-1, 0]:.4g} s, short of {end:.4g} s")
+        waves[:, 0] += begin
+        pieces.append(waves if index == 0 else waves[1:])
+        if end > record_from:
+            weight = end - max(begin, record_from)
+            supply.append((measured(log, "supply_w"), weight))
+            phases.append((measured(log, "phase_w"), weight))
+        start = folder / f"segment{index:02d}" / "end.ic"
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "power_w" not in done.stdout:
-        sys.exit(f"ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
 
-    power = measured(done.stdout, "power_w")
-    waves = np.loadtxt(folder / "waves.txt")
+    # Figures
+    waves = np.concatenate(pieces)
     time, dout = waves[:, 0], waves[:, 1]
+    phase_power = sum(value * weight for value, weight in phases) / sum(weight for _, weight in phases)
+    power = sum(value * weight for value, weight in supply) / sum(weight for _, weight in supply) + phase_power
     bits = samples(time, dout, SAMPLE_AT, count) > vddd / 2
     np.savetxt(folder / "dout.txt", bits.astype(int), fmt="%d")
-    result = spectrum.measure(folder / "dout.txt")
+    result = spectrum.measure(folder / "dout.txt", skip=START_UP)
+    glitches = extra_transitions(time, dout, vddd / 2, count)
 
     # A filter's output is read just before each edge: at the end of its
     # active phase, or released at 0 V, so the peak over every edge holds.
-    states = {column: samples(time, waves[:, column], STATE_AT, count)[START_UP:] for column in (2, 3, 4, 5)}
-    peaks = {"hpf1": peak([states[2], states[4]]), "hpf2": peak([states[3], states[5]])}
+    states = {column: samples(time, waves[:, column], STATE_AT, count) for column in (2, 3, 4, 5)}
+    np.savetxt(folder / "states.txt", np.column_stack([states[c] for c in (2, 3, 4, 5)]), fmt="%.6e")
+    peaks = {"hpf1": peak([states[2][START_UP:], states[4][START_UP:]]),
+             "hpf2": peak([states[3][START_UP:], states[5][START_UP:]])}
 
-    print(f"sndr_db = {result['sndr_db']:.3f}")
-    print(f"fund_dbfs = {result['fund_dbfs']:.3f}")
-    print(f"image_dbc = {result['image_dbc']:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"hpf1_peak_v = {peaks['hpf1']:.4f}")
-    print(f"hpf2_peak_v = {peaks['hpf2']:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    lines = [
+        f"sndr_db = {result['sndr_db']:.3f}",
+        f"fund_dbfs = {result['fund_dbfs']:.3f}",
+        f"image_dbc = {result['image_dbc']:.3f}",
+        f"power_mw = {power * 1e3:.4f}",
+        f"phase_power_mw = {phase_power * 1e3:.4f}",
+        f"hpf1_peak_v = {peaks['hpf1']:.4f}",
+        f"hpf2_peak_v = {peaks['hpf2']:.4f}",
+        f"dout_extra_transitions = {glitches}",
+        f"segment_retries = {retries}",
+        f"cpu_s = {cpu:.1f}",
+    ]
+    (folder / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

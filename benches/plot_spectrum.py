@@ -2,6 +2,7 @@
 # ==============================================================================
 # plot_spectrum.py : spectrum of a bitstream record as a PNG
 # ==============================================================================
+import argparse
 import sys
 
 import matplotlib
@@ -13,8 +14,8 @@ import numpy as np  # noqa: E402
 import spectrum  # noqa: E402
 
 
-def main(record, picture):
-    values = spectrum.read_record(record)
+def main(record, picture, skip):
+    values = spectrum.read_record(record, skip=skip)
     figures = spectrum.band_figures(values)
     power = spectrum.power_spectrum(values)
     frequency = np.arange(len(power)) * spectrum.SAMPLE_RATE_HZ / len(values)
@@ -33,9 +34,13 @@ def main(record, picture):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_spectrum.py RECORD PICTURE")
+    parser = argparse.ArgumentParser(description="spectrum of a bitstream record as a PNG")
+    parser.add_argument("record")
+    parser.add_argument("picture")
+    parser.add_argument("--skip", type=int, default=spectrum.STARTUP_SAMPLES,
+                        help="start-up samples ahead of the 2000 analysed")
+    args = parser.parse_args()
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(args.record, args.picture, args.skip)
     except spectrum.RecordError as error:
         sys.exit(f"plot_spectrum: {error}")

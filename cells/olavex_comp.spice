@@ -19,7 +19,10 @@ xlatnn regn   regp   vss    vss  sg13_lv_nmos w=1u   l=0.25u as=0.34p  ad=0.34p 
 
 * reset while the strobe is low
 xrstp  regp   hold   vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrstn  regn   hold   vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* xrstn is wider on purpose: its junction loads regn a little more, so that a
+* decision on equal inputs (the strobe when reset ends, with the level shifter
+* cleared) always comes out low, the bit that reset leaves in the SR latch
+xrstn  regn   hold   vss    vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * latch input inverters
 * The SR latch gates see Miller charge that depends on the stored bit, so the

@@ -15,8 +15,8 @@ def test_samples_read_each_edge_plus_offset():
     time = np.array([0.0, 1e-3])
     value = np.array([0.0, 1e3])      # 1 V per microsecond
     got = modulator.samples(time, value, modulator.SAMPLE_AT, 3)
-    edges = modulator.FIRST_EDGE + np.arange(3) * modulator.PERIOD
-    assert got == pytest.approx((edges + 150e-9) * 1e6)
+    edges = modulator.RELEASE + (modulator.LATENCY + np.arange(3)) * modulator.PERIOD
+    assert got == pytest.approx((edges + modulator.SAMPLE_AT) * 1e6)
     assert got[1] - got[0] == pytest.approx(0.2)
 
 
@@ -26,6 +26,53 @@ def test_samples_before_the_edge_for_states():
     later = modulator.samples(time, value, modulator.SAMPLE_AT, 2)
     earlier = modulator.samples(time, value, modulator.STATE_AT, 2)
     assert np.all(earlier < later)
+
+
+def square(periods, per_period=20, glitch_at=None):
+    """dout as a bit per clock period, with one extra pulse where asked."""
+    edges = modulator.edges(periods + 1)
+    time, value = [], []
+    for index in range(periods):
+        start = edges[index]
+        level = 1.0 if index % 2 else 0.0
+        for step in range(per_period):
+            time.append(start + (step + 0.5) * modulator.PERIOD / per_period)
+            value.append(level)
+        if index == glitch_at:
+            value[-per_period + 5] = 1.0 - level
+    return np.array(time), np.array(value)
+
+
+def test_extra_transitions_counts_none_for_one_change_a_period():
+    time, value = square(10)
+    assert modulator.extra_transitions(time, value, 0.5, 10) == 0
+
+
+def test_extra_transitions_counts_a_glitch_as_two():
+    time, value = square(10, glitch_at=4)
+    assert modulator.extra_transitions(time, value, 0.5, 10) == 2
+
+
+def test_pulse_centres_its_crossings():
+    text = modulator.pulse(0, 1.2, 10e-9, 30e-9, 400e-9, 0.0)
+    low, high, start, rise, fall, width, period = [float(x) for x in text[6:-1].split()]
+    assert start + rise / 2 == pytest.approx(10e-9)
+    assert start + rise + width + fall / 2 == pytest.approx(30e-9)
+    shifted = modulator.pulse(0, 1.2, 10e-9, 30e-9, 400e-9, 4e-9)
+    assert float(shifted[6:-1].split()[2]) == pytest.approx(start - 4e-9)
+
+
+def test_held_level_ends_at_its_time_and_vanishes_after():
+    text = modulator.held(1.2, 1e-6, 0.0)
+    points = [float(x) for x in text[4:-1].split()]
+    assert (points[2] + points[4]) / 2 == pytest.approx(1e-6)
+    assert points[1] == 1.2 and points[-1] == 0
+    assert modulator.held(1.2, 1e-6, 2e-6) == "0"
+
+
+def test_later_segment_must_start_after_release():
+    with pytest.raises(ValueError):
+        modulator.deck(1.2, 1.2, "h", "n", modulator.RELEASE, 1e-6, 0.0)
 
 
 def test_peak_takes_largest_magnitude_in_either_order():
