@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build signoff pending unit test sim accuracy sim-system reset input-branch blocks clean
+.PHONY: all build signoff pending unit test sim accuracy sim-system reset input-branch clean
 
 all: build
 
@@ -48,7 +48,7 @@ sim: build
 	  doc/spectrum_$(CORNER).png --skip 40
 
 accuracy: build
-	signoff sim signoff/olavex.toml modulator --corner tt,$(SLOWEST) --out build/accuracy/bench
+	signoff sim signoff/olavex.toml modulator --corner tt,$(SLOWEST) --samples 0 --out build/accuracy/bench
 	signoff sim benches/design_runs.toml modulator_reference --corner tt,$(SLOWEST) --out build/accuracy/reference
 	for corner in tt $(SLOWEST); do \
 	  echo "accuracy at $$corner:"; \
@@ -66,11 +66,6 @@ reset: build
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10
-
-blocks: build
-	for corner in tt ss_cold ss_hot ff_hot; do \
-	  signoff sim benches/design_runs.toml comp --corner $$corner; \
-	done
 
 clean:
 	rm -rf build

@@ -40,14 +40,15 @@ NON_OVERLAP = 3e-9
 EARLY       = 1e-9
 RAMP        = 1.25e-9
 
-# Driver resistance of each phase output of the clock generator, from the
-# sizes of its last stages at tt (ohms)
+# Driver resistance of each phase output of the clock generator (ohms), as
+# its bench prints it at tt (driver_* figures: the 10 to 90 % edge into the
+# port's load over 2.2 times the load), rounded up
 DRIVER = {
-    "pa": 40, "pab": 40, "pb": 40, "pbb": 40,
-    "pae": 80, "pbe": 80,
-    "ra": 250, "rb": 250,
-    "rst": 200, "rstb": 200,
-    "sel": 500,
+    "pa": 300, "pab": 20, "pb": 300, "pbb": 20,
+    "pae": 300, "pbe": 300,
+    "ra": 550, "rb": 550,
+    "rst": 650, "rstb": 2000,
+    "sel": 1300,
 }
 PORTS = ["pa", "pab", "pb", "pbb", "pae", "pbe", "ra", "rb", "rst", "rstb", "sel"]
 
@@ -67,6 +68,12 @@ REFERENCE_RETRY = [(REFERENCE, 10e-9), (REFERENCE.replace("1e-4", "5e-5"), 10e-9
 # the node voltages at the end of the one before, mid-phase
 SEGMENT  = 100
 BOUNDARY = 150e-9
+
+# With the companion clock generator inside, ngspice stopped within the first
+# 60 periods at reltol 2e-3 and at 1e-3, so that run restarts every 20 periods
+# and has two tighter settings to fall back on.
+COMPANION_SEGMENT = 20
+COMPANION_RETRY   = RETRY + [(FAST.replace("2e-3", "2.5e-4"), STEP), (FAST.replace("2e-3", "1e-4"), 10e-9)]
 
 
 def pulse(low, high, rise_centre, fall_centre, period, shift):
@@ -272,7 +279,8 @@ def main(argv=None):
                         help="bench phases at the bench's settings (default), the same at reltol 1e-4, "
                              "or phases from the companion clock generator")
     mode = parser.parse_args(argv).mode
-    settings = REFERENCE_RETRY if mode == "reference" else RETRY
+    settings = {"reference": REFERENCE_RETRY, "companion": COMPANION_RETRY}.get(mode, RETRY)
+    segment = COMPANION_SEGMENT if mode == "companion" else SEGMENT
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
@@ -280,7 +288,7 @@ def main(argv=None):
     count = START_UP + RECORD
     stop = RELEASE + (LATENCY + count) * PERIOD
     record_from = RELEASE + (LATENCY + START_UP) * PERIOD
-    bounds = [0.0] + [RELEASE + k * PERIOD + BOUNDARY for k in range(SEGMENT, LATENCY + count, SEGMENT)] + [stop]
+    bounds = [0.0] + [RELEASE + k * PERIOD + BOUNDARY for k in range(segment, LATENCY + count, segment)] + [stop]
 
     # Segments
     # ngspice does not recover once a device returns NaN in a Newton step:

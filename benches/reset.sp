@@ -87,32 +87,32 @@ rinn    inn_s   vinn    100
 * pa and pab
 vpa1    pa_s    pa_1    pulse(0 {vdd} {t1+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
 vpa2    pa_1    0       pulse(0 {vdd} {adelay} {ramp} {ramp} {width} {2*period})
-rdpa    pa_s    pa      40
+rdpa    pa_s    pa      300
 vpab1   pab_s   pab_1   pulse(0 {-vdd} {t1+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
 vpab2   pab_1   pab_2   pulse(0 {-vdd} {adelay} {ramp} {ramp} {width} {2*period})
 vpab0   pab_2   0       {vdd}
-rdpab   pab_s   pab     40
+rdpab   pab_s   pab     20
 
 * pb and pbb
 vpb1    pb_s    pb_1    pulse(0 {vdd} {t1+period+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
 vpb2    pb_1    0       pulse(0 {vdd} {bdelay} {ramp} {ramp} {width} {2*period})
-rdpb    pb_s    pb      40
+rdpb    pb_s    pb      300
 vpbb1   pbb_s   pbb_1   pulse(0 {-vdd} {t1+period+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
 vpbb2   pbb_1   pbb_2   pulse(0 {-vdd} {bdelay} {ramp} {ramp} {width} {2*period})
 vpbb0   pbb_2   0       {vdd}
-rdpbb   pbb_s   pbb     40
+rdpbb   pbb_s   pbb     20
 
 * early phases, whose reset level ends 1 ns ahead of the others
 vpae1   pae_s   pae_1   pulse(0 {vdd} {t1+gap-ramp/2} {ramp} {ramp} {width-early} {2*period} 10)
 vpae2   pae_1   pae_2   pulse(0 {vdd} {adelay} {ramp} {ramp} {width-early} {2*period})
 vpae0   pae_2   0       pwl(0 {vdd} {t1-early-ramp/2} {vdd} {t1-early+ramp/2} 0 {entry-ramp/2} 0
 +                           {entry+ramp/2} {vdd} {trst-early-ramp/2} {vdd} {trst-early+ramp/2} 0)
-rdpae   pae_s   pae     80
+rdpae   pae_s   pae     300
 vpbe1   pbe_s   pbe_1   pulse(0 {vdd} {t1+period+gap-ramp/2} {ramp} {ramp} {width-early} {2*period} 10)
 vpbe2   pbe_1   pbe_2   pulse(0 {vdd} {bdelay} {ramp} {ramp} {width-early} {2*period})
 vpbe0   pbe_2   0       pwl(0 {vdd} {t1-early-ramp/2} {vdd} {t1-early+ramp/2} 0 {entry-ramp/2} 0
 +                           {entry+ramp/2} {vdd} {trst-early-ramp/2} {vdd} {trst-early+ramp/2} 0)
-rdpbe   pbe_s   pbe     80
+rdpbe   pbe_s   pbe     300
 
 * releases
 vra1    ra_s    ra_1    pulse(0 {vdd} {t1+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
@@ -120,28 +120,28 @@ vra2    ra_1    ra_2    pulse(0 {vdd} {adelay} {ramp} {ramp} {width} {2*period})
 vra3    ra_2    ra_3    pulse(0 {toggle*vdd} {adelay-t2+te} {ramp} {ramp} {width} {2*period} 5)
 vra0    ra_3    0       pwl(0 {vdd} {t1-ramp/2} {vdd} {t1+ramp/2} 0 {entry-ramp/2} 0
 +                           {entry+ramp/2} {hold} {trst-ramp/2} {hold} {trst+ramp/2} 0)
-rdra    ra_s    ra      250
+rdra    ra_s    ra      550
 vrb1    rb_s    rb_1    pulse(0 {vdd} {t1+period+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
 vrb2    rb_1    rb_2    pulse(0 {vdd} {bdelay} {ramp} {ramp} {width} {2*period})
 vrb3    rb_2    rb_3    pulse(0 {toggle*vdd} {bdelay-t2+te} {ramp} {ramp} {width} {2*period} 5)
 vrb0    rb_3    0       pwl(0 {vdd} {t1-ramp/2} {vdd} {t1+ramp/2} 0 {entry-ramp/2} 0
 +                           {entry+ramp/2} {hold} {trst-ramp/2} {hold} {trst+ramp/2} 0)
-rdrb    rb_s    rb      250
+rdrb    rb_s    rb      550
 
 * reset and its complement
 vrst    rst_s   0       pwl(0 {vdd} {t1-ramp/2} {vdd} {t1+ramp/2} 0 {entry-ramp/2} 0
 +                           {entry+ramp/2} {vdd} {trst-ramp/2} {vdd} {trst+ramp/2} 0)
-rdrst   rst_s   rst     200
+rdrst   rst_s   rst     650
 vrstb   rstb_s  0       pwl(0 0 {t1-ramp/2} 0 {t1+ramp/2} {vdd} {entry-ramp/2} {vdd}
 +                           {entry+ramp/2} 0 {trst-ramp/2} 0 {trst+ramp/2} {vdd})
-rdrstb  rstb_s  rstb    200
+rdrstb  rstb_s  rstb    2000
 
 * output mux select, high while pb runs
 vsel1   sel_s   sel_1   pulse(0 {vdd} {t1+period-ramp/2} {ramp} {ramp} {period-ramp} {2*period} 10)
 vsel2   sel_1   sel_2   pulse(0 {vdd} {seldel} {ramp} {ramp} {period-ramp} {2*period})
 vsel0   sel_2   0       pwl(0 {vdd} {t1-ramp/2} {vdd} {t1+ramp/2} 0 {entry-ramp/2} 0
 +                           {entry+ramp/2} {vdd} {trst-ramp/2} {vdd} {trst+ramp/2} 0)
-rdsel   sel_s   sel     500
+rdsel   sel_s   sel     1300
 
 ********************************************************************************
 * Core

@@ -6,8 +6,20 @@
 * hold is high in p1 and in reset
 * The latch stays reset through reset, so it never sits balanced on equal
 * inputs, which it would otherwise do for the whole reset.
+
+* strobe buffer
+* hold arrives with a 1 ns edge. Driven by it directly, the latch began to
+* regenerate while both its tail and its reset devices were half on, during
+* the common-mode step that the phase edge puts on the inputs, and at ff_hot
+* it decided against inputs of 40 to 57 mV. Two inverters make the strobe
+* edge sharp.
+xsb1n  holdb  hold   vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb1p  holdb  hold   vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsb2n  strobe holdb  vss    vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsb2p  strobe holdb  vdd    vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=2.88u pd=2.88u
+
 * tail and input pair, 10 fF per input
-xtail  tail   hold   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xtail  tail   strobe vdd    vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xinp   sidep  inp    tail   vdd  sg13_lv_pmos w=2u   l=0.3u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xinn   siden  inn    tail   vdd  sg13_lv_pmos w=2u   l=0.3u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
@@ -17,12 +29,11 @@ xlatpn regn   regp   siden  vdd  sg13_lv_pmos w=1.5u l=0.25u as=0.51p  ad=0.51p 
 xlatnp regp   regn   vss    vss  sg13_lv_nmos w=1u   l=0.25u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 xlatnn regn   regp   vss    vss  sg13_lv_nmos w=1u   l=0.25u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* reset while the strobe is low
-xrstp  regp   hold   vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* xrstn is wider on purpose: its junction loads regn a little more, so that a
-* decision on equal inputs (the strobe when reset ends, with the level shifter
-* cleared) always comes out low, the bit that reset leaves in the SR latch
-xrstn  regn   hold   vss    vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* reset while the strobe is high
+xrstp  regp   strobe vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The two reset devices must match. A hundredth of a femtofarad more on one
+* regeneration node outweighed a 2 mV input in the comparator bench.
+xrstn  regn   strobe vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * latch input inverters
 * The SR latch gates see Miller charge that depends on the stored bit, so the
@@ -55,6 +66,7 @@ xdn1n  dn     en     dns    vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p 
 xdn2n  dns    yb     vss    vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * wire loads
+xwstrb strobe vss cparasitic c=2f
 xwtail tail   vss cparasitic c=2f
 xwregp regp   vss cparasitic c=2f
 xwregn regn   vss cparasitic c=2f

@@ -12,10 +12,13 @@ xcdcp  outp   plate  cap_cmim w=10u l=10u
 xcdcn  outn   plate  cap_cmim w=10u l=10u
 
 * slow plate drive
-* drv falls while the opamp output is still released at 0 V, which would pull
-* outp and outn VDD/3 below ground and open the clear switches. The 83 kohm
-* rppd (25 ns with both Cdc) lets the plate fall as the opamp recovers.
-xrplate drv   plate  vss    rppd w=0.5u l=160u
+* drv falls while the opamp output is still released at 0 V, and the opamp
+* output first dips 0.25 V below ground as its stage turns on. A fast plate
+* pulled outp and outn 0.45 V below ground, where the clear switches leaked
+* up to 70 mV of the held difference at tt. The 500 kohm rppd (150 ns with
+* both Cdc) lets the plate fall as the opamp recovers; the plate is common to
+* both sides, so its slow settling is common mode only.
+xrplate drv   plate  vss    rppd w=0.5u l=960u
 
 * clear switches
 * Minimum length on purpose: the halo implant gives short devices the higher

@@ -26,7 +26,8 @@ that of the current tree.
      - HPF1 scaled by 0.75 (Cin : Cf1 = 3 : 8), HPF2 by 0.8
      - modulator bench prints hpf1_peak_v and hpf2_peak_v; opamp_step prints
        settle_0p9_ns (180 ns at tt)
-     - built; the modulator bench runs outside CI (make sim)
+     - built; the modulator bench runs in CI at every corner and prints
+       both peaks (design notes, section 4.5)
    * - R2
      - a 2000-sample record with a rectangular window reads 34 to 77 dB
        depending on the start phase
@@ -50,7 +51,8 @@ that of the current tree.
      - tau at most 15 ns, rppd of at least 350 um^2
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
        sigma 9.4 ps, tau 12.2 ns at tt; tran_sndr_mismatch
-     - built; tran_sndr_mismatch not measured in CI
+     - built; tran_sndr_mismatch measured in CI and unmet (design notes,
+       section 4.5)
    * - R5
      - the error budget lacked quantization and image terms
      - major
@@ -64,9 +66,9 @@ that of the current tree.
      - in reset both stages are off and released, every state plate is
        grounded, release through two flops on clk
      - benches/reset.sp at ss_cold and ff_hot (make reset)
-     - built; at tt the state residue after a burst is under 0.002 mV and
-       path A samples first for two of the three releases, the third run
-       stopped (design notes); ss_cold and ff_hot not run
+     - built; on olavex at tt the residue of the burst is under 0.001 mV in
+       all three cases and every case converts (design notes, section 4.4);
+       ss_cold and ff_hot not run on the present core
    * - R7
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major
@@ -85,7 +87,7 @@ that of the current tree.
      - major
      - one kit instance per capacitor, few saved nodes, 15 minutes a run
      - modulator bench prints cpu_s
-     - unmet: about 90 minutes a run, against 15 (design notes)
+     - unmet: see P2
    * - R10
      - the swing written as 0.6 V +- 0.25 V misses the 40 mV row at 1.08 V
        and 1.32 V
@@ -117,7 +119,75 @@ Two more cases were found by reading the plan. Both held for the plan.
    * - S2
      - vdd and vddd may differ by 0.24 V, which leaves PMOS switches and
        pull-ups driven from vddd logic partly on
-     - every phase that drives an analog switch or a pull-up leaves the clock
-       generator through a level shifter to vdd
-     - clock generator bench at 1.32/1.08 V and 1.08/1.32 V (make blocks),
-       run before its second clock inverter was added
+     - every phase port is driven from vdd; the clock generator runs from vdd
+       apart from its clk and rst_n pins
+     - the clkgen bench rows of signoff/olavex.toml, every corner with vdd
+       and vddd 0.24 V apart both ways
+
+3 Second round: the phase contract
+==================================
+
+The plan was changed when the first transistor modulator showed that one
+whole-circuit run needs about 90 minutes of one core and stops at clock edges:
+the IP takes its phases as ports, and the clock generator became a companion
+cell. That change was reviewed once more. Each finding below gives the failing
+case, its severity, the fix and the run that covers it. The status is that of
+the current tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - the whole-circuit rows would run an inner cell on bench phases, so the
+       IP's own logic would run at no corner in CI, and the power row would
+       lose the phase drivers' charge
+     - critical
+     - the phases are olavex's ports and olavex runs whole in every row;
+       olavex_clkgen is a companion cell with its own bench; power_mw counts
+       what the phase sources deliver into the phase ports
+     - the modulator bench in signoff/olavex.toml, every corner and three
+       mismatch samples; the clkgen bench rows
+     - built; @P1@
+   * - P2
+     - the plan's own run times (19 to 26 minutes a run at tt) miss the
+       15-minute budget before the slowest corner and the other runs
+     - critical
+     - no clock generator inside, coinciding phase edges, settings for speed
+       shown accurate, fewer start-up samples; a time-out a run
+     - the modulator bench prints cpu_s; README records CI's wall time
+     - unmet: @P2@ (design notes, section 3.8)
+   * - P3
+     - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
+     - major
+     - the whole bench at the chosen settings and at reltol 1e-4, at tt and
+       at the slowest corner: fundamental, SNDR, image bins, power, and the
+       filter states up to the first bit that differs
+     - make accuracy (benches/accuracy.py)
+     - @P3@ (design notes, section 4.5)
+   * - P4
+     - the phase contract left out the complements, releases, reset and
+       select, bounded skew only at tt and named no bench
+     - major
+     - every phase port in the contract; systematic skew at most 10 ps at
+       every corner, random skew at most 35 ps at 2 sigma at tt; the clock
+       generator's bench holds every line at every corner with vdd and vddd
+       0.24 V apart both ways
+     - the clkgen bench rows of signoff/olavex.toml
+     - @P4@
+   * - P5
+     - reset and release were tested nowhere after the change
+     - major
+     - the contract sets when rst falls and holds the releases high through
+       reset; the clock generator gates the release on its divider; the reset
+       deck runs on olavex with the latest and an earlier release, and with
+       path B first
+     - benches/reset.sp (make reset); the clkgen rows clkgen_rst_lead,
+       clkgen_first_sample_a and clkgen_release_in_reset
+     - @P5@

@@ -60,42 +60,34 @@ of each phase and no lower than -0.19 V during a release.
 
 ### 3.3 Whole-circuit transient stopped with "timestep too small"
 
-Cause: ngspice stopped the modulator run 0.3 to 0.7 ns into a clock edge, at a
-different edge in each run: at reltol 1e-3 after 1.4 to 10.4 us, at 2e-3 after
-4.5 us, and at 5e-4 after 4.2 to 39.6 us (the four tt runs of the first full
-attempt all stopped). Neither KLU, gmin 1e-12, itl4 100, trapezoidal
-integration nor a stiffer supply cured it. Two circuit faults were found on the
-way and mended, though neither is shown to be the cause. The comparator
-evaluated whenever p1 was low, so it sat balanced on two exactly equal inputs
-for the whole reset. The clock generator's flops took the clk pin (1 ns
-edge) and its inverse, so on each edge both transmission gates of a flop were
-partly on together, and the divider's loop raced through both latches.
-Fix: the comparator is held in reset by rel2 (p1 or reset); the flops take a
-second clock inverter's output and clkb, both sharp; and every node carries a
-10 Gohm shunt (rshunt), less than the leakage of a switch junction at 85 C. With
-all three, the nominal tt run and its three mismatch samples each ran their first
-14 us, where every earlier combination had stopped at least one of them.
-Still open: in the full-length attempt with these fixes, ngspice stopped three
-of the seven runs, sample 3 at 19.2 us, sample 2 at 42.4 us and ss_hot at
-72.8 us, before the attempt was ended at 23 minutes. Loosening abstol to 1 nA
-carried sample 3 past 19.2 us, but sample 2 of `make sim` then stopped at
-31.3 us. Each stop falls 0.3 to 0.7 ns into a clock
-edge, while only the clock generator's input inverter is switching, and the
-clock generator alone runs through 200 us without a stop. In a reproducer that
-stopped at 6.02 us (sample 3, reltol 5e-4, 1 Tohm shunt), tying vddd to vdd did
-not help, but either an ideal clock source or a 2.1 kohm rppd between the clk pin
-and the clock inverter carried the run through 14 us. The pin node, fed through
-the source's 50 ohm into about 5 fF of gate, had a time constant of 0.25 ps. The
-clock generator now has that input resistor, but it is no cure: with it,
-sample 3 of `make sim` (abstol 1 nA, 10 Gohm shunt) stopped at 5.62 us and
-sample 2 at 33.4 us, again 0.3 ns into a clock edge.
-With the clock generator replaced by ideal phase sources (a diagnostic run, not
-a bench of the project), the same circuit ran 40 us at tt for mismatch seeds 1,
-2 and 3 without a stop, in about half the time a microsecond. This points at
-the clock generator, inside the whole circuit, as the source of the stops and of
-much of the run time; the next cut of it should use static CMOS gates only (no
-ratioed keepers, RC delay lines or cross-coupled level shifters on the clock
-path) and far fewer sequential edges.
+First cause found, and mended: ngspice stopped the first whole-circuit runs 0.3
+to 0.7 ns into a clock edge, at a different edge in each run, at every reltol
+from 2e-3 to 5e-4. Two circuit faults were found on the way and mended: the
+comparator sat balanced on two equal inputs for the whole reset (it is now held
+in reset by rel2, that is p1 or reset), and the old clock generator's flops took
+the clk pin's 1 ns edge, so both transmission gates of a flop were partly on
+together. Every node also carries a 10 Gohm shunt (rshunt). With the clock
+generator replaced by phase sources (a diagnostic run), the same circuit ran
+40 us at tt for three mismatch seeds without a stop. The plan then moved the
+clock generator out of the IP (Architecture, sections 3 and 4).
+
+Second cause, found on bench phases: the stops did not end. Runs of olavex on
+bench phases still stopped about once in 20 to 300 clock edges, at reltol 3e-3
+to 5e-4, with KLU and with the sparse solver, with and without the wire loads;
+itl4 made no difference. One stopped run, repeated under gdb with
+floating-point traps on, trapped an invalid operation inside the PSP 103
+model's evaluation (psp103.osdi) for xpa.xcmp.xy3p, a device of the
+comparator's SR latch, during a regeneration. The Newton iterate before it had
+diverged, with node voltages near 1e6 V, and the model then returned NaN.
+ngspice loads an OSDI device at the previous iterate, so every retry with a
+smaller step began from the same diverged iterate, and the step shrank to its
+floor. This was seen in that run; the other stops were not taken apart.
+Fix: the modulator bench runs the transient in segments of 100 clock periods,
+each cut 150 ns after an edge (mid-phase) and started from the node voltages
+that the segment before it wrote (wrnodev). A segment that stops is run again
+from its own start at reltol 1e-3 and then 5e-4, and the bench prints how many
+segments were run again (segment_retries). A segment that stops at all three
+fails the run.
 
 ### 3.4 Bias current spread and supply sensitivity
 
@@ -130,6 +122,126 @@ at the PMOS gates directly, with a constant current into that node for class-AB
 boost); the CMFB sense node dipped 0.6 V below ground at turn-on and lost charge
 through its single reset switch (two stacked switches).
 
+### 3.8 Whole-modulator run over its CPU budget
+
+The budget is 15 minutes (900 s) of one thread for a whole run at the slowest
+corner, with the other runs alongside. Every attempt below was made on the
+schematic at tt with one thread; the figures per clock period come from runs
+of 100 to 300 periods, and a whole run is 2042 periods after the release.
+ngspice evaluates every MOSFET (PSP 103 through OSDI, about 4.6 us each) at
+every Newton iteration, so the cost is devices times time points times
+iterations.
+
+| Attempt | Change | CPU time |
+|---|---|---|
+| first cut | clock generator inside, reltol 5e-4 | about 2.5 s a period (407 s for 160 samples) |
+| 1 | clock generator out of the IP, bench phases with coinciding edges (about 450 to 346 MOSFETs) | about 1.2 s a period at reltol 5e-4 and a 10 ns step limit |
+| 2 | gear, reltol 2e-3, abstol 1 nA, vntol 10 uV, KLU, 40 ns step limit, no supply decoupling at the bench, trtol 20 | 0.40 to 0.53 s a period, but a third of the comparator's decisions went against its input: a regeneration fell between two time points |
+| 3 | as 2 with trtol at its default of 7; start-up cut from 200 to 40 samples | 0.70 to 0.85 s a period, @CPU_TT@ |
+| 4 | as 3 with the early-phase edges on the same breakpoints as the others (early = ramp) | no gain |
+| 5 | as 3 with abstol 10 nA and vntol 50 uV | 7 % less, not adopted |
+
+Best figure: @CPU_BEST@. The budget is missed by about @CPU_RATIO@ times, and
+the row modulator_cpu stays in signoff/pending. Analysis: with 354
+MOSFETs (346 before the comparator's strobe buffer) at about 4.6 us each, one Newton iteration costs about 1.6 ms, and a
+regeneration of either comparator and a release of any opamp stage needs a
+few tens of accepted points at each edge. Meeting 900 s needs about half the
+iterations, which the tolerances tried so far do not give without wrong
+decisions (attempt 2).
+
+### 3.9 dout glitched at every second rising edge of clk
+
+Cause: the output mux switched to a path's latch on the very edge at which that
+path's comparator resolved its next bit, so dout showed the old bit for about
+1 ns and then the new one.
+Fix: each path's bit passes a latch that closes on the edge where its bit is
+still held (path A's latch is transparent while sel is high, path B's while it
+is low), and the mux reads the closed latch. dout gains one clock of latency.
+The modulator bench counts every transition of dout beyond one a clock period
+(dout_extra_transitions, row dout_glitches): @GLITCH@.
+
+### 3.10 A tie-break in the comparator moved its threshold by about 0.2 V
+
+Cause: the first decision of each path after reset is made on equal inputs
+(HPF2 has no charge yet and the level shifter is cleared), so runs at reltol
+2e-3, 5e-4 and 1e-4 began with different bits. To make that decision come out
+low, the reset device on regn (xrstn) was widened from 0.3 um to 1 um. The
+comparator decides within a nanosecond of its strobe, while the strobe's edge
+couples into both regeneration nodes, so the unequal overlap and junction
+capacitance became a large offset. In a whole-modulator run at tt on that
+comparator, a positive HPF2 output up to 0.16 V still gave a low bit and 0.24 V
+a high one, and only 15 % of the bits were high. benches/comp.sp then showed no
+decision for +7.5 mV at the level shifter's input, and with the two reset
+devices matched, an extra 0.01 fF on regn alone was enough to lose a 2 mV
+input.
+Fix: the reset devices match again (0.3 um), and the comparator bench is a
+bench of signoff/olavex.toml with two rows (comp_decide_rise and
+comp_decide_fall), which fail when a +-7.5 mV input gives no decision. The
+first bit of each path after reset is again a decision on equal inputs. The
+matched layout of the regeneration nodes is a requirement of the comparator's
+layout.
+
+### 3.11 A path held one decision after a reset with toggling releases
+
+Seen: in replays of the first core on copied phases whose releases ra and rb
+kept toggling through reset, path B held one decision after the release, with
+its second filter near 0.1 V of one sign, while path A's second filter reached
+1.2 V. With the releases held high through reset, both paths converted.
+Analysis: with the input at a path zero and its bit held at y, the difference
+equations of the architecture (section 2) have the fixed point v1 = -0.1875 y,
+v2 = 0.15 y, whose sign keeps y: a state at the path's z = +1, where both
+highpass filters have a gain of only 1/2, far from their resonance at z = -1.
+It is held only while the path's input is zero. Each path sees the 1.2525 MHz
+tone as a 2.5 kHz envelope, and the two envelopes are 90 degrees apart, so one
+path can see almost no input for tens of microseconds while the other sees its
+peak. A component at the resonance grows on the undamped resonator until it
+moves the state off the fixed point, so the path leaves it by itself.
+The reset deck of section 4.4 was run on the present core with ra and rb
+toggling through reset (`signoff sim benches/design_runs.toml reset --corner tt
+--at toggle=1`, schematic). No path held one decision: in every case both
+comparators toggled 7 to 10 times in the last 10 us, and no filter output
+exceeded 0.49 V. The reset no longer cleared the states, though: the burst
+left up to 394 mV on the filter outputs at their first active phase, against
+under 0.001 mV with the releases held high. The lock-up of the first core was
+not reproduced, so its cause is not shown. The phase contract holds the
+releases high through reset, and the companion clock generator does so at
+every corner (row clkgen_release_in_reset), so no change was made to the core.
+
+### 3.12 Level shifter lost up to 70 mV of the held difference
+
+Cause: the first whole runs on bench phases read 48.6 dB SNDR at tt, 65.7 dB at
+ss_cold, 51.5 dB at ss_hot and 50.8 dB at ff_hot (the modulator bench of
+signoff/olavex.toml, schematic, before this fix). At tt a fifth of the
+decisions went against the sign of HPF2's output, and the third harmonic of the
+tone, aliased to 1.2425 MHz, stood only 52 dB below the tone. A probe run of 60 periods at tt
+showed why. The level shifter's plate falls at the end of p2 through its rppd
+(25 ns), and at the start of p1 HPF2's output first dips 0.25 V below ground
+as its stage turns on. Together they pulled the shifter's outputs 0.45 V below
+ground, where the clear switches, with their gates at 0 V, conducted from the
+source side. The held difference then differed from 2/3 of HPF2's output by
+52 mV rms at tt and 44 mV rms at ff_hot, but only 5.5 mV at ss_cold, where
+the threshold is highest.
+Fix: the plate's rppd is six times longer (500 kohm, 150 ns). In the same
+probe run the outputs now dip to -0.27 V at most, and the held difference
+follows HPF2's output within 0.4 mV rms at tt, 0.1 mV at ss_cold, 0.3 mV at
+ss_hot and 7 mV at ff_hot. The comparator's input common mode at its strobe
+moved from 35 mV to 205 mV at tt.
+
+### 3.13 Comparator decided during its strobe edge at ff_hot
+
+Cause: after the fix of section 3.12, ff_hot still read 48.4 dB, with 68 of 355
+decisions against HPF2's output, up to 0.14 V. A probe run of 60 periods at
+ff_hot showed the comparator deciding differently for the same +41 mV input.
+Its strobe (hold, that is ra or rb) arrives with the phase contract's 1 ns
+edge through the driver resistance. The latch began to regenerate while its
+tail and its reset devices were both half on, during the 0.1 V common-mode step
+that the same phase edge puts on HPF2's outputs and so on the comparator's
+inputs.
+Fix: two inverters (0.3/0.6 um and 0.6/1.2 um) sharpen the strobe inside the
+comparator. In the same probe run the wrong decisions fell to two, at inputs of
+0.9 and 1.3 mV, and at tt to one at 7.6 mV. The whole run at ff_hot then had
+14 of its first 355 decisions against HPF2's output, none beyond 13 mV.
+
 ## 4 Design runs outside CI
 
 The runs below are make targets. Each figure names its run and is from the
@@ -148,40 +260,40 @@ configuration, met). The first deck, which read the held charge after the
 transfer phase had begun, gave a sigma of 713 ps from switch mismatch; the charge
 is now read before the transfer.
 
-### 3.8 Whole-modulator run far over its CPU budget
+### 4.2 Companion clock generator (bench clkgen of signoff/olavex.toml)
 
-The budget is 15 minutes of one thread for 2200 samples at the slowest corner.
-Three attempts were recorded, each on the schematic at tt.
-1. Tolerances. At reltol 1e-3 the circuit needed 5 to 13 Newton iterations per
-   time point; reltol 2e-3 with looser abstol and vntol saved about 25 % but
-   stopped at 4.5 us, and a 20 ns step limit stopped at 4.5 us as well. At
-   reltol 5e-4 the run took 5.2 iterations per point, fewer than at 1e-3.
-2. Devices. The opamp went from 53 to 47 MOSFETs, the virtual-ground reset
-   switches (4 a path) and the comparator's strobe inverter were removed.
-3. Time points. About 225 time points a clock period were accepted, of which
-   some 150 fall within 20 ns of a clock edge. The clock generator alone, run by
-   itself, accepts 172 points a period and rejects a further 30 %, so its
-   sequential edges set the step for the whole circuit.
-Best figure: 160 samples took 407 s of one core with the machine loaded, about
-2.5 s a sample, so a full run needs about 90 minutes, six times the budget.
-Analysis: ngspice evaluates every one of the about 440 MOSFETs (PSP 103 through
-OSDI, about 4 us each) at every Newton iteration, so the cost is the product of
-devices, time points and iterations. Meeting the budget needs all three cut by
-about 1.8 times, the clock generator first. The whole-modulator rows are
-therefore run outside CI (make sim) and stay in the pending list.
+olavex_clkgen runs entirely from vdd apart from its clk and rst_n pins, which
+swing to vddd. Its reset synchroniser and divider use static latches (a
+transmission gate in, a clocked inverter back), and rst_n is released through
+two flops and gated by the divider's state, so that pa is the first phase after
+every release. benches/clkgen.sp loads every port with the charge that olavex
+takes from it, and runs three cases a corner: the corner's own supplies, then
+vdd and vddd 0.24 V apart both ways, with clk duty cycles of 50, 40 and 60 %
+and rst_n released just before and after clock edges. It prints the worst of
+each contract line. The run below is `signoff sim signoff/olavex.toml clkgen`
+(schematic), nominal at each corner.
 
-### 4.2 Clock generator with the two supplies apart (make blocks)
-
-The clock-generator bench (benches/clkgen.sp, phase loads of 1 to 8 pF) was run
-on the current schematic at ff_hot with vdd and vddd 0.24 V apart both ways.
-
-| vdd / vddd | Non-overlap | Early fall ahead of the phase (a, b) | Sampling skew A to B | Static current vdd / vddd | Reset and phase order |
+| Figure | Contract | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| 1.32 V / 1.08 V | 4.03 ns | 1.61 ns, 1.63 ns | -0.04 ps | 694 nA / 62 nA | both correct |
-| 1.08 V / 1.32 V | 4.51 ns | 1.48 ns, 1.46 ns | 1.33 ps | 560 nA / 75 nA | both correct |
+| non-overlap (ns) | >= 3 | 4.82 | 4.48 | 5.90 | 5.21 |
+| early phase ahead of its phase (ns) | >= 1 | 2.12 | 2.02 | 2.73 | 2.34 |
+| slowest edge, 10 to 90 % (ns) | <= 1 | 0.50 | 0.67 | 0.71 | 0.36 |
+| complement against its phase (ns) | <= 0.5 | 0.12 | 0.16 | 0.17 | 0.09 |
+| release after its phase (ns) | 0 to 1.5 | 0.16 to 0.29 | 0.20 to 0.39 | 0.22 to 0.38 | 0.13 to 0.22 |
+| sel against the rising edge of clk (ns) | <= 2 | 0.75 | 1.12 | 1.07 | 0.62 |
+| systematic A-to-B sampling skew (ps) | <= 10 | 1.26 | 1.87 | 2.05 | 0.63 |
+| rst falling ahead of the first pa (ns) | >= 3 | 4.86 | 4.54 | 5.95 | 5.25 |
+| power from vdd (uW) | | 86 | 75 | 75 | 100 |
 
-Every phase that drives an analog switch or a pull-up leaves through a level
-shifter to vdd, so no PMOS switch is driven from a vddd level.
+At every corner and in every case the releases stayed above 90 % of vdd
+through reset, pa and pb were low as rst fell, path A sampled first and every
+port held its reset level. The random A-to-B skew over 10 mismatch samples at
+tt had a sigma of 8.3 ps (row clkgen_skew_mismatch, 17.5 ps allowed). The
+bench also prints each port's driver resistance (the 10 to 90 % edge over 2.2
+times the port's load): at tt about 300 ohm for pa, pb, pae and pbe, 20 ohm for
+pab and pbb, 550 ohm for ra and rb, 650 ohm for rst, 2 kohm for rstb and
+1.3 kohm for sel, and about 1.6 times that at the ss corners. The modulator and
+reset benches drive their phases through the tt values.
 
 ### 4.3 Comparator (benches/comp.sp)
 
@@ -194,31 +306,47 @@ it, but it is large and is not yet reduced.
 
 ### 4.4 Reset and release (make reset)
 
-benches/reset.sp drives an overload burst (twice full scale) until 8 us, holds
-rst_n low from 9 us and releases it 2 ns before, 0.5 ns after and 2 ns after the
-clk edge at 12.02 us. For each release it runs once without the burst and once
-with it, and compares the four filter outputs at their first active phase. Run
-once at tt (`signoff sim benches/design_runs.toml reset --corner tt`, schematic):
+benches/reset.sp drives olavex on bench phases (the modulator bench's edges
+and driver resistances). The core converts from 1 us, takes a burst at twice
+full scale, enters reset at 5 us with the releases held high, and is released
+around 7 us, after which a -6 dBFS tone runs for 20 us. Each case is run once
+without the burst and once with it, and the four filter outputs are compared at
+their first active phase after the release. The cases are rst falling 3 ns
+before pa rises (the contract's latest release), rst falling one period earlier
+with pb's slot left empty, and pb running first, as after a missed or extra
+clock edge. The run below is `signoff sim benches/design_runs.toml reset
+--corner tt` (schematic).
 
-| Release | phi_b first (path A samples first) | Largest residue of the burst | Supply current in reset / running |
-|---|---|---|---|
-| 2 ns before the edge | yes | 0.0013 mV | 173 uA / 666 uA |
-| 0.5 ns after the edge | not measured | not measured | 173 uA / 666 uA |
-| 2 ns after the edge | yes | 0.0015 mV | 173 uA / 666 uA |
+| Case | First bits A, B | Largest residue of the burst | Toggles of A, B in 20 us | Largest filter output after release | Supply current in reset / running |
+|---|---|---|---|---|---|
+| latest release | 0, 0 | 0.0003 mV | 15, 16 | 0.30 V | 173 uA / 621 uA |
+| one period earlier | 0, 0 | 0.0004 mV | 17, 16 | 0.31 V | 173 uA / 621 uA |
+| pb first | 1, 1 | 0.0002 mV | 16, 17 | 0.34 V | 173 uA / 621 uA |
 
-The 5 mV limit of the review holds with a wide margin where it was measured. For
-the middle release the run without the burst stopped at 12.22 us, 0.3 ns into the
-first clock edge after the release ("timestep too small", section 3.3), so that
-case has no comparison; its printed residues compare against the previous
-release's run and are not valid. The run at ss_cold and ff_hot has not been made.
+Every case converted (both comparators toggled in the last 10 us), and no run
+had to be repeated at a tighter reltol. The runs at ss_cold and ff_hot with the supplies
+apart have not been made on the present core.
 
-### 4.5 Longest whole-modulator run so far (make sim)
+### 4.5 Whole modulator (bench modulator of signoff/olavex.toml)
 
-The nominal tt run of `make sim` (schematic, abstol 1 nA, 10 Gohm shunt) ran
-131.7 us, 657 samples, before ngspice stopped it 0.3 ns into a clock edge. Over
-its 457 samples after start-up the largest differential outputs at the end of
-an active phase were 0.32 V in HPF1 and 0.29 V in HPF2, within the 0.5 V swing,
-and 55.6 % of the bits were high. A 400-sample Hann spectrum of that stretch
-peaks at 1.25 MHz with the noise notched around it. This shows the loop
-converting on transistors; it is not the specification's 2000-sample SNDR,
-which no run has reached yet.
+benches/modulator.py drives olavex with bench phases at the phase contract's
+worst edges (3 ns non-overlap, early phases 1 ns ahead, 1 ns edges), through
+the clock generator's driver resistances (section 4.2), with every edge of an
+instant on one simulator breakpoint. rst falls at the first edge, 40 samples
+of start-up are dropped and 2000 samples of a -6 dBFS tone at 1.2525 MHz are
+recorded. The input comes through 100 ohm a side, the references through
+50 ohm, and dout drives 100 fF. Power counts the supplies, the reference and
+the charge that the phase sources push into the phase ports, at vdd. Each run
+is cut into segments of 100 periods (section 3.3). The runs below are
+`signoff sim signoff/olavex.toml modulator` (schematic), one thread a run,
+seven runs side by side with the reference runs of section 4.6 alongside.
+Each line is the circuit after the fix named in it.
+
+| Circuit | tt | ss_cold | ss_hot | ff_hot | tt sample 1 | tt sample 2 | tt sample 3 |
+|---|---|---|---|---|---|---|---|
+| matched comparator (section 3.10), SNDR (dB) | 48.6 | 65.7 | 51.5 | 50.8 | 50.2 | 46.3 | 52.2 |
+| slow level-shifter plate (section 3.12), SNDR (dB) | 53.7 | 60.6 | 50.5 | 48.4 | 52.2 | 45.6 | 53.7 |
+@V3ROWS@
+
+@V3TEXT@
+
