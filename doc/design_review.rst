@@ -154,7 +154,9 @@ the current tree.
        what the phase sources deliver into the phase ports
      - the modulator bench in signoff/olavex.toml, every corner and three
        mismatch samples; the clkgen bench rows
-     - built; @P1@
+     - built; power met at tt (0.818 mW with the phase ports); tran_sndr
+       and tran_sndr_mismatch measured in CI and unmet (design notes,
+       section 4.5)
    * - P2
      - the plan's own run times (19 to 26 minutes a run at tt) miss the
        15-minute budget before the slowest corner and the other runs
@@ -162,7 +164,8 @@ the current tree.
      - no clock generator inside, coinciding phase edges, settings for speed
        shown accurate, fewer start-up samples; a time-out a run
      - the modulator bench prints cpu_s; README records CI's wall time
-     - unmet: @P2@ (design notes, section 3.8)
+     - unmet: 1544 to 2694 s a run against 900 s (design notes, section
+       3.8)
    * - P3
      - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
      - major
@@ -170,7 +173,9 @@ the current tree.
        at the slowest corner: fundamental, SNDR, image bins, power, and the
        filter states up to the first bit that differs
      - make accuracy (benches/accuracy.py)
-     - @P3@ (design notes, section 4.5)
+     - built, unmet: the bench's settings read SNDR 13.4 dB low at tt and
+       17.9 dB low at ss_cold against reltol 1e-4, and no state is compared
+       because the first bit after reset differs (design notes, section 4.6)
    * - P4
      - the phase contract left out the complements, releases, reset and
        select, bounded skew only at tt and named no bench
@@ -180,7 +185,8 @@ the current tree.
        generator's bench holds every line at every corner with vdd and vddd
        0.24 V apart both ways
      - the clkgen bench rows of signoff/olavex.toml
-     - @P4@
+     - built; every line met at every corner with the supplies apart,
+       random skew sigma 8.3 ps (design notes, section 4.2)
    * - P5
      - reset and release were tested nowhere after the change
      - major
@@ -190,4 +196,7 @@ the current tree.
        path B first
      - benches/reset.sp (make reset); the clkgen rows clkgen_rst_lead,
        clkgen_first_sample_a and clkgen_release_in_reset
-     - @P5@
+     - built; at tt all three release cases convert and the burst leaves
+       under 0.001 mV (design notes, section 4.4); the clkgen reset rows met
+       at every corner; the reset runs at ss_cold and ff_hot not made on
+       the present core

@@ -52,7 +52,71 @@ against.
 
 ## 3 Results
 
-@RESULTS@
+The table gives every transistor row of the specification, and the project's own
+rows, with their figures per corner. All figures are from the schematic (SPICE
+netlists with junction areas and estimated wire loads, no layout) and come from
+`signoff run signoff/olavex.toml` in CI, whose last run took 3255 s (54 minutes)
+on this 8-core machine, from a clean clone with an empty HOME and with two
+design runs alongside for part of it. A row that is not met is listed in
+signoff/pending with its reason.
+
+In every run the IP's phases come from the bench: pulse sources at the phase
+contract's worst edges, driven through the clock generator's driver
+resistances. olavex_clkgen is a companion cell, signed off against the phase
+contract by its own bench (the clkgen rows below). The one run of the clock
+generator driving olavex (make sim-system) reached 77 us before it was ended,
+and gives no SNDR (design notes, section 4.7).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
+|---|---|---|---|---|---|---|
+| opamp DC gain (dB) | >= 55 | 56.7 | 54.7 | 51.1 | 56.9 | unmet |
+| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 152.2 | 185.0 | 191.6 | 157.4 | unmet |
+| opamp output common mode error (mV) | <= 40 | 36.8 | 55.0 | 73.3 | 109.3 | unmet |
+| same, 10 mismatch samples at tt (mV) | <= 40 | 28.4 to 68.0 | | | | unmet |
+| opamp phase margin (deg) | >= 45 | 63.9 | none | none | 62.4 | unmet (no figure at ss) |
+| opamp CMFB phase margin (deg) | >= 45 | 48.1 | none | none | 37.8 | unmet |
+| bias start-up (us) | <= 20 | 0 | 2.8 | 0 | 0 | met |
+| whole-modulator SNDR, -6 dBFS at 1.2525 MHz, bench settings (dB) | >= 62 | 53.2 | 55.7 | 50.5 | 58.2 | unmet |
+| same at reltol 1e-4, make accuracy outside CI (dB) | >= 62 | 66.6 | 73.6 | not run | not run | see the text |
+| same, bench settings, 3 mismatch samples at tt (dB) | >= 62 | 50.4, 53.1, 48.3 | | | | unmet |
+| power at tt, phase ports included (mW) | <= 1.2 | 0.818 | | | | met |
+| model against transistors (dB) | <= 0.5 | | | | | not built |
+| CPU time of one whole run (s), project row | <= 900 | 2052 | 2058 | 1698 | 2746 | unmet |
+| dout transitions beyond one a period, project row | 0 | 0 | 0 | 0 | 0 | met |
+| comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 0.98 / 1.24 | 1.70 / 2.13 | 1.63 / 2.07 | 0.66 / 0.83 | met |
+
+The whole-modulator figures come from the bench's fast simulator settings, which
+the accuracy run shows reading SNDR 13 to 18 dB low: the same bench at reltol
+1e-4 reads 66.6 dB at tt and 73.6 dB at ss_cold (design notes, section 4.6).
+doc/spectrum_tt_reference.png, made by benches/plot_spectrum.py from that run at
+tt, shows the notch around the tone. The opamp figures are the worst of both
+output stages in both filter networks (HPF1 at 10 uA and HPF2 at 4 uA of bias).
+A start-up of 0 us means that the bias current was already within 5 % when the
+supply passed 90 %. The modulator's power includes 0.067 mW that the phase
+sources deliver into the phase ports at tt. The clock generator draws a further
+86 uW at tt from its own supply.
+
+The clock generator's rows hold every line of the phase contract at each
+corner, with vdd and vddd also 0.24 V apart both ways (worst of the three
+cases).
+
+| Contract line | Limit | tt | ss_cold | ss_hot | ff_hot | State |
+|---|---|---|---|---|---|---|
+| non-overlap (ns) | >= 3 | 4.82 | 4.48 | 5.90 | 5.21 | met |
+| early phase ahead of its phase (ns) | >= 1 | 2.12 | 2.02 | 2.73 | 2.34 | met |
+| edges, 10 to 90 % (ns) | <= 1 | 0.50 | 0.67 | 0.71 | 0.36 | met |
+| complements (ns) | <= 0.5 | 0.12 | 0.16 | 0.17 | 0.09 | met |
+| release after its phase (ns) | 0 to 1.5 | 0.16 to 0.29 | 0.20 to 0.39 | 0.22 to 0.38 | 0.13 to 0.22 | met |
+| releases high through reset, reset state, path A first | all | yes | yes | yes | yes | met |
+| sel against clk (ns) | <= 2 | 0.75 | 1.12 | 1.07 | 0.62 | met |
+| rst ahead of the first pa (ns) | >= 3 | 4.86 | 4.54 | 5.95 | 5.25 | met |
+| systematic A-to-B skew (ps) | <= 10 | 1.26 | 1.87 | 2.05 | 0.63 | met |
+| random A-to-B skew, sigma of 10 samples at tt (ps) | <= 17.5 | 8.3 | | | | met |
+| settled levels, distance from a rail (mV) | <= 1 | 0.0001 | 0.00002 | 0.0001 | 0.005 | met |
+
+The loop itself was checked with its difference equations alone
+(benches/ideal_loop.py, no circuit): 72.2 dB SNDR in the 30 kHz band for the
+-6 dBFS bench tone, as doc/spectrum_ideal_loop.png shows.
 
 ## 4 Use
 

@@ -69,7 +69,7 @@ the clk pin's 1 ns edge, so both transmission gates of a flop were partly on
 together. Every node also carries a 10 Gohm shunt (rshunt). With the clock
 generator replaced by phase sources (a diagnostic run), the same circuit ran
 40 us at tt for three mismatch seeds without a stop. The plan then moved the
-clock generator out of the IP (Architecture, sections 3 and 4).
+clock generator out of the IP (Olavex architecture, sections 3 and 4).
 
 Second cause, found on bench phases: the stops did not end. Runs of olavex on
 bench phases still stopped about once in 20 to 300 clock edges, at reltol 3e-3
@@ -137,17 +137,21 @@ iterations.
 | first cut | clock generator inside, reltol 5e-4 | about 2.5 s a period (407 s for 160 samples) |
 | 1 | clock generator out of the IP, bench phases with coinciding edges (about 450 to 346 MOSFETs) | about 1.2 s a period at reltol 5e-4 and a 10 ns step limit |
 | 2 | gear, reltol 2e-3, abstol 1 nA, vntol 10 uV, KLU, 40 ns step limit, no supply decoupling at the bench, trtol 20 | 0.40 to 0.53 s a period, but a third of the comparator's decisions went against its input: a regeneration fell between two time points |
-| 3 | as 2 with trtol at its default of 7; start-up cut from 200 to 40 samples | 0.70 to 0.85 s a period, @CPU_TT@ |
+| 3 | as 2 with trtol at its default of 7; start-up cut from 200 to 40 samples | 0.70 to 0.85 s a period; 1734 s for the whole run at tt with the matched comparator (section 4.5) |
 | 4 | as 3 with the early-phase edges on the same breakpoints as the others (early = ramp) | no gain |
 | 5 | as 3 with abstol 10 nA and vntol 50 uV | 7 % less, not adopted |
 
-Best figure: @CPU_BEST@. The budget is missed by about @CPU_RATIO@ times, and
-the row modulator_cpu stays in signoff/pending. Analysis: with 354
-MOSFETs (346 before the comparator's strobe buffer) at about 4.6 us each, one Newton iteration costs about 1.6 ms, and a
-regeneration of either comparator and a release of any opamp stage needs a
-few tens of accepted points at each edge. Meeting 900 s needs about half the
-iterations, which the tolerances tried so far do not give without wrong
-decisions (attempt 2).
+Best figure: the present circuit took 1544 s at ss_hot, 1868 s at tt and 2694 s
+at ff_hot in the runs of section 4.5, and 1698 s, 2052 s and 2746 s in CI's run,
+with more runs alongside. That is 1.7 to 3 times the budget, and the row
+modulator_cpu stays in signoff/pending. Analysis: with 354 MOSFETs (346 before
+the comparator's strobe buffer) at about 4.6 us each, one Newton iteration costs
+about 1.6 ms, and a regeneration of either comparator and a release of any opamp
+stage need a few tens of accepted points at each edge. A segment that stops is
+run again whole, about 80 s at tt, and at ff_hot 20 of the 21 segments stopped
+once at reltol 2e-3. Meeting 900 s needs about half the iterations and far fewer
+stops, which the tolerances tried so far do not give without wrong decisions
+(attempt 2).
 
 ### 3.9 dout glitched at every second rising edge of clk
 
@@ -158,7 +162,8 @@ Fix: each path's bit passes a latch that closes on the edge where its bit is
 still held (path A's latch is transparent while sel is high, path B's while it
 is low), and the mux reads the closed latch. dout gains one clock of latency.
 The modulator bench counts every transition of dout beyond one a clock period
-(dout_extra_transitions, row dout_glitches): @GLITCH@.
+(dout_extra_transitions, row dout_glitches): none in any of the runs of
+section 4.5.
 
 ### 3.10 A tie-break in the comparator moved its threshold by about 0.2 V
 
@@ -187,15 +192,16 @@ Seen: in replays of the first core on copied phases whose releases ra and rb
 kept toggling through reset, path B held one decision after the release, with
 its second filter near 0.1 V of one sign, while path A's second filter reached
 1.2 V. With the releases held high through reset, both paths converted.
-Analysis: with the input at a path zero and its bit held at y, the difference
-equations of the architecture (section 2) have the fixed point v1 = -0.1875 y,
-v2 = 0.15 y, whose sign keeps y: a state at the path's z = +1, where both
-highpass filters have a gain of only 1/2, far from their resonance at z = -1.
-It is held only while the path's input is zero. Each path sees the 1.2525 MHz
-tone as a 2.5 kHz envelope, and the two envelopes are 90 degrees apart, so one
-path can see almost no input for tens of microseconds while the other sees its
-peak. A component at the resonance grows on the undamped resonator until it
-moves the state off the fixed point, so the path leaves it by itself.
+Analysis: with the input at a path zero and its bit held at y, the loop's
+difference equations (Olavex architecture, section 2, and benches/ideal_loop.py)
+have the fixed point v1 = -0.1875 y, v2 = 0.15 y, whose sign keeps y: a state at
+the path's z = +1, where both highpass filters have a gain of only 1/2, far from
+their resonance at z = -1. It is held only while the path's input is zero. Each
+path sees the 1.2525 MHz tone as a 2.5 kHz envelope, and the two envelopes are
+90 degrees apart, so one path can see almost no input for tens of microseconds
+while the other sees its peak. A component at the resonance grows on the
+undamped resonator until it moves the state off the fixed point, so the path
+leaves it by itself.
 The reset deck of section 4.4 was run on the present core with ra and rb
 toggling through reset (`signoff sim benches/design_runs.toml reset --corner tt
 --at toggle=1`, schematic). No path held one decision: in every case both
@@ -211,21 +217,24 @@ every corner (row clkgen_release_in_reset), so no change was made to the core.
 
 Cause: the first whole runs on bench phases read 48.6 dB SNDR at tt, 65.7 dB at
 ss_cold, 51.5 dB at ss_hot and 50.8 dB at ff_hot (the modulator bench of
-signoff/olavex.toml, schematic, before this fix). At tt a fifth of the
-decisions went against the sign of HPF2's output, and the third harmonic of the
-tone, aliased to 1.2425 MHz, stood only 52 dB below the tone. A probe run of 60 periods at tt
-showed why. The level shifter's plate falls at the end of p2 through its rppd
-(25 ns), and at the start of p1 HPF2's output first dips 0.25 V below ground
-as its stage turns on. Together they pulled the shifter's outputs 0.45 V below
-ground, where the clear switches, with their gates at 0 V, conducted from the
-source side. The held difference then differed from 2/3 of HPF2's output by
-52 mV rms at tt and 44 mV rms at ff_hot, but only 5.5 mV at ss_cold, where
-the threshold is highest.
-Fix: the plate's rppd is six times longer (500 kohm, 150 ns). In the same
-probe run the outputs now dip to -0.27 V at most, and the held difference
-follows HPF2's output within 0.4 mV rms at tt, 0.1 mV at ss_cold, 0.3 mV at
-ss_hot and 7 mV at ff_hot. The comparator's input common mode at its strobe
-moved from 35 mV to 205 mV at tt.
+signoff/olavex.toml, schematic, before this fix). At tt a fifth of the decisions
+went against the sign of HPF2's output, and a spur at 1.2425 MHz, where the
+tone's third harmonic aliases, stood only 52 dB below the tone. A probe run
+showed why (the modulator bench's deck for 60 periods with the level shifter's
+and comparator's nodes saved, a diagnostic run outside the project's benches).
+The level shifter's plate falls at the end of p2 through its rppd (25 ns), and
+at the start of p1 HPF2's output first dips 0.25 V below ground as its stage
+turns on. Together they pulled the shifter's outputs 0.45 V below ground, where
+the clear switches, with their gates at 0 V, conducted from the source side. The
+held difference then differed from 2/3 of HPF2's output by 52 mV rms at tt and
+44 mV rms at ff_hot, but only 5.5 mV at ss_cold, where the switches' threshold
+is highest.
+Fix: the plate's rppd is six times longer (500 kohm, 150 ns). In the same probe
+run the outputs now dip to -0.27 V at most, and the held difference follows
+HPF2's output within 0.4 mV rms at tt, 0.1 mV at ss_cold, 0.3 mV at ss_hot and
+7 mV at ff_hot. The comparator's input common mode at its strobe moved from 35 mV
+to 205 mV at tt. The probe runs used the bench's settings, whose error (section
+4.6) is far smaller than these differences of tens of millivolts.
 
 ### 3.13 Comparator decided during its strobe edge at ff_hot
 
@@ -242,10 +251,10 @@ comparator. In the same probe run the wrong decisions fell to two, at inputs of
 0.9 and 1.3 mV, and at tt to one at 7.6 mV. The whole run at ff_hot then had
 14 of its first 355 decisions against HPF2's output, none beyond 13 mV.
 
-## 4 Design runs outside CI
+## 4 Runs
 
-The runs below are make targets. Each figure names its run and is from the
-schematic.
+The runs below are benches of signoff/olavex.toml, which CI runs, or design
+runs behind make targets. Each figure names its run and is from the schematic.
 
 ### 4.1 Input branches (make input-branch)
 
@@ -295,14 +304,17 @@ pab and pbb, 550 ohm for ra and rb, 650 ohm for rst, 2 kohm for rstb and
 1.3 kohm for sel, and about 1.6 times that at the ss corners. The modulator and
 reset benches drive their phases through the tt values.
 
-### 4.3 Comparator (benches/comp.sp)
+### 4.3 Comparator (bench comp of signoff/olavex.toml)
 
-Driven through the level shifter with 7.5 mV at the shifter input (4.9 mV at the
-comparator), the comparator decided 0.97 ns (rising) and 1.22 ns (falling) after
-its hold input fell, at tt. Over 10 mismatch samples at tt its offset, referred
-to the shifter input, had a sigma of about 62 mV (one sample beyond the +-150 mV
-ramp, run before the hold input replaced the strobe inverter); the loop shapes
-it, but it is large and is not yet reduced.
+benches/comp.sp drives the level shifter with +7.5 mV and then -7.5 mV at its
+input (4.9 mV at the comparator) and times y from the end of p1. With the strobe
+buffer, `signoff sim signoff/olavex.toml comp` (schematic) gave 0.98 ns rising
+and 1.24 ns falling at tt, 1.70 and 2.13 ns at ss_cold, 1.63 and 2.07 ns at
+ss_hot, and 0.66 and 0.83 ns at ff_hot. The comparator's offset over mismatch
+was measured once, on an earlier comparator with a strobe inverter, with a
+sigma of about 62 mV referred to the shifter input. It has not been measured on
+the present comparator, and the mismatch runs of section 4.5 show that the two
+paths' offsets matter.
 
 ### 4.4 Reset and release (make reset)
 
@@ -346,7 +358,80 @@ Each line is the circuit after the fix named in it.
 |---|---|---|---|---|---|---|---|
 | matched comparator (section 3.10), SNDR (dB) | 48.6 | 65.7 | 51.5 | 50.8 | 50.2 | 46.3 | 52.2 |
 | slow level-shifter plate (section 3.12), SNDR (dB) | 53.7 | 60.6 | 50.5 | 48.4 | 52.2 | 45.6 | 53.7 |
-@V3ROWS@
+| comparator strobe buffer (section 3.13), SNDR (dB) | 53.2 | 55.7 | 50.5 | 58.2 | 50.4 | 53.1 | 48.3 |
+| same, image bins (dBc) | -61.2 | -63.1 | -57.5 | -67.0 | -57.6 | -58.6 | -50.6 |
+| same, power (mW) | 0.818 | 0.684 | 0.640 | 0.914 | 0.820 | 0.831 | 0.808 |
+| same, of which into the phase ports (mW) | 0.067 | 0.057 | 0.057 | 0.074 | 0.067 | 0.067 | 0.067 |
+| same, peak of HPF1 / HPF2 (V) | 0.36 / 0.28 | 0.35 / 0.26 | 0.36 / 0.25 | 0.34 / 0.24 | 0.35 / 0.27 | 0.36 / 0.27 | 0.35 / 0.26 |
+| same, segments run again | 2 | 2 | 0 | 20 | 6 | 6 | 4 |
+| same, CPU time (s) | 1868 | 1907 | 1544 | 2694 | 2027 | 2049 | 1981 |
 
-@V3TEXT@
+The last line is the present circuit, and CI's runs reproduce it. Power is met
+(0.818 mW at tt against 1.2 mW), dout never changed more than once a clock
+period, and no filter output came near the 0.5 V swing, but SNDR misses 62 dB
+everywhere at the bench's settings. The spectra show a spur at 1.2425 MHz (bin
+497, where the tone's third harmonic aliases) 53 to 58 dB below the tone at tt,
+ss_hot and in the mismatch samples, and a flat in-band floor of about -65 dB a
+bin relative to the tone at ss_cold. Over mismatch the image bins reach
+-50.6 dBc (sample 3), far above the -66 dBc that capacitor mismatch gives at
+2 sigma (Olavex architecture, section 2). The SNDR at ss_cold also fell over the
+three circuits (65.7, 60.6 and 55.7 dB), although each change made the
+comparator's input follow HPF2 more closely there, far beyond the ideal loop's
+1.9 dB scatter. The accuracy run of section 4.6 shows that most of this error
+is the simulator's: at reltol 1e-4 the same bench reads 66.6 dB at tt and
+73.6 dB at ss_cold. The mismatch samples and the hot corners have not been run
+at reltol 1e-4, and the paths' bit densities still differ by up to 11 % over
+mismatch (0.40 against 0.51 in sample 1), which shows the comparators' offsets.
 
+### 4.6 Accuracy of the bench's settings (make accuracy)
+
+`make accuracy` runs the modulator bench at its own settings (gear, reltol
+2e-3, abstol 1 nA, vntol 10 uV, KLU, 40 ns step limit) and at reltol 1e-4
+(abstol 1 pA, vntol 1 uV, 10 ns step limit), both in the same segments, at tt
+and at ss_cold, and benches/accuracy.py compares them. The table gives the
+runs of section 4.5 (present circuit) against the two reference runs of
+`signoff sim benches/design_runs.toml modulator_reference --corner tt,ss_cold`
+(schematic).
+
+| Figure | Limit | tt, bench | tt, 1e-4 | ss_cold, bench | ss_cold, 1e-4 |
+|---|---|---|---|---|---|
+| SNDR (dB) | within 3.8 dB | 53.2 | 66.6 | 55.7 | 73.6 |
+| fundamental (dBFS) | within 0.1 dB | -6.414 | -6.510 | -6.373 | -6.496 |
+| image bins (dBc) | within 3.8 dB | -61.2 | -75.8 | -63.1 | -85.2 |
+| power (mW) | within 1 % | 0.8183 | 0.8208 | 0.6838 | 0.6840 |
+| first bit that differs | | 0 | | 1 | |
+| CPU time (s) | | 1868 | 4776 | 1907 | 5056 |
+
+The bench's settings are not accurate enough. Power agrees within 0.3 % and the
+fundamental within 0.1 dB at tt (0.12 dB at ss_cold), but the bench reads SNDR
+13.4 dB low at tt and 17.9 dB low at ss_cold, and the image bins 14.6 and
+22.1 dB high. At reltol 1e-4 the spur at 1.2425 MHz and the flat floor of section 4.5
+are gone, and both corners meet 62 dB: the error that the bench reports is
+mostly the simulator's own. The states could not be compared at all. The first
+decision of each path after reset is made on equal inputs (section 3.10) and
+came out differently in the two runs, so every later state differs by a DAC
+step. The settings stay in CI for this cut because a run at reltol 1e-4 costs
+4776 to 5056 s, and the tran_sndr rows, the accuracy run and the CPU row stay in
+signoff/pending. A run of the bench at reltol 5e-4 (the block benches'
+tolerance) at tt was started to find a setting between the two: it read 59.0 dB
+SNDR and -66.6 dBc image bins in 2360 s with no segment run again, still 7.6 dB
+and 9.2 dB from the reference (fundamental within 0.02 dB, power within 0.15 %).
+This run used a copy of the bench with reltol 5e-4 and retries at 2.5e-4 and
+1e-4, outside the project. The error falls with reltol, but the 40 ns step
+limit, abstol and vntol also differ from the reference and have not been tried
+one at a time. Those are the next attempts, weighed against the CPU row.
+
+### 4.7 Companion clock generator driving olavex (make sim-system)
+
+`signoff sim benches/design_runs.toml modulator_companion --corner tt`
+(schematic) runs the modulator bench with olavex_clkgen making the phases from
+clk and rst_n, in segments of 20 periods with five settings to fall back on
+(reltol 2e-3 down to 1e-4). With 100-period segments it had stopped at 3.4 us
+at reltol 2e-3 and at 11.8 us at 1e-3. In 20-period segments it reached
+77.15 us, 380 samples after the release, in 66 minutes with the machine fully
+loaded, and every segment up to there finished at one of its settings. The run
+was then ended to free the machine for CI, so it gives no SNDR. Over its 340
+samples after start-up, 41.8 % of the bits were high, HPF1 peaked at 0.44 V
+and HPF2 at 0.50 V, against 0.36 V and 0.28 V on bench phases, and dout
+changed twice within one clock period once. A whole run would need about six
+hours at this rate.
