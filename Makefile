@@ -59,10 +59,11 @@ accuracy: build
 sim-system: build
 	signoff sim benches/design_runs.toml modulator_companion --corner tt
 
+# ss_cold and ff_hot with vddd 0.24 V away from vdd
 reset: build
-	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/design_runs.toml reset --corner $$corner --out build/reset/$$corner; \
-	done
+	signoff sim benches/design_runs.toml reset --corner tt --out build/reset/tt
+	signoff sim benches/design_runs.toml reset --corner ss_cold --at vddd=1.32 --out build/reset/ss_cold
+	signoff sim benches/design_runs.toml reset --corner ff_hot --at vddd=1.08 --out build/reset/ff_hot
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10

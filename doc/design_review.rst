@@ -66,9 +66,10 @@ that of the current tree.
      - in reset both stages are off and released, every state plate is
        grounded, release through two flops on clk
      - benches/reset.sp at ss_cold and ff_hot (make reset)
-     - built; on olavex at tt the residue of the burst is under 0.001 mV in
-       all three cases and every case converts (design notes, section 4.4);
-       ss_cold and ff_hot not run on the present core
+     - built; on olavex every case converts at tt, ss_cold and ff_hot, and
+       the residue is under 0.001 mV at tt; at ss_cold and ff_hot path B's
+       residue is not measured where its first bit, a decision on equal
+       inputs, differs between the runs (design notes, section 4.4)
    * - R7
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major
@@ -196,7 +197,6 @@ the current tree.
        path B first
      - benches/reset.sp (make reset); the clkgen rows clkgen_rst_lead,
        clkgen_first_sample_a and clkgen_release_in_reset
-     - built; at tt all three release cases convert and the burst leaves
-       under 0.001 mV (design notes, section 4.4); the clkgen reset rows met
-       at every corner; the reset runs at ss_cold and ff_hot not made on
-       the present core
+     - built; all three release cases convert at tt, ss_cold and ff_hot,
+       with a residue under 0.001 mV at tt (design notes, section 4.4); the
+       clkgen reset rows met at every corner

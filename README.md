@@ -87,14 +87,16 @@ and gives no SNDR (design notes, section 4.7).
 
 The whole-modulator figures come from the bench's fast simulator settings, which
 the accuracy run shows reading SNDR 13 to 18 dB low: the same bench at reltol
-1e-4 reads 66.6 dB at tt and 73.6 dB at ss_cold (design notes, section 4.6).
-doc/spectrum_tt_reference.png, made by benches/plot_spectrum.py from that run at
-tt, shows the notch around the tone. The opamp figures are the worst of both
-output stages in both filter networks (HPF1 at 10 uA and HPF2 at 4 uA of bias).
-A start-up of 0 us means that the bias current was already within 5 % when the
-supply passed 90 %. The modulator's power includes 0.067 mW that the phase
-sources deliver into the phase ports at tt. The clock generator draws a further
-86 uW at tt from its own supply.
+1e-4 reads 66.6 dB at tt and 73.6 dB at ss_cold (design notes, section 4.6). The
+bench's 40 ns step limit is the setting at fault: with a 10 ns limit a copy of
+the bench reads 74.1 dB at tt, faster than now, and that change is the next one
+for CI. doc/spectrum_tt_reference.png, made by benches/plot_spectrum.py from the
+reltol 1e-4 run at tt, shows the notch around the tone. The opamp figures are
+the worst of both output stages in both filter networks (HPF1 at 10 uA and HPF2
+at 4 uA of bias). A start-up of 0 us means that the bias current was already
+within 5 % when the supply passed 90 %. The modulator's power includes 0.067 mW
+that the phase sources deliver into the phase ports at tt. The clock generator
+draws a further 86 uW at tt from its own supply.
 
 The clock generator's rows hold every line of the phase contract at each
 corner, with vdd and vddd also 0.24 V apart both ways (worst of the three

@@ -140,6 +140,7 @@ iterations.
 | 3 | as 2 with trtol at its default of 7; start-up cut from 200 to 40 samples | 0.70 to 0.85 s a period; 1734 s for the whole run at tt with the matched comparator (section 4.5) |
 | 4 | as 3 with the early-phase edges on the same breakpoints as the others (early = ramp) | no gain |
 | 5 | as 3 with abstol 10 nA and vntol 50 uV | 7 % less, not adopted |
+| 6 | as 3 with a 10 ns step limit in place of 40 ns (a copy of the bench, section 4.6) | 1531 s at tt, against 1868 s, and SNDR 74.1 dB in place of 53.2 dB; not yet in CI |
 
 Best figure: the present circuit took 1544 s at ss_hot, 1868 s at tt and 2694 s
 at ff_hot in the runs of section 4.5, and 1698 s, 2052 s and 2746 s in CI's run,
@@ -336,8 +337,18 @@ clock edge. The run below is `signoff sim benches/design_runs.toml reset
 | pb first | 1, 1 | 0.0002 mV | 16, 17 | 0.34 V | 173 uA / 621 uA |
 
 Every case converted (both comparators toggled in the last 10 us), and no run
-had to be repeated at a tighter reltol. The runs at ss_cold and ff_hot with the supplies
-apart have not been made on the present core.
+had to be repeated at a tighter reltol. The same deck was then run at ss_cold
+with vddd at 1.32 V and at ff_hot with vddd at 1.08 V (`signoff sim
+benches/design_runs.toml reset --corner ss_cold --at vddd=1.32`, and the same
+for ff_hot with 1.08, schematic). Every case converted there too, peaks stayed
+under 0.33 V, and path A's residue was under 0.06 mV in every case. Path B's
+residue reached 0.30 to 0.32 V in three of the six cases (pb first at ss_cold,
+and both A-first cases at ff_hot), and in each of them path B's first bit
+differed between the run with the burst and the one without. That bit is a
+decision on equal inputs (section 3.10): path B's comparator is strobed when rst
+falls, while its level shifter is still cleared, so the two runs compare states
+one DAC step apart, and the residue of those cases is not measured. One run at
+ss_cold stopped once and was repeated at half the reltol.
 
 ### 4.5 Whole modulator (bench modulator of signoff/olavex.toml)
 
@@ -402,24 +413,42 @@ runs of section 4.5 (present circuit) against the two reference runs of
 | first bit that differs | | 0 | | 1 | |
 | CPU time (s) | | 1868 | 4776 | 1907 | 5056 |
 
-The bench's settings are not accurate enough. Power agrees within 0.3 % and the
-fundamental within 0.1 dB at tt (0.12 dB at ss_cold), but the bench reads SNDR
-13.4 dB low at tt and 17.9 dB low at ss_cold, and the image bins 14.6 and
-22.1 dB high. At reltol 1e-4 the spur at 1.2425 MHz and the flat floor of section 4.5
-are gone, and both corners meet 62 dB: the error that the bench reports is
-mostly the simulator's own. The states could not be compared at all. The first
-decision of each path after reset is made on equal inputs (section 3.10) and
-came out differently in the two runs, so every later state differs by a DAC
-step. The settings stay in CI for this cut because a run at reltol 1e-4 costs
-4776 to 5056 s, and the tran_sndr rows, the accuracy run and the CPU row stay in
-signoff/pending. A run of the bench at reltol 5e-4 (the block benches'
-tolerance) at tt was started to find a setting between the two: it read 59.0 dB
-SNDR and -66.6 dBc image bins in 2360 s with no segment run again, still 7.6 dB
-and 9.2 dB from the reference (fundamental within 0.02 dB, power within 0.15 %).
-This run used a copy of the bench with reltol 5e-4 and retries at 2.5e-4 and
-1e-4, outside the project. The error falls with reltol, but the 40 ns step
-limit, abstol and vntol also differ from the reference and have not been tried
-one at a time. Those are the next attempts, weighed against the CPU row.
+The bench's settings are not accurate enough. Power agrees within 0.3 % and
+the fundamental within 0.1 dB at tt (0.12 dB at ss_cold), but the bench reads
+SNDR 13.4 dB low at tt and 17.9 dB low at ss_cold, and the image bins 14.6 and
+22.1 dB high. At reltol 1e-4 the spur at 1.2425 MHz and the flat floor of
+section 4.5 are gone, and both corners meet 62 dB, so the error that the bench
+reports is mostly the simulator's own. The states could not be compared at
+all. The first decision of each path after reset is made on equal inputs
+(section 3.10) and came out differently in the two runs, so every later state
+differs by a DAC step.
+
+To find the setting at fault, the bench was run at tt with one setting changed
+at a time (copies of the bench outside the project, each with retries at half
+and a quarter of its reltol, one thread each, six runs side by side). The step
+limit is the one that matters.
+
+| reltol | abstol, vntol | Step limit | SNDR (dB) | Image bins (dBc) | Fundamental (dBFS) | Segments run again | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| 2e-3 | 1 nA, 10 uV | 40 ns (the bench) | 53.2 | -61.2 | -6.414 | 2 | 1868 |
+| 2e-3 | 1 pA, 1 uV | 40 ns | 53.5 | -62.9 | -6.418 | 2 | 1572 |
+| 1e-3 | 1 nA, 10 uV | 40 ns | 54.7 | -62.7 | -6.460 | 1 | 1729 |
+| 5e-4 | 1 nA, 10 uV | 40 ns | 59.0 | -66.6 | -6.492 | 0 | 2360 |
+| 5e-4 | 1 pA, 1 uV | 40 ns | 60.7 | -67.9 | -6.509 | 0 | 2153 |
+| 2e-3 | 1 nA, 10 uV | 10 ns | 74.1 | -87.5 | -6.526 | 1 | 1531 |
+| 5e-4 | 1 nA, 10 uV | 10 ns | 73.3 | -83.1 | -6.521 | 0 | 2056 |
+| 1e-4 | 1 pA, 1 uV | 10 ns (the reference) | 66.6 | -75.8 | -6.510 | 0 | 4776 |
+
+With a 10 ns step limit the bench's own tolerances read the fundamental within
+0.02 dB of the reference and SNDR above 62 dB, and at reltol 2e-3 the run is
+also the fastest of all. Their SNDR and image bins differ from the reference by
+7.5 dB and 11.7 dB in the other direction, beyond the 3.8 dB that the accuracy
+run allows. Every one of these runs took a different first bit from the
+reference, so their records are different trajectories, and the ideal loop's
+own SNDR spans 7.3 dB over runs that differ by a 1e-4 dB change of level, so
+the comparison cannot yet tell scatter from error. The bench in CI still has
+the 40 ns limit. Moving it to 10 ns, and making the first decision after reset
+a defined one so that the states can be compared, are the next steps.
 
 ### 4.7 Companion clock generator driving olavex (make sim-system)
 
