@@ -42,7 +42,8 @@ RAMP        = 1.25e-9
 
 # Driver resistance of each phase output of the clock generator (ohms), as
 # its bench prints it at tt (driver_* figures: the 10 to 90 % edge into the
-# port's load over 2.2 times the load), rounded up
+# port's load over 2.2 times the load), rounded up. benches/reset.sp uses the
+# same values.
 DRIVER = {
     "pa": 300, "pab": 20, "pb": 300, "pbb": 20,
     "pae": 300, "pbe": 300,

@@ -83,6 +83,8 @@ rinn    inn_s   vinn    100
 * Each port sums a run before reset (ten slots), a run after it, and its
 * reset level. With toggle set, ra and rb keep their rhythm through reset in
 * place of their reset level.
+* Each port's series resistor is the clock generator's driver resistance at
+* tt, as in the DRIVER table of benches/modulator.py; change both together.
 
 * pa and pab
 vpa1    pa_s    pa_1    pulse(0 {vdd} {t1+gap-ramp/2} {ramp} {ramp} {width} {2*period} 10)
