@@ -55,10 +55,9 @@ against.
 The table gives every transistor row of the specification, and the project's own
 rows, with their figures per corner. All figures are from the schematic (SPICE
 netlists with junction areas and estimated wire loads, no layout) and come from
-`signoff run signoff/olavex.toml` in CI, whose last run took 3255 s (54 minutes)
-on this 8-core machine, from a clean clone with an empty HOME and with two
-design runs alongside for part of it. A row that is not met is listed in
-signoff/pending with its reason.
+`signoff run signoff/olavex.toml` in CI, whose last run took 2218 s (37 minutes)
+on this 8-core machine, from a clean clone with an empty HOME and nothing else
+running. A row that is not met is listed in signoff/pending with its reason.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -81,7 +80,7 @@ and gives no SNDR (design notes, section 4.7).
 | same, bench settings, 3 mismatch samples at tt (dB) | >= 62 | 50.4, 53.1, 48.3 | | | | unmet |
 | power at tt, phase ports included (mW) | <= 1.2 | 0.818 | | | | met |
 | model against transistors (dB) | <= 0.5 | | | | | not built |
-| CPU time of one whole run (s), project row | <= 900 | 2052 | 2058 | 1698 | 2746 | unmet |
+| CPU time of one whole run (s), project row | <= 900 | 1476 | 1514 | 1216 | 2137 | unmet |
 | dout transitions beyond one a period, project row | 0 | 0 | 0 | 0 | 0 | met |
 | comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 0.98 / 1.24 | 1.70 / 2.13 | 1.63 / 2.07 | 0.66 / 0.83 | met |
 

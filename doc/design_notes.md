@@ -143,16 +143,16 @@ iterations.
 | 6 | as 3 with a 10 ns step limit in place of 40 ns (a copy of the bench, section 4.6) | 1531 s at tt, against 1868 s, and SNDR 74.1 dB in place of 53.2 dB; not yet in CI |
 
 Best figure: the present circuit took 1544 s at ss_hot, 1868 s at tt and 2694 s
-at ff_hot in the runs of section 4.5, and 1698 s, 2052 s and 2746 s in CI's run,
-with more runs alongside. That is 1.7 to 3 times the budget, and the row
-modulator_cpu stays in signoff/pending. Analysis: with 354 MOSFETs (346 before
-the comparator's strobe buffer) at about 4.6 us each, one Newton iteration costs
-about 1.6 ms, and a regeneration of either comparator and a release of any opamp
-stage need a few tens of accepted points at each edge. A segment that stops is
-run again whole, about 80 s at tt, and at ff_hot 20 of the 21 segments stopped
-once at reltol 2e-3. Meeting 900 s needs about half the iterations and far fewer
-stops, which the tolerances tried so far do not give without wrong decisions
-(attempt 2).
+at ff_hot in the runs of section 4.5, and 1216 s, 1476 s and 2137 s in the last
+CI run, with only CI's own runs alongside. That is 1.7 to 3 times the budget,
+and the row modulator_cpu stays in signoff/pending. Analysis: with 354 MOSFETs
+(346 before the comparator's strobe buffer) at about 4.6 us each, one Newton
+iteration costs about 1.6 ms, and a regeneration of either comparator and a
+release of any opamp stage need a few tens of accepted points at each edge. A
+segment that stops is run again whole, about 80 s at tt, and at ff_hot 20 of the
+21 segments stopped once at reltol 2e-3. Meeting 900 s needs about half the
+iterations and far fewer stops, which the tolerances tried so far do not give
+without wrong decisions (attempt 2).
 
 ### 3.9 dout glitched at every second rising edge of clk
 
