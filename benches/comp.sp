@@ -41,7 +41,7 @@ xls    hp hn cp cn p2e p2 vdd vss olavex_lshift
 vhold  holds  0  pulse(0 {vdd} {half} {edge} {edge} {half-gap-edge}       {period})
 rhold  holds  hold   100
 xlhold hold   0  cparasitic c=50f
-xcmp   cp cn hold rst p2b y yb dp dn vdd vss olavex_comp
+xcmp   cp cn hold rst p2b p1b y yb dp dn vdd vss olavex_comp
 xldp   dp     0  cparasitic c=200f
 xldn   dn     0  cparasitic c=200f
 xly    y      0  cparasitic c=10f

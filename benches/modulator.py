@@ -58,7 +58,7 @@ PORTS = ["pa", "pab", "pb", "pbb", "pae", "pbe", "ra", "rb", "rst", "rstb", "sel
 # its default: at 20 a comparator's regeneration fell between two time points
 # and a third of the decisions went against the input.
 FAST  = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-5 klu"
-STEP  = 40e-9
+STEP  = 10e-9
 RETRY = [(FAST, STEP), (FAST.replace("2e-3", "1e-3"), STEP), (FAST.replace("2e-3", "5e-4"), STEP)]
 
 # The reference of the accuracy run: the block benches' tolerances at reltol 1e-4

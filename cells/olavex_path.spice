@@ -14,7 +14,7 @@ xh2  c1p c1n vrefp vrefn p1 p1b p2 p2b p2e rel1 rel2 rst dp dn ib2
 
 * quantiser
 xls  v2p v2n lp ln p2e p2 vdd vss olavex_lshift
-xcmp lp ln rel2 rst p2b y yb dp dn vdd vss olavex_comp
+xcmp lp ln rel2 rst p2b p1b y yb dp dn vdd vss olavex_comp
 
 * wire load estimates
 xwy   y   vss cparasitic c=20f

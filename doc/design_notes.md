@@ -183,8 +183,8 @@ input.
 Fix: the reset devices match again (0.3 um), and the comparator bench is a
 bench of signoff/olavex.toml with two rows (comp_decide_rise and
 comp_decide_fall), which fail when a +-7.5 mV input gives no decision. The
-first bit of each path after reset is again a decision on equal inputs. The
-matched layout of the regeneration nodes is a requirement of the comparator's
+first bit of each path after reset was again a decision on equal inputs, until
+the fix of section 3.14. The matched layout of the regeneration nodes is a requirement of the comparator's
 layout.
 
 ### 3.11 A path held one decision after a reset with toggling releases
@@ -251,6 +251,32 @@ Fix: two inverters (0.3/0.6 um and 0.6/1.2 um) sharpen the strobe inside the
 comparator. In the same probe run the wrong decisions fell to two, at inputs of
 0.9 and 1.3 mV, and at tt to one at 7.6 mV. The whole run at ff_hot then had
 14 of its first 355 decisions against HPF2's output, none beyond 13 mV.
+
+### 3.14 The first decision of each path after reset was made on equal inputs
+
+Seen: two runs of the same bench at different tolerances began with different
+bits, so the accuracy run could compare no states, and the reset deck compared
+path B's states one DAC step apart in three of its six cases at ss_cold and
+ff_hot (section 4.4).
+Cause: two decisions on equal inputs. The release of rst lowers both releases
+while both phases are low and the level shifters are still cleared, so each
+comparator was strobed once on equal inputs and set its latch to a random bit.
+And in reset the DAC plates already sat at the cleared bit, since en (the
+other path's phase complement) is high there, so path A's first phase moved no
+DAC charge, its second filter stayed at zero and its first real decision was
+again made on equal inputs. The loop's difference equations (benches/ideal_loop.py)
+instead start from the low bit, which the DAC applies in each path's first
+phase.
+Fix: an armed node in each comparator, discharged by rst and charged through
+a 0.3 um PMOS by the path's own phase complement. Until the path's first phase
+after reset it holds the strobe high (the strobe buffer's second stage is now a
+NAND with it) and the DAC plates neutral (the DAC gates are NAND3 of en, armed
+and the bit). Eight MOSFETs a path, 370 in olavex. In the first 8 periods of
+the tt run of section 4.5, both paths' second filters read -0.160 V after their
+first phase, the ideal loop's 0.4 times the low bit of -0.4 V, and the first
+five bits on dout are those of the ideal loop. The comparator bench reads its
+decision 0.18 ns slower at ss_cold (1.88 ns rising against 1.70 ns), within
+the row's 3 ns.
 
 ## 4 Runs
 
