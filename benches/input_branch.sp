@@ -25,8 +25,8 @@ rp2e    c2e     p2e     50
 * path A
 xrap    inp  aap  0    rppd w=6.5u l=66u
 xran    inn  aan  0    rppd w=6.5u l=66u
-xsaap   aap  p1   0    0    sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsaan   aan  p1   0    0    sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsaap   aap  p1   0    0    sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xsaan   aan  p1   0    0    sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 xcap    bap  aap  cap_cmim w=52.9u l=52.9u
 xcan    ban  aan  cap_cmim w=52.9u l=52.9u
 xsbap   bap  p2e  0    0    sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -41,8 +41,8 @@ xwban   ban  0    cparasitic c=25f
 * path B
 xrbp    inp  abp  0    rppd w=6.5u l=66u
 xrbn    inn  abn  0    rppd w=6.5u l=66u
-xsabp   abp  p1   0    0    sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsabn   abn  p1   0    0    sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsabp   abp  p1   0    0    sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xsabn   abn  p1   0    0    sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 xcbp    bbp  abp  cap_cmim w=52.9u l=52.9u
 xcbn    bbn  abn  cap_cmim w=52.9u l=52.9u
 xsbbp   bbp  p2e  0    0    sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -8,8 +8,8 @@
 xbi  ib1a ib1b ib2a ib2b vdd vss olavex_bias
 
 * path A computes in pa, path B in pb
-xpa  vinp vinn vrefp vrefn pa pab pb pbb pbe rb ra rst ib1a ib2a ya vdd vss olavex_path
-xpb  vinp vinn vrefp vrefn pb pbb pa pab pae ra rb rst ib1b ib2b yb vdd vss olavex_path
+xpa  vinp vinn vrefp vrefn pa pab pae pb pbb pbe rb ra rst ib1a ib2a ya vdd vss olavex_path
+xpb  vinp vinn vrefp vrefn pb pbb pbe pa pab pae ra rb rst ib1b ib2b yb vdd vss olavex_path
 
 * output
 xmx  ya yb sel rstb dout vddd vss olavex_outmux

@@ -1,7 +1,7 @@
 ********************************************************************************
 * olavex_hpf1.spice : first highpass filter, switched-RC input
 ********************************************************************************
-.subckt olavex_hpf1 inp inn vrefp vrefn p1 p1b p2 p2b p2e rel1 rel2 rst dp dn ib
+.subckt olavex_hpf1 inp inn vrefp vrefn p1 p1b p1e p2 p2b p2e rel1 rel2 rst dp dn ib
 + o1p o1n o2p o2n vdd vss
 
 * switched-RC input
@@ -10,8 +10,11 @@
 xrp     inp  ap  vss  rppd w=6.5u l=66u
 xrn     inn  an  vss  rppd w=6.5u l=66u
 * transfer: a to ground in p1, 0.2 mA from the source
-xsap    ap   p1  vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsan    an   p1  vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 12 um for about 17 ohm: at the end of the transfer a sits at the source
+* current times this switch, a part of the input 200 ns after its sample,
+* and the two paths' switch mismatch turned that part into a path mismatch
+xsap    ap   p1  vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xsan    an   p1  vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 * sampling capacitors and their top-plate switches
 * Cin 4.2 pF: 1 % / sqrt(2800 um^2) for the path-gain image
@@ -20,8 +23,14 @@ xcinn   bn   an   cap_cmim w=52.9u l=52.9u
 * early ground switch: its opening is the sampling instant, 8 um for 25 ohm
 xsbp    bp   p2e  vss  vss  sg13_lv_nmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xsbn    bn   p2e  vss  vss  sg13_lv_nmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xsxp    bp   rel2 xp   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsxn    bn   rel2 xn   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* to the virtual ground on the early phase: it opens 1 ns before the ground
+* switch of a, so the current that charges a from the source after the
+* transfer never reaches the virtual ground. On the release it opened when the
+* release fell, with the stage already off, and the charge taken depended on
+* the release's delay behind its phase (1e-3 of gain for 11 ps). In reset the
+* early phases are high, so bp still clears the virtual ground.
+xsxp    bp   p1e  xp   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsxn    bn   p1e  xn   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * common-mode charge compensation
 * 3.3 pF, free plate on p2b: cancels the input and DAC common-mode charge and

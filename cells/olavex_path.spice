@@ -1,11 +1,11 @@
 ********************************************************************************
 * olavex_path.spice : one path, two filters and the quantiser
 ********************************************************************************
-.subckt olavex_path vinp vinn vrefp vrefn p1 p1b p2 p2b p2e rel1 rel2 rst ib1 ib2
+.subckt olavex_path vinp vinn vrefp vrefn p1 p1b p1e p2 p2b p2e rel1 rel2 rst ib1 ib2
 + y vdd vss
 
 * first filter
-xh1  vinp vinn vrefp vrefn p1 p1b p2 p2b p2e rel1 rel2 rst dp dn ib1
+xh1  vinp vinn vrefp vrefn p1 p1b p1e p2 p2b p2e rel1 rel2 rst dp dn ib1
 +    v1p v1n c1p c1n vdd vss olavex_hpf1
 
 * second filter, fed by the first one's copy outputs

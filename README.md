@@ -42,7 +42,7 @@ against.
 |---|---|---|
 | vinp, vinn | input | IF input, common mode VDD/2, full scale +-0.4 V differential |
 | pa, pab, pb, pbb | input | non-overlapping path phases at 2.5 MHz and their complements |
-| pae, pbe | input | early phases, whose falling edges are the sampling instants |
+| pae, pbe | input | early phases: their falling edges are the sampling instants, and each ends its path's first-filter transfer 1 ns ahead of the phase |
 | ra, rb | input | output-stage releases, high through reset |
 | rst, rstb | input | reset, high clears the filter states and the latches |
 | sel | input | output mux select |
@@ -75,22 +75,24 @@ and gives no SNDR (design notes, section 4.7).
 | opamp phase margin (deg) | >= 45 | 63.9 | none | none | 62.4 | unmet (no figure at ss) |
 | opamp CMFB phase margin (deg) | >= 45 | 48.1 | none | none | 37.8 | unmet |
 | bias start-up (us) | <= 20 | 0 | 2.8 | 0 | 0 | met |
-| whole-modulator SNDR, -6 dBFS at 1.2525 MHz, bench settings (dB) | >= 62 | 53.2 | 55.7 | 50.5 | 58.2 | unmet |
-| same at reltol 1e-4, make accuracy outside CI (dB) | >= 62 | 66.6 | 73.6 | not run | not run | see the text |
-| same, bench settings, 3 mismatch samples at tt (dB) | >= 62 | 50.4, 53.1, 48.3 | | | | unmet |
-| power at tt, phase ports included (mW) | <= 1.2 | 0.818 | | | | met |
+| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 68.1 | 63.0 | 58.5 | 61.9 | unmet at ss_hot and ff_hot |
+| same at reltol 1e-4, make accuracy outside CI, circuit before the HPF1 switch change (dB) | >= 62 | 68.9 | 71.4 | not run | not run | see the text |
+| same, 3 mismatch samples at tt (dB) | >= 62 | 62.1, 65.8, 68.1 | | | | met |
+| power at tt, phase ports included (mW) | <= 1.2 | 0.820 | | | | met |
 | model against transistors (dB) | <= 0.5 | | | | | not built |
-| CPU time of one whole run (s), project row | <= 900 | 1476 | 1514 | 1216 | 2137 | unmet |
+| CPU time of one whole run (s), project row | <= 900 | 1571 | 1930 | 1444 | 1890 | unmet |
 | dout transitions beyond one a period, project row | 0 | 0 | 0 | 0 | 0 | met |
-| comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 0.98 / 1.24 | 1.70 / 2.13 | 1.63 / 2.07 | 0.66 / 0.83 | met |
+| comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 1.05 / 1.25 | 1.88 / 2.15 | 1.73 / 2.08 | 0.66 / 0.84 | met |
 
-The whole-modulator figures come from the bench's fast simulator settings, which
-the accuracy run shows reading SNDR 13 to 18 dB low: the same bench at reltol
-1e-4 reads 66.6 dB at tt and 73.6 dB at ss_cold (design notes, section 4.6). The
-bench's 40 ns step limit is the setting at fault: with a 10 ns limit a copy of
-the bench reads 74.1 dB at tt, faster than now, and that change is the next one
-for CI. doc/spectrum_tt_reference.png, made by benches/plot_spectrum.py from the
-reltol 1e-4 run at tt, shows the notch around the tone. The opamp figures are
+The whole-modulator figures come from the bench's simulator settings (gear,
+reltol 2e-3, 10 ns step limit), which the accuracy run compares with reltol
+1e-4: SNDR within 2.7 dB at tt and 2.9 dB at ss_cold, the fundamental within
+0.04 dB and power within 0.2 %, while the image bins differ by up to 6.0 dB and
+the states at ss_cold drift apart over 71 samples, so that run stays open
+(design notes, section 4.6). ss_hot is the corner where the opamp misses its
+gain and settling rows. doc/spectrum_tt_reference.png, made by
+benches/plot_spectrum.py from an earlier reltol 1e-4 run at tt (the circuit of
+design notes, section 3.13), shows the notch around the tone. The opamp figures are
 the worst of both output stages in both filter networks (HPF1 at 10 uA and HPF2
 at 4 uA of bias). A start-up of 0 us means that the bias current was already
 within 5 % when the supply passed 90 %. The modulator's power includes 0.067 mW

@@ -274,9 +274,45 @@ NAND with it) and the DAC plates neutral (the DAC gates are NAND3 of en, armed
 and the bit). Eight MOSFETs a path, 370 in olavex. In the first 8 periods of
 the tt run of section 4.5, both paths' second filters read -0.160 V after their
 first phase, the ideal loop's 0.4 times the low bit of -0.4 V, and the first
-five bits on dout are those of the ideal loop. The comparator bench reads its
+four bits on dout are those of benches/ideal_loop.py for the bench's tone (the
+fifth differs). The comparator bench reads its
 decision 0.18 ns slower at ss_cold (1.88 ns rising against 1.70 ns), within
 the row's 3 ns.
+
+### 3.15 The first filter's charge depended on switch timing, a path mismatch
+
+Seen: with the fix of section 3.14 and a 10 ns step limit, the three mismatch
+samples at tt read 59.9, 62.3 and 64.0 dB, with the image (bin 499) at -60.1,
+-63.2 and -69.4 dBc against the tone, while the nominal run read 71.6 dB with
+the image at -84.1 dBc. A least-squares fit of each path's recorded
+first-filter states to the loop's difference equation (a probe script
+outside the project, on the states that the bench writes) gave the two paths'
+input-to-DAC ratios 0.4 to 0.9 thousandths apart and their input phases 0.8 to
+1.5 mrad apart, about 190 ps of skew, where the input branches alone had shown
+9.4 ps (section 4.1).
+Cause: two things in the transfer phase of HPF1. The top plate bp reached the
+virtual ground through a switch on the release, which falls with or after the
+phase, so bp stayed on the virtual ground after the ground switch of the
+resistor side had opened, and the source's current through the 2.65 kohm
+resistor then pushed charge into the virtual ground, 1e-3 of the sample for
+every 11 ps of delay between the two switches; the switches' mismatch made that
+delay differ between the paths. And at the end of the transfer the resistor
+side sat at the source current times the 4 um ground switch (about 1.8 % of
+the input, 200 ns after the sample), so that switch's mismatch added a
+quadrature part. A probe deck of the two input branches alone (outside the
+project, five mismatch draws at tt) showed each of the three switches worth 0.3
+to 0.5 thousandths of path gain.
+Fix: bp reaches the virtual ground on the path's early phase (pae for path A),
+which opens 1 ns before the resistor side's ground switch, so the current that
+recharges the resistor side never reaches the virtual ground; in reset the
+early phases are high, so bp still clears the virtual ground. The resistor
+side's ground switch is 12 um (about 17 ohm). HPF1 gains the port p1e, which
+olavex_path passes on. In the runs of section 4.5 the samples then read 62.1,
+65.8 and 68.1 dB with the image at -63.0, -68.9 and -69.4 dBc, and the fit
+gave ratios 0.55 to 0.95 thousandths apart and phases 0.09 to 0.51 mrad apart.
+Sample 1 meets 62 dB by 0.13 dB, and its image is still 8 dB above what the
+first filter's fitted ratio explains, so a part of the path mismatch is not
+yet found.
 
 ## 4 Runs
 
@@ -295,6 +331,10 @@ against the 35 ps budget of the input branches (row input_skew of that
 configuration, met). The first deck, which read the held charge after the
 transfer phase had begun, gave a sigma of 713 ps from switch mismatch; the charge
 is now read before the transfer.
+After the switch change of section 3.15 (12 um ground switch on the resistor
+side) the same run read 12.19 to 12.21 ns in the ten samples and an A-to-B delay
+of -10.4 to +24.1 ps, sigma 9.45 ps. This deck holds the charge before the
+transfer phase, so it does not see the transfer-phase effects of section 3.15.
 
 ### 4.2 Companion clock generator (bench clkgen of signoff/olavex.toml)
 
@@ -423,12 +463,42 @@ mismatch (0.40 against 0.51 in sample 1), which shows the comparators' offsets.
 ### 4.6 Accuracy of the bench's settings (make accuracy)
 
 `make accuracy` runs the modulator bench at its own settings (gear, reltol
-2e-3, abstol 1 nA, vntol 10 uV, KLU, 40 ns step limit) and at reltol 1e-4
+2e-3, abstol 1 nA, vntol 10 uV, KLU, 10 ns step limit) and at reltol 1e-4
 (abstol 1 pA, vntol 1 uV, 10 ns step limit), both in the same segments, at tt
-and at ss_cold, and benches/accuracy.py compares them. The table gives the
-runs of section 4.5 (present circuit) against the two reference runs of
-`signoff sim benches/design_runs.toml modulator_reference --corner tt,ss_cold`
-(schematic).
+and at ss_cold, and benches/accuracy.py compares them. The present comparison
+is of the circuit with the armed comparator (section 3.14) and before the
+switch change of section 3.15: the bench runs are those of `signoff sim
+signoff/olavex.toml modulator` on that circuit (section 4.5), the references
+are `signoff sim benches/design_runs.toml modulator_reference --corner
+tt,ss_cold` on the same circuit (schematic), with other runs alongside. The
+accuracy run was not repeated after section 3.15, which changes two switches
+of HPF1 and none of the simulator's settings.
+
+| Figure | Limit | tt, bench | tt, 1e-4 | ss_cold, bench | ss_cold, 1e-4 | Result |
+|---|---|---|---|---|---|---|
+| SNDR (dB) | within 3.8 dB | 71.6 | 68.9 | 68.5 | 71.4 | met (2.7 and 2.9 dB) |
+| fundamental (dBFS) | within 0.1 dB | -6.525 | -6.510 | -6.462 | -6.496 | met (0.015 and 0.034 dB) |
+| image bins (dBc) | within 3.8 dB | -84.1 | -78.5 | -75.5 | -81.5 | missed (5.6 and 6.0 dB) |
+| power (mW) | within 1 % | 0.8194 | 0.8208 | 0.6838 | 0.6840 | met (0.17 and 0.03 %) |
+| first bit that differs | | 4 | | 72 | | |
+| largest state difference before it (mV) | within 1 mV | 0.26 | | 58.2 | | met at tt, missed at ss_cold |
+| CPU time (s) | | 1934 | 3837 | 1512 | 4021 | |
+
+With the 10 ns step limit the bench reads SNDR within the record's scatter of
+the reference, the fundamental within 0.04 dB and power within 0.2 %, at half
+the reference's CPU time or less. Two figures miss. The image bins differ by
+5.6 and 6.0 dB, in opposite directions at the two corners; at -75 to -84 dBc
+they hold the in-band noise of two bins, not an image, so their own scatter is
+larger than SNDR's, but the limit of 3.8 dB stands and the row stays open.
+At ss_cold the two runs keep the same bits for 71 samples, while the filter
+states drift apart: 0.7 mV after the first sample, 2.1 mV after the third, 4 mV
+after 40 samples and 58 mV just before the first bit that differs. The
+resonators hold their errors (their poles sit at z = -1), so a small error a
+period at the bench's tolerances adds up. At tt the first bit differs at the
+fifth sample, with the states 0.26 mV apart before it.
+
+The earlier comparison, with the 40 ns step limit and the comparator of
+section 3.10, is kept below.
 
 | Figure | Limit | tt, bench | tt, 1e-4 | ss_cold, bench | ss_cold, 1e-4 |
 |---|---|---|---|---|---|
@@ -439,15 +509,12 @@ runs of section 4.5 (present circuit) against the two reference runs of
 | first bit that differs | | 0 | | 1 | |
 | CPU time (s) | | 1868 | 4776 | 1907 | 5056 |
 
-The bench's settings are not accurate enough. Power agrees within 0.3 % and
-the fundamental within 0.1 dB at tt (0.12 dB at ss_cold), but the bench reads
-SNDR 13.4 dB low at tt and 17.9 dB low at ss_cold, and the image bins 14.6 and
-22.1 dB high. At reltol 1e-4 the spur at 1.2425 MHz and the flat floor of
-section 4.5 are gone, and both corners meet 62 dB, so the error that the bench
-reports is mostly the simulator's own. The states could not be compared at
-all. The first decision of each path after reset is made on equal inputs
-(section 3.10) and came out differently in the two runs, so every later state
-differs by a DAC step.
+Those settings were not accurate enough. Power agreed within 0.3 % and the
+fundamental within 0.1 dB at tt (0.12 dB at ss_cold), but the bench read SNDR
+13.4 dB low at tt and 17.9 dB low at ss_cold, and the image bins 14.6 and
+22.1 dB high. The states could not be compared: the first decision of each path
+after reset was made on equal inputs (section 3.10) and came out differently
+in the two runs.
 
 To find the setting at fault, the bench was run at tt with one setting changed
 at a time (copies of the bench outside the project, each with retries at half
@@ -472,9 +539,8 @@ also the fastest of all. Their SNDR and image bins differ from the reference by
 run allows. Every one of these runs took a different first bit from the
 reference, so their records are different trajectories, and the ideal loop's
 own SNDR spans 7.3 dB over runs that differ by a 1e-4 dB change of level, so
-the comparison cannot yet tell scatter from error. The bench in CI still has
-the 40 ns limit. Moving it to 10 ns, and making the first decision after reset
-a defined one so that the states can be compared, are the next steps.
+the comparison could not tell scatter from error. The bench now has the 10 ns
+limit, and the first decision after reset is a defined one (section 3.14).
 
 ### 4.7 Companion clock generator driving olavex (make sim-system)
 
