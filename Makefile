@@ -60,10 +60,14 @@ sim-system: build
 	signoff sim benches/design_runs.toml modulator_companion --corner tt
 
 # ss_cold and ff_hot with vddd 0.24 V away from vdd
+# signoff reports a stopped first attempt even where the deck's own repeat at
+# a tighter reltol finished, so every corner runs and the status comes last.
 reset: build
-	signoff sim benches/design_runs.toml reset --corner tt --out build/reset/tt
-	signoff sim benches/design_runs.toml reset --corner ss_cold --at vddd=1.32 --out build/reset/ss_cold
-	signoff sim benches/design_runs.toml reset --corner ff_hot --at vddd=1.08 --out build/reset/ff_hot
+	@status=0; \
+	signoff sim benches/design_runs.toml reset --corner tt --out build/reset/tt || status=1; \
+	signoff sim benches/design_runs.toml reset --corner ss_cold --at vddd=1.32 --out build/reset/ss_cold || status=1; \
+	signoff sim benches/design_runs.toml reset --corner ff_hot --at vddd=1.08 --out build/reset/ff_hot || status=1; \
+	exit $$status
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10

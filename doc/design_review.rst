@@ -50,15 +50,16 @@ that of the current tree.
      - major
      - tau at most 15 ns, rppd of at least 350 um^2
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
-       sigma 9.4 ps, tau 12.2 ns at tt; tran_sndr_mismatch
-     - built; tran_sndr_mismatch measured in CI and unmet (design notes,
-       section 4.5)
+       sigma 9.45 ps, tau 12.2 ns at tt; tran_sndr_mismatch
+     - built; tran_sndr_mismatch met (62.1, 65.8 and 68.1 dB) after the
+       first filter's transfer switches stopped adding a path mismatch
+       (design notes, sections 3.15 and 4.5)
    * - R5
      - the error budget lacked quantization and image terms
      - major
      - Cin 4.2 pF, Cdac1 1.68 pF, budget recomputed to 63.4 dB
      - tran_sndr_mismatch; model_sndr_mismatch with the model
-     - sizes built; both rows pending
+     - sizes built; tran_sndr_mismatch met, model_sndr_mismatch pending
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
        live outputs
@@ -155,9 +156,10 @@ the current tree.
        what the phase sources deliver into the phase ports
      - the modulator bench in signoff/olavex.toml, every corner and three
        mismatch samples; the clkgen bench rows
-     - built; power met at tt (0.818 mW with the phase ports); tran_sndr
-       and tran_sndr_mismatch measured in CI and unmet (design notes,
-       section 4.5)
+     - built; power met at tt (0.820 mW with the phase ports) and
+       tran_sndr_mismatch met (62.1, 65.8 and 68.1 dB); tran_sndr met at tt
+       and ss_cold, unmet at ss_hot (58.5 dB) and ff_hot (61.9 dB) (design
+       notes, section 4.5)
    * - P2
      - the plan's own run times (19 to 26 minutes a run at tt) miss the
        15-minute budget before the slowest corner and the other runs
@@ -165,8 +167,8 @@ the current tree.
      - no clock generator inside, coinciding phase edges, settings for speed
        shown accurate, fewer start-up samples; a time-out a run
      - the modulator bench prints cpu_s; README records CI's wall time
-     - unmet: 1544 to 2694 s a run against 900 s (design notes, section
-       3.8)
+     - unmet: 1444 to 1930 s a run against 900 s after seven recorded
+       attempts (design notes, section 3.8)
    * - P3
      - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
      - major
@@ -174,9 +176,11 @@ the current tree.
        at the slowest corner: fundamental, SNDR, image bins, power, and the
        filter states up to the first bit that differs
      - make accuracy (benches/accuracy.py)
-     - built, unmet: the bench's settings read SNDR 13.4 dB low at tt and
-       17.9 dB low at ss_cold against reltol 1e-4, and no state is compared
-       because the first bit after reset differs (design notes, section 4.6)
+     - built, unmet: with a 10 ns step limit the bench's settings read SNDR
+       within 2.9 dB, the fundamental within 0.04 dB and power within 0.2 %
+       of reltol 1e-4, but the image bins up to 6.0 dB apart and, at
+       ss_cold, states 58 mV apart after 71 samples with the same bits
+       (design notes, section 4.6)
    * - P4
      - the phase contract left out the complements, releases, reset and
        select, bounded skew only at tt and named no bench
@@ -197,6 +201,6 @@ the current tree.
        path B first
      - benches/reset.sp (make reset); the clkgen rows clkgen_rst_lead,
        clkgen_first_sample_a and clkgen_release_in_reset
-     - built; all three release cases convert at tt, ss_cold and ff_hot,
-       with a residue under 0.001 mV at tt (design notes, section 4.4); the
-       clkgen reset rows met at every corner
+     - built; all three release cases convert at tt, ss_cold and ff_hot
+       with the same first bits, with a residue under 0.26 mV (design notes,
+       section 4.4); the clkgen reset rows met at every corner

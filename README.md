@@ -55,22 +55,23 @@ against.
 The table gives every transistor row of the specification, and the project's own
 rows, with their figures per corner. All figures are from the schematic (SPICE
 netlists with junction areas and estimated wire loads, no layout) and come from
-`signoff run signoff/olavex.toml` in CI, whose last run took 2218 s (37 minutes)
-on this 8-core machine, from a clean clone with an empty HOME and nothing else
-running. A row that is not met is listed in signoff/pending with its reason.
+`signoff run signoff/olavex.toml` in CI, whose last run took 2530 s (42 minutes)
+on this 8-core machine, from a clean clone with an empty HOME, with one
+design run alongside for its first minutes. A row that is not met is listed in signoff/pending with its reason.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
 resistances. olavex_clkgen is a companion cell, signed off against the phase
 contract by its own bench (the clkgen rows below). The one run of the clock
-generator driving olavex (make sim-system) reached 77 us before it was ended,
+generator driving olavex (make sim-system), made on the circuit before the
+armed comparator and the HPF1 switch change, reached 77 us before it was ended,
 and gives no SNDR (design notes, section 4.7).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| opamp DC gain (dB) | >= 55 | 56.7 | 54.7 | 51.1 | 56.9 | unmet |
-| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 152.2 | 185.0 | 191.6 | 157.4 | unmet |
-| opamp output common mode error (mV) | <= 40 | 36.8 | 55.0 | 73.3 | 109.3 | unmet |
+| opamp DC gain (dB) | >= 55 | 56.7 | 53.9 | 47.8 | 57.0 | unmet |
+| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 169.1 | 184.1 | 193.1 | 157.9 | unmet |
+| opamp output common mode error (mV) | <= 40 | 36.8 | 55.4 | 73.7 | 109.4 | unmet |
 | same, 10 mismatch samples at tt (mV) | <= 40 | 28.4 to 68.0 | | | | unmet |
 | opamp phase margin (deg) | >= 45 | 63.9 | none | none | 62.4 | unmet (no figure at ss) |
 | opamp CMFB phase margin (deg) | >= 45 | 48.1 | none | none | 37.8 | unmet |
@@ -80,7 +81,7 @@ and gives no SNDR (design notes, section 4.7).
 | same, 3 mismatch samples at tt (dB) | >= 62 | 62.1, 65.8, 68.1 | | | | met |
 | power at tt, phase ports included (mW) | <= 1.2 | 0.820 | | | | met |
 | model against transistors (dB) | <= 0.5 | | | | | not built |
-| CPU time of one whole run (s), project row | <= 900 | 1571 | 1930 | 1444 | 1890 | unmet |
+| CPU time of one whole run (s), project row | <= 900 | 2147 | 2423 | 1829 | 2353 | unmet |
 | dout transitions beyond one a period, project row | 0 | 0 | 0 | 0 | 0 | met |
 | comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 1.05 / 1.25 | 1.88 / 2.15 | 1.73 / 2.08 | 0.66 / 0.84 | met |
 
@@ -90,9 +91,9 @@ reltol 2e-3, 10 ns step limit), which the accuracy run compares with reltol
 0.04 dB and power within 0.2 %, while the image bins differ by up to 6.0 dB and
 the states at ss_cold drift apart over 71 samples, so that run stays open
 (design notes, section 4.6). ss_hot is the corner where the opamp misses its
-gain and settling rows. doc/spectrum_tt_reference.png, made by
-benches/plot_spectrum.py from an earlier reltol 1e-4 run at tt (the circuit of
-design notes, section 3.13), shows the notch around the tone. The opamp figures are
+gain and settling rows. doc/spectrum_tt.png, made by
+benches/plot_spectrum.py (the command of `make sim`) from the tt run of design
+notes, section 4.5, on the present circuit, shows the notch around the tone. The opamp figures are
 the worst of both output stages in both filter networks (HPF1 at 10 uA and HPF2
 at 4 uA of bias). A start-up of 0 us means that the bias current was already
 within 5 % when the supply passed 90 %. The modulator's power includes 0.067 mW

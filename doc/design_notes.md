@@ -140,19 +140,20 @@ iterations.
 | 3 | as 2 with trtol at its default of 7; start-up cut from 200 to 40 samples | 0.70 to 0.85 s a period; 1734 s for the whole run at tt with the matched comparator (section 4.5) |
 | 4 | as 3 with the early-phase edges on the same breakpoints as the others (early = ramp) | no gain |
 | 5 | as 3 with abstol 10 nA and vntol 50 uV | 7 % less, not adopted |
-| 6 | as 3 with a 10 ns step limit in place of 40 ns (a copy of the bench, section 4.6) | 1531 s at tt, against 1868 s, and SNDR 74.1 dB in place of 53.2 dB; not yet in CI |
+| 6 | as 3 with a 10 ns step limit in place of 40 ns (a copy of the bench, section 4.6) | 1531 s at tt, against 1868 s, and SNDR 74.1 dB in place of 53.2 dB |
+| 7 | the 10 ns step limit in the bench, with the armed comparator (370 MOSFETs, section 3.14) and the HPF1 switches of section 3.15 | 1444 s at ss_hot to 1930 s at ss_cold (1571 s at tt) in the runs of section 4.5 |
 
-Best figure: the present circuit took 1544 s at ss_hot, 1868 s at tt and 2694 s
-at ff_hot in the runs of section 4.5, and 1216 s, 1476 s and 2137 s in the last
-CI run, with only CI's own runs alongside. That is 1.7 to 3 times the budget,
-and the row modulator_cpu stays in signoff/pending. Analysis: with 354 MOSFETs
-(346 before the comparator's strobe buffer) at about 4.6 us each, one Newton
-iteration costs about 1.6 ms, and a regeneration of either comparator and a
-release of any opamp stage need a few tens of accepted points at each edge. A
-segment that stops is run again whole, about 80 s at tt, and at ff_hot 20 of the
-21 segments stopped once at reltol 2e-3. Meeting 900 s needs about half the
-iterations and far fewer stops, which the tolerances tried so far do not give
-without wrong decisions (attempt 2).
+Best figure: the present circuit took 1444 s at ss_hot, 1571 s at tt, 1890 s
+at ff_hot and 1930 s at ss_cold in the runs of section 4.5 (attempt 7), with
+other runs alongside. That is 1.6 to 2.1 times the budget, and the row
+modulator_cpu stays in signoff/pending. Analysis: with 370 MOSFETs at about
+4.6 us each, one Newton iteration costs about 1.7 ms, and a regeneration of
+either comparator and a release of any opamp stage need a few tens of accepted
+points at each edge. A segment that stops is run again whole, about 70 s at
+tt, and at ff_hot 10 of the 21 segments stopped once at reltol 2e-3. Meeting
+900 s needs about half the iterations and far fewer stops, which the tolerances
+tried so far do not give without wrong decisions (attempt 2) or a loss of
+accuracy (section 4.6).
 
 ### 3.9 dout glitched at every second rising edge of clk
 
@@ -313,6 +314,14 @@ gave ratios 0.55 to 0.95 thousandths apart and phases 0.09 to 0.51 mrad apart.
 Sample 1 meets 62 dB by 0.13 dB, and its image is still 8 dB above what the
 first filter's fitted ratio explains, so a part of the path mismatch is not
 yet found.
+The opamp benches (opamp_dc, opamp_step) drive HPF1 and gained a p1e source,
+an early copy of their p1. In the CI run on this circuit they read the gain at
+53.9 dB at ss_cold and 47.8 dB at ss_hot (54.7 and 51.1 dB before) and the
+settling at 169.1 ns at tt (152.2 ns before), while tt's and ff_hot's gain did
+not move. The opamp is unchanged, so the benches' reading depends on which
+capacitors hang on the virtual ground at the instant they read it; these rows
+were unmet before and stay in signoff/pending, and the cause is not yet
+analysed.
 
 ## 4 Runs
 
@@ -393,28 +402,39 @@ without the burst and once with it, and the four filter outputs are compared at
 their first active phase after the release. The cases are rst falling 3 ns
 before pa rises (the contract's latest release), rst falling one period earlier
 with pb's slot left empty, and pb running first, as after a missed or extra
-clock edge. The run below is `signoff sim benches/design_runs.toml reset
---corner tt` (schematic).
+clock edge. The runs below are `make reset` on the present circuit (section
+3.15): `signoff sim benches/design_runs.toml reset --corner tt`, then ss_cold
+with vddd at 1.32 V and ff_hot with vddd at 1.08 V (`--at vddd=1.32` and
+`--at vddd=1.08`), schematic. A run that ngspice stops is repeated inside the
+deck at half and then a quarter of reltol; signoff reports the stop of the
+first attempt, so make stopped after ss_cold and the ff_hot run was started by
+hand with the same command; make reset now runs every corner and fails at the
+end.
 
-| Case | First bits A, B | Largest residue of the burst | Toggles of A, B in 20 us | Largest filter output after release | Supply current in reset / running |
+| Corner, case | First bits A, B (clean / burst) | Largest residue of the burst | Toggles of A, B in 20 us | Largest filter output after release | Supply current in reset / running |
 |---|---|---|---|---|---|
-| latest release | 0, 0 | 0.0003 mV | 15, 16 | 0.30 V | 173 uA / 621 uA |
-| one period earlier | 0, 0 | 0.0004 mV | 17, 16 | 0.31 V | 173 uA / 621 uA |
-| pb first | 1, 1 | 0.0002 mV | 16, 17 | 0.34 V | 173 uA / 621 uA |
+| tt, latest release | 0, 0 / 0, 0 | 0.0003 mV | 17, 16 | 0.28 V | 173 uA / 621 uA |
+| tt, one period earlier | 0, 0 / 0, 0 | 0.0004 mV | 18, 16 | 0.29 V | 173 uA / 621 uA |
+| tt, pb first | 0, 0 / 0, 0 | 0.0004 mV | 16, 17 | 0.28 V | 173 uA / 621 uA |
+| ss_cold, latest release | 0, 0 / 0, 0 | 0.0003 mV | 19, 16 | 0.32 V | 172 uA / 587 uA |
+| ss_cold, one period earlier | 0, 0 / 0, 0 | 0.21 mV (burst run at half reltol) | 18, 18 | 0.27 V | 172 uA / 587 uA |
+| ss_cold, pb first | 0, 0 / 0, 0 | 0.0004 mV | 16, 19 | 0.32 V | 172 uA / 587 uA |
+| ff_hot, latest release | 0, 0 / 0, 0 | 0.25 mV (burst run at half reltol) | 17, 16 | 0.29 V | 174 uA / 634 uA |
+| ff_hot, one period earlier | 0, 0 / 0, 0 | 0.25 mV (burst run at half reltol) | 16, 16 | 0.30 V | 174 uA / 634 uA |
+| ff_hot, pb first | 0, 0 / 0, 0 | 0.0004 mV | 17, 17 | 0.33 V | 174 uA / 634 uA |
 
-Every case converted (both comparators toggled in the last 10 us), and no run
-had to be repeated at a tighter reltol. The same deck was then run at ss_cold
-with vddd at 1.32 V and at ff_hot with vddd at 1.08 V (`signoff sim
-benches/design_runs.toml reset --corner ss_cold --at vddd=1.32`, and the same
-for ff_hot with 1.08, schematic). Every case converted there too, peaks stayed
-under 0.33 V, and path A's residue was under 0.06 mV in every case. Path B's
-residue reached 0.30 to 0.32 V in three of the six cases (pb first at ss_cold,
-and both A-first cases at ff_hot), and in each of them path B's first bit
-differed between the run with the burst and the one without. That bit is a
-decision on equal inputs (section 3.10): path B's comparator is strobed when rst
-falls, while its level shifter is still cleared, so the two runs compare states
-one DAC step apart, and the residue of those cases is not measured. One run at
-ss_cold stopped once and was repeated at half the reltol.
+Every case converted (both comparators toggled at least seven times in the last
+10 us), and every first bit is the cleared latch's low bit, in the clean run
+and after the burst alike, so the armed comparator (section 3.14) gives the
+same start in every case. The residue is under 0.001 mV wherever both runs
+finished at the same reltol; where the burst run was repeated at half the
+reltol it is 0.21 to 0.25 mV, the tolerance's own difference, against the
+0.4 V of one DAC step.
+
+Before the fix of section 3.14 the same deck at ss_cold and ff_hot gave path B
+residues of 0.30 to 0.32 V in three of six cases, because path B's first bit,
+a decision on equal inputs, differed between the runs with and without the
+burst.
 
 ### 4.5 Whole modulator (bench modulator of signoff/olavex.toml)
 
@@ -442,23 +462,44 @@ Each line is the circuit after the fix named in it.
 | same, peak of HPF1 / HPF2 (V) | 0.36 / 0.28 | 0.35 / 0.26 | 0.36 / 0.25 | 0.34 / 0.24 | 0.35 / 0.27 | 0.36 / 0.27 | 0.35 / 0.26 |
 | same, segments run again | 2 | 2 | 0 | 20 | 6 | 6 | 4 |
 | same, CPU time (s) | 1868 | 1907 | 1544 | 2694 | 2027 | 2049 | 1981 |
+| armed comparator, 10 ns step limit (sections 3.14 and 4.6), SNDR (dB) | 71.6 | 68.5 | 57.0 | 63.7 | 59.9 | 62.3 | 64.0 |
+| same, image bins (dBc) | -84.1 | -75.5 | -65.1 | -75.0 | -60.4 | -63.1 | -66.4 |
+| same, segments run again | 6 | 1 | 0 | 18 | 4 | 3 | 2 |
+| same, CPU time (s) | 1934 | 1512 | 1272 | 2488 | 1692 | 1671 | 1600 |
+| HPF1 switches (section 3.15), SNDR (dB) | 68.1 | 63.0 | 58.5 | 61.9 | 62.1 | 65.8 | 68.1 |
+| same, fundamental (dBFS) | -6.566 | -6.510 | -6.482 | -6.788 | -6.574 | -6.559 | -6.567 |
+| same, image bins (dBc) | -81.3 | -72.8 | -67.1 | -67.3 | -63.0 | -68.9 | -69.4 |
+| same, power (mW) | 0.820 | 0.684 | 0.640 | 0.916 | 0.824 | 0.827 | 0.811 |
+| same, of which into the phase ports (mW) | 0.067 | 0.057 | 0.057 | 0.074 | 0.067 | 0.067 | 0.066 |
+| same, peak of HPF1 / HPF2 (V) | 0.35 / 0.27 | 0.35 / 0.27 | 0.36 / 0.26 | 0.33 / 0.28 | 0.35 / 0.27 | 0.39 / 0.33 | 0.34 / 0.27 |
+| same, segments run again | 3 | 5 | 2 | 10 | 2 | 3 | 1 |
+| same, CPU time (s) | 1571 | 1930 | 1444 | 1890 | 1470 | 1589 | 1461 |
 
-The last line is the present circuit, and CI's runs reproduce it. Power is met
-(0.818 mW at tt against 1.2 mW), dout never changed more than once a clock
-period, and no filter output came near the 0.5 V swing, but SNDR misses 62 dB
-everywhere at the bench's settings. The spectra show a spur at 1.2425 MHz (bin
-497, where the tone's third harmonic aliases) 53 to 58 dB below the tone at tt,
-ss_hot and in the mismatch samples, and a flat in-band floor of about -65 dB a
-bin relative to the tone at ss_cold. Over mismatch the image bins reach
--50.6 dBc (sample 3), far above the -66 dBc that capacitor mismatch gives at
-2 sigma (Olavex architecture, section 2). The SNDR at ss_cold also fell over the
-three circuits (65.7, 60.6 and 55.7 dB), although each change made the
-comparator's input follow HPF2 more closely there, far beyond the ideal loop's
-1.9 dB scatter. The accuracy run of section 4.6 shows that most of this error
-is the simulator's: at reltol 1e-4 the same bench reads 66.6 dB at tt and
-73.6 dB at ss_cold. The mismatch samples and the hot corners have not been run
-at reltol 1e-4, and the paths' bit densities still differ by up to 11 % over
-mismatch (0.40 against 0.51 in sample 1), which shows the comparators' offsets.
+The first three circuits ran with a 40 ns step limit, the last two with 10 ns.
+The armed-comparator runs were seven side by side with the two reference runs
+of section 4.6 alongside (nine on eight cores); of the last circuit, tt and the
+samples ran four side by side with the reference runs, and ss_cold, ss_hot and
+ff_hot three side by side with the reset runs of section 4.4.
+
+The last circuit is the present one. Power is met (0.820 mW at tt against
+1.2 mW), dout never changed more than once a clock period, no filter output
+came near the 0.5 V swing, and the three mismatch samples meet 62 dB (62.1,
+65.8 and 68.1 dB), sample 1 by only 0.13 dB. SNDR misses at ss_hot (58.5 dB),
+the corner where the opamp misses its gain (51.1 dB) and settling (191.6 ns)
+rows, and at ff_hot (61.9 dB), where the fundamental reads 0.28 dB below tt's
+and ten of the 21 segments ran again at a tighter reltol. The switch change
+of section 3.15 cost 3.5 dB at tt and 5.5 dB at ss_cold against the
+armed-comparator runs (71.6 and 68.5 dB); the ideal loop's own SNDR spans
+7.3 dB over runs that differ by a 1e-4 dB change of level, so a single run at
+each corner cannot separate that from scatter, and the image bins, the figure
+the change aimed at, fell by 2.6 to 5.8 dB in the three samples.
+The spectra of the earlier circuits showed a spur at 1.2425 MHz (bin 497, where
+the tone's third harmonic aliases) 53 to 58 dB below the tone. In the present
+runs it is 78 dB below the tone at tt, but 66 dB below at ss_cold and 61 dB
+below at ss_hot, which points at the opamp's gain and settling at the slow
+corners; at ff_hot the largest error bins are 499 and 503 at 66 and 65 dB below
+the tone (Hann window, bins relative to the tone's three bins, from each run's
+dout.txt).
 
 ### 4.6 Accuracy of the bench's settings (make accuracy)
 
@@ -545,7 +586,8 @@ limit, and the first decision after reset is a defined one (section 3.14).
 ### 4.7 Companion clock generator driving olavex (make sim-system)
 
 `signoff sim benches/design_runs.toml modulator_companion --corner tt`
-(schematic) runs the modulator bench with olavex_clkgen making the phases from
+(schematic, on the circuit of section 3.13, before the changes of sections
+3.14 and 3.15, and with the 40 ns step limit; not repeated since) runs the modulator bench with olavex_clkgen making the phases from
 clk and rst_n, in segments of 20 periods with five settings to fall back on
 (reltol 2e-3 down to 1e-4). With 100-period segments it had stopped at 3.4 us
 at reltol 2e-3 and at 11.8 us at 1e-3. In 20-period segments it reached
