@@ -35,13 +35,9 @@ vp1     p1s 0 pwl(
 + 3801n {vdd}  3996n {vdd}  3997n 0)
 rp1     p1s p1 100
 * early copy of p1: high in reset like p2e, then falls 2 ns ahead of p1
-vp1e    p1es 0 pwl(
-+ 0n {vdd}  795n {vdd}  796n 0  1000n 0  1001n {vdd}  1194n {vdd}
-+ 1195n 0  1400n 0  1401n {vdd}  1594n {vdd}  1595n 0  1800n 0
-+ 1801n {vdd}  1994n {vdd}  1995n 0  2200n 0  2201n {vdd}  2394n {vdd}
-+ 2395n 0  2600n 0  2601n {vdd}  2794n {vdd}  2795n 0  3000n 0
-+ 3001n {vdd}  3194n {vdd}  3195n 0  3400n 0  3401n {vdd}  3594n {vdd}
-+ 3595n 0  3800n 0  3801n {vdd}  3994n {vdd}  3995n 0)
+* (a reset level in series with the running pulse)
+vp1er   p1es p1eh pwl(0 {vdd} 795n {vdd} 796n 0)
+vp1e    p1eh 0 pulse(0 {vdd} 1000n 1n 1n 193n 400n 8)
 rp1e    p1es p1e 100
 vp2     p2s 0 pwl(
 + 0n 0  800n 0  801n {vdd}  996n {vdd}  997n 0  1200n 0

@@ -167,8 +167,9 @@ the current tree.
      - no clock generator inside, coinciding phase edges, settings for speed
        shown accurate, fewer start-up samples; a time-out a run
      - the modulator bench prints cpu_s; README records CI's wall time
-     - unmet: 1444 to 1930 s a run against 900 s after seven recorded
-       attempts (design notes, section 3.8)
+     - unmet: 1444 to 1930 s a run in design runs and 1829 to 2423 s in
+       CI, against 900 s, after seven recorded attempts (design notes,
+       section 3.8)
    * - P3
      - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
      - major

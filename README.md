@@ -42,7 +42,7 @@ against.
 |---|---|---|
 | vinp, vinn | input | IF input, common mode VDD/2, full scale +-0.4 V differential |
 | pa, pab, pb, pbb | input | non-overlapping path phases at 2.5 MHz and their complements |
-| pae, pbe | input | early phases: their falling edges are the sampling instants, and each ends its path's first-filter transfer 1 ns ahead of the phase |
+| pae, pbe | input | early phases: their falling edges are the sampling instants, and each ends its path's first-filter transfer at least 1 ns ahead of the phase |
 | ra, rb | input | output-stage releases, high through reset |
 | rst, rstb | input | reset, high clears the filter states and the latches |
 | sel | input | output mux select |
@@ -55,7 +55,7 @@ against.
 The table gives every transistor row of the specification, and the project's own
 rows, with their figures per corner. All figures are from the schematic (SPICE
 netlists with junction areas and estimated wire loads, no layout) and come from
-`signoff run signoff/olavex.toml` in CI, whose last run took 2530 s (42 minutes)
+`signoff run signoff/olavex.toml` in CI, whose run of commit ab0a389 took 2530 s (42 minutes)
 on this 8-core machine, from a clean clone with an empty HOME, with one
 design run alongside for its first minutes. A row that is not met is listed in signoff/pending with its reason.
 

@@ -319,9 +319,11 @@ an early copy of their p1. In the CI run on this circuit they read the gain at
 53.9 dB at ss_cold and 47.8 dB at ss_hot (54.7 and 51.1 dB before) and the
 settling at 169.1 ns at tt (152.2 ns before), while tt's and ff_hot's gain did
 not move. The opamp is unchanged, so the benches' reading depends on which
-capacitors hang on the virtual ground at the instant they read it; these rows
-were unmet before and stay in signoff/pending, and the cause is not yet
-analysed.
+capacitors hang on the virtual ground at the instant they read it. Both
+benches read stage 1 at 1195 ns and each 400 ns after, the instant at which
+their p1e ends its fall, so the reading now takes in the top-plate switch's
+turn-off; whether the state held after p1 falls moves as well has not been
+checked. These rows were unmet before and stay in signoff/pending.
 
 ## 4 Runs
 
