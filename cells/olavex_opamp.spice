@@ -37,10 +37,10 @@ xmc2    cmfb2   sense2  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.
 
 * output devices
 * NMOS at 4 x the first-stage diodes, PMOS at 20 x its gate diode
-xmn1p   o1p     firstp  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmn1n   o1n     firstn  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp1p   o1p     gate1p  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmn1p   o1p     firstp  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmn1n   o1n     firstn  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp1p   o1p     gate1p  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * level shifter
 * the source current cancels most of the sinks, so the small diode carries
@@ -89,10 +89,10 @@ xcg1    sense1  vss     cap_cmim w=16.33u l=16.33u
 ********************************************************************************
 
 * output devices
-xmn2p   o2p     firstp  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmn2n   o2n     firstn  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp2p   o2p     gate2p  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp2n   o2n     gate2n  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmn2p   o2p     firstp  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmn2n   o2n     firstn  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp2p   o2p     gate2p  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp2n   o2n     gate2n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * level shifter
 xmq2p   gate2p  gate2p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
