@@ -52,11 +52,11 @@ xms1p   gate1p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.6
 xms1n   gate1n  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
 xml1p   sink1p  firstn  foot1   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xml1n   sink1n  firstp  foot1   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=9.2u   l=1u     ng=2  as=3.128p ad=3.128p ps=19.08u pd=19.08u
-xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=9.2u   l=1u     ng=2  as=3.128p ad=3.128p ps=19.08u pd=19.08u
+xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
+xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
 xmh1p   gate1p  casc    sink1p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh1n   gate1n  casc    sink1n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable
 * an open footing cuts every sink, so the sources pull both gates to vdd and
@@ -101,11 +101,11 @@ xms2p   gate2p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.6
 xms2n   gate2n  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
 xml2p   sink2p  firstn  foot2   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xml2n   sink2n  firstp  foot2   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=9.2u   l=1u     ng=2  as=3.128p ad=3.128p ps=19.08u pd=19.08u
-xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=9.2u   l=1u     ng=2  as=3.128p ad=3.128p ps=19.08u pd=19.08u
+xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
+xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
 xmh2p   gate2p  casc    sink2p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh2n   gate2n  casc    sink2n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
