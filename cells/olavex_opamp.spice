@@ -65,8 +65,8 @@ xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.7
 
 * release switches
 * narrow on purpose: a slow release lets the other stage hold the virtual ground
-xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * stacked, because the sense node dips about 0.4 V below ground at turn-on and
 * a single switch would conduct from its source side and lose the stored charge
 xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -111,8 +111,8 @@ xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.3
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * release switches
-xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmr2s   sense2  rel2    stack2  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr2t   stack2  rel2    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
