@@ -180,312 +180,216 @@ rhs22   hs22     xop22.sense2 50meg
 vcs22   cs22     0        dc 0 ac 0
 ccs22   cs22     xop22.sense2 1e-18
 
-*-------------------------------------------------------------------------------
-* Measurement
-*-------------------------------------------------------------------------------
 .control
 set num_threads=1
 option reltol=1e-4
+
+*-------------------------------------------------------------------------------
+* Stages and their networks
+*-------------------------------------------------------------------------------
+* feedback and other virtual-ground capacitance of each stage, pF
+set ids    = ( 11 12 21 22 )
+set senses = ( sense1 sense2 sense1 sense2 )
+set names  = ( hpf1_stage1 hpf1_stage2 hpf2_stage1 hpf2_stage2 )
+compose cf values 11.2 11.2 2.0 2.0
+compose cx values 18.5 11.2 3.79 2.0
+
+* kept in the constant plot, so that they outlive the transient
+setplot const
+let cmtran = vector(4)*0
+let stran = vector(4)*0
+let hold = vector(4)*0
+let failed = 0
+let i = 0
+let trims = 0
+let done = 0
+let worst = 0
+let pm_worst = 1e9
+let cm_pm_worst = 1e9
+
+*-------------------------------------------------------------------------------
+* Transient, read at the end of the fourth active phase
+*-------------------------------------------------------------------------------
 save all
 tran 0.5n 1596n
-set failed = 0
-set pm_worst = 1e9
-set cm_pm_worst = 1e9
-* end of the fourth active phase
-* hpf1 stage 1
-meas tran x11p_end find v(x11p) at=1594n
-meas tran x11n_end find v(x11n) at=1594n
-meas tran s11_end find v(xop11.sense1) at=1594n
-meas tran cm11_end find v(o11p) at=1594n
-meas tran cmn11_end find v(o11n) at=1594n
-let cm11_tran = (cm11_end + cmn11_end)/2
-let hx11p = ((11.2+18.5)*x11p_end - 11.2*cmn11_end)/18.5
-let hx11n = ((11.2+18.5)*x11n_end - 11.2*cm11_end)/18.5
-let hs11 = 3*s11_end - cm11_end - cmn11_end
-set cm11_tran = "$&cm11_tran"
-alter vhx11p dc = $&hx11p
-alter vhx11n dc = $&hx11n
-alter vhs11 dc = $&hs11
-* hpf1 stage 2
-meas tran x12p_end find v(x12p) at=1594n
-meas tran x12n_end find v(x12n) at=1594n
-meas tran s12_end find v(xop12.sense2) at=1594n
-meas tran cm12_end find v(o12p) at=1594n
-meas tran cmn12_end find v(o12n) at=1594n
-let cm12_tran = (cm12_end + cmn12_end)/2
-let hx12p = ((11.2+11.2)*x12p_end - 11.2*cmn12_end)/11.2
-let hx12n = ((11.2+11.2)*x12n_end - 11.2*cm12_end)/11.2
-let hs12 = 3*s12_end - cm12_end - cmn12_end
-set cm12_tran = "$&cm12_tran"
-alter vhx12p dc = $&hx12p
-alter vhx12n dc = $&hx12n
-alter vhs12 dc = $&hs12
-* hpf2 stage 1
-meas tran x21p_end find v(x21p) at=1594n
-meas tran x21n_end find v(x21n) at=1594n
-meas tran s21_end find v(xop21.sense1) at=1594n
-meas tran cm21_end find v(o21p) at=1594n
-meas tran cmn21_end find v(o21n) at=1594n
-let cm21_tran = (cm21_end + cmn21_end)/2
-let hx21p = ((2.0+3.79)*x21p_end - 2.0*cmn21_end)/3.79
-let hx21n = ((2.0+3.79)*x21n_end - 2.0*cm21_end)/3.79
-let hs21 = 3*s21_end - cm21_end - cmn21_end
-set cm21_tran = "$&cm21_tran"
-alter vhx21p dc = $&hx21p
-alter vhx21n dc = $&hx21n
-alter vhs21 dc = $&hs21
-* hpf2 stage 2
-meas tran x22p_end find v(x22p) at=1594n
-meas tran x22n_end find v(x22n) at=1594n
-meas tran s22_end find v(xop22.sense2) at=1594n
-meas tran cm22_end find v(o22p) at=1594n
-meas tran cmn22_end find v(o22n) at=1594n
-let cm22_tran = (cm22_end + cmn22_end)/2
-let hx22p = ((2.0+2.0)*x22p_end - 2.0*cmn22_end)/2.0
-let hx22n = ((2.0+2.0)*x22n_end - 2.0*cm22_end)/2.0
-let hs22 = 3*s22_end - cm22_end - cmn22_end
-set cm22_tran = "$&cm22_tran"
-alter vhx22p dc = $&hx22p
-alter vhx22n dc = $&hx22n
-alter vhs22 dc = $&hs22
-alter ccs11 = 1
-alter ccs12 = 1
-alter ccs21 = 1
-alter ccs22 = 1
-op
-let cm11_op = (v(o11p) + v(o11n))/2
-let dcm11 = abs(cm11_op - $cm11_tran)*1e3
-echo "op_cm_hpf1_stage1_v = $&cm11_op"
-echo "tran_cm_hpf1_stage1_v = $cm11_tran"
-if dcm11 gt 5
-  echo "error: hpf1 stage 1 operating point differs from the transient by $&dcm11 mV"
-  set failed = 1
-end
-let cm12_op = (v(o12p) + v(o12n))/2
-let dcm12 = abs(cm12_op - $cm12_tran)*1e3
-echo "op_cm_hpf1_stage2_v = $&cm12_op"
-echo "tran_cm_hpf1_stage2_v = $cm12_tran"
-if dcm12 gt 5
-  echo "error: hpf1 stage 2 operating point differs from the transient by $&dcm12 mV"
-  set failed = 1
-end
-let cm21_op = (v(o21p) + v(o21n))/2
-let dcm21 = abs(cm21_op - $cm21_tran)*1e3
-echo "op_cm_hpf2_stage1_v = $&cm21_op"
-echo "tran_cm_hpf2_stage1_v = $cm21_tran"
-if dcm21 gt 5
-  echo "error: hpf2 stage 1 operating point differs from the transient by $&dcm21 mV"
-  set failed = 1
-end
-let cm22_op = (v(o22p) + v(o22n))/2
-let dcm22 = abs(cm22_op - $cm22_tran)*1e3
-echo "op_cm_hpf2_stage2_v = $&cm22_op"
-echo "tran_cm_hpf2_stage2_v = $cm22_tran"
-if dcm22 gt 5
-  echo "error: hpf2 stage 2 operating point differs from the transient by $&dcm22 mV"
-  set failed = 1
-end
-* hpf1 stage 1, differential loop
-alter vjp11 acmag = 0.5
-alter vjn11 acmag = 0.5
-alter vjn11 acphase = 180
-ac dec 40 10k 10g
-let loop = -(v(o11p) - v(o11n))/(v(f11p) - v(f11n))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "pm_hpf1_stage1_deg = $&pm"
-  let fc = fc/1e6
-  echo "fc_hpf1_stage1_mhz = $&fc"
-  if pm lt $pm_worst
-    set pm_worst = "$&pm"
+let i = 0
+while i lt 4
+  let k = i + 1
+  set k = "$&k"
+  set id = $ids[$k]
+  set sense = $senses[$k]
+  set name = $names[$k]
+  let xp = 1e9
+  let xn = 1e9
+  let s = 1e9
+  let outp = 1e9
+  let outn = 1e9
+  let early = 1e9
+  meas tran xp    find v(x{$id}p)              at=1594n
+  meas tran xn    find v(x{$id}n)              at=1594n
+  meas tran s     find v(xop{$id}.{$sense})    at=1594n
+  meas tran outp  find v(o{$id}p)              at=1594n
+  meas tran outn  find v(o{$id}n)              at=1594n
+  let cm = (v(o{$id}p) + v(o{$id}n))/2
+  meas tran early find cm                      at=1584n
+  if xp gt 1e8 or xn gt 1e8 or s gt 1e8 or outp gt 1e8 or outn gt 1e8 or early gt 1e8
+    echo "error: {$name} end of phase not measured"
+    let failed = failed + 1
+  else
+    * each virtual ground is held where its capacitors put it, with the
+    * replica conductances in the ratio of the capacitances
+    let hxp = ((cf[i] + cx[i])*xp - cf[i]*outn)/cx[i]
+    let hxn = ((cf[i] + cx[i])*xn - cf[i]*outp)/cx[i]
+    alter vhx{$id}p dc = $&hxp
+    alter vhx{$id}n dc = $&hxn
+    let cmtran[i] = (outp + outn)/2
+    let stran[i] = s
+    let hold[i] = 3*s - outp - outn
+    let slope = (cmtran[i] - early)*1e3/10
+    let cmv = cmtran[i]
+    echo "tran_cm_{$name}_v = $&cmv"
+    echo "tran_sense_{$name}_v = $&s"
+    echo "tran_cm_slope_{$name}_mv_ns = $&slope"
   end
-else
-  echo "error: hpf1 stage 1 differential loop has no crossover"
-  set failed = 1
+  alter ccs{$id} = 1
+  let i = i + 1
 end
-alter vjp11 acmag = 0
-alter vjn11 acmag = 0
-* hpf1 stage 1, common-mode loop
-alter vcs11 acmag = 1
-ac dec 40 10k 10g
-let loop = -0.4/0.625*(v(o11p) + v(o11n))/2/v(cs11)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "cm_pm_hpf1_stage1_deg = $&pm"
-  let fc = fc/1e6
-  echo "cm_fc_hpf1_stage1_mhz = $&fc"
-  if pm lt $cm_pm_worst
-    set cm_pm_worst = "$&pm"
+
+*-------------------------------------------------------------------------------
+* Operating point at the transient's output common mode
+*-------------------------------------------------------------------------------
+* At the slow corners the common mode is still rising at the read instant, so
+* the sense node's value there balances no DC state and the operating point
+* lands where the phase would settle, 7 to 18 mV higher. The sense hold is
+* trimmed until the operating point has the transient's output common mode,
+* which leaves the sense node where the CMFB pair balances.
+let trims = 0
+let done = 0
+while done eq 0
+  let i = 0
+  while i lt 4
+    let k = i + 1
+    set k = "$&k"
+    set id = $ids[$k]
+    let hs = hold[i]
+    alter vhs{$id} dc = $&hs
+    let i = i + 1
   end
-else
-  echo "error: hpf1 stage 1 common-mode loop has no crossover"
-  set failed = 1
-end
-alter vcs11 acmag = 0
-* hpf1 stage 2, differential loop
-alter vjp12 acmag = 0.5
-alter vjn12 acmag = 0.5
-alter vjn12 acphase = 180
-ac dec 40 10k 10g
-let loop = -(v(o12p) - v(o12n))/(v(f12p) - v(f12n))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "pm_hpf1_stage2_deg = $&pm"
-  let fc = fc/1e6
-  echo "fc_hpf1_stage2_mhz = $&fc"
-  if pm lt $pm_worst
-    set pm_worst = "$&pm"
+  op
+  let trims = trims + 1
+  let worst = 0
+  let i = 0
+  while i lt 4
+    let k = i + 1
+    set k = "$&k"
+    set id = $ids[$k]
+    let miss = (v(o{$id}p) + v(o{$id}n))/2 - cmtran[i]
+    let hold[i] = hold[i] + 2*miss
+    if abs(miss) gt worst
+      let worst = abs(miss)
+    end
+    let i = i + 1
   end
-else
-  echo "error: hpf1 stage 2 differential loop has no crossover"
-  set failed = 1
-end
-alter vjp12 acmag = 0
-alter vjn12 acmag = 0
-* hpf1 stage 2, common-mode loop
-alter vcs12 acmag = 1
-ac dec 40 10k 10g
-let loop = -0.4/0.625*(v(o12p) + v(o12n))/2/v(cs12)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "cm_pm_hpf1_stage2_deg = $&pm"
-  let fc = fc/1e6
-  echo "cm_fc_hpf1_stage2_mhz = $&fc"
-  if pm lt $cm_pm_worst
-    set cm_pm_worst = "$&pm"
+  if worst lt 0.2e-3 or trims ge 6
+    let done = 1
   end
-else
-  echo "error: hpf1 stage 2 common-mode loop has no crossover"
-  set failed = 1
 end
-alter vcs12 acmag = 0
-* hpf2 stage 1, differential loop
-alter vjp21 acmag = 0.5
-alter vjn21 acmag = 0.5
-alter vjn21 acphase = 180
-ac dec 40 10k 10g
-let loop = -(v(o21p) - v(o21n))/(v(f21p) - v(f21n))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "pm_hpf2_stage1_deg = $&pm"
-  let fc = fc/1e6
-  echo "fc_hpf2_stage1_mhz = $&fc"
-  if pm lt $pm_worst
-    set pm_worst = "$&pm"
+echo "op_trims = $&trims"
+
+* the operating point against the transient, within 5 mV
+let i = 0
+while i lt 4
+  let k = i + 1
+  set k = "$&k"
+  set id = $ids[$k]
+  set sense = $senses[$k]
+  set name = $names[$k]
+  let cmop = (v(o{$id}p) + v(o{$id}n))/2
+  let sop = v(xop{$id}.{$sense})
+  let dcm = abs(cmop - cmtran[i])*1e3
+  echo "op_cm_{$name}_v = $&cmop"
+  echo "op_sense_{$name}_v = $&sop"
+  if dcm gt 5
+    echo "error: {$name} operating point differs from the transient by $&dcm mV"
+    let failed = failed + 1
   end
-else
-  echo "error: hpf2 stage 1 differential loop has no crossover"
-  set failed = 1
+  let i = i + 1
 end
-alter vjp21 acmag = 0
-alter vjn21 acmag = 0
-* hpf2 stage 1, common-mode loop
-alter vcs21 acmag = 1
-ac dec 40 10k 10g
-let loop = -0.4/0.625*(v(o21p) + v(o21n))/2/v(cs21)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "cm_pm_hpf2_stage1_deg = $&pm"
-  let fc = fc/1e6
-  echo "cm_fc_hpf2_stage1_mhz = $&fc"
-  if pm lt $cm_pm_worst
-    set cm_pm_worst = "$&pm"
+
+*-------------------------------------------------------------------------------
+* Loop gains
+*-------------------------------------------------------------------------------
+* The differential loop is broken at the feedback capacitors, the common-mode
+* loop at the sense node, where ccs is now 1 F; its return is the output
+* common mode times the sense divider (0.4 pF of 0.625 pF, with gate and wiring).
+let i = 0
+while i lt 4
+  let k = i + 1
+  set k = "$&k"
+  set id = $ids[$k]
+  set name = $names[$k]
+
+  * differential
+  alter vjp{$id} acmag = 0.5
+  alter vjn{$id} acmag = 0.5
+  alter vjn{$id} acphase = 180
+  ac dec 40 10k 10g
+  let loop = -(v(o{$id}p) - v(o{$id}n))/(v(f{$id}p) - v(f{$id}n))
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  let fc = 0
+  let phc = 1e9
+  meas ac fc when loopdb=0 fall=1
+  meas ac phc find loopph at=fc
+  if fc gt 0 and phc lt 1e8
+    let pm = 180 + phc
+    let fc = fc/1e6
+    echo "pm_{$name}_deg = $&pm"
+    echo "fc_{$name}_mhz = $&fc"
+    if pm lt pm_worst
+      let pm_worst = pm
+    end
+  else
+    echo "error: {$name} differential loop has no crossover"
+    let failed = failed + 1
   end
-else
-  echo "error: hpf2 stage 1 common-mode loop has no crossover"
-  set failed = 1
-end
-alter vcs21 acmag = 0
-* hpf2 stage 2, differential loop
-alter vjp22 acmag = 0.5
-alter vjn22 acmag = 0.5
-alter vjn22 acphase = 180
-ac dec 40 10k 10g
-let loop = -(v(o22p) - v(o22n))/(v(f22p) - v(f22n))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "pm_hpf2_stage2_deg = $&pm"
-  let fc = fc/1e6
-  echo "fc_hpf2_stage2_mhz = $&fc"
-  if pm lt $pm_worst
-    set pm_worst = "$&pm"
+  alter vjp{$id} acmag = 0
+  alter vjn{$id} acmag = 0
+
+  * common mode
+  alter vcs{$id} acmag = 1
+  ac dec 40 10k 10g
+  let loop = -0.4/0.625*(v(o{$id}p) + v(o{$id}n))/2/v(cs{$id})
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  let fc = 0
+  let phc = 1e9
+  meas ac fc when loopdb=0 fall=1
+  meas ac phc find loopph at=fc
+  if fc gt 0 and phc lt 1e8
+    let pm = 180 + phc
+    let fc = fc/1e6
+    echo "cm_pm_{$name}_deg = $&pm"
+    echo "cm_fc_{$name}_mhz = $&fc"
+    if pm lt cm_pm_worst
+      let cm_pm_worst = pm
+    end
+  else
+    echo "error: {$name} common-mode loop has no crossover"
+    let failed = failed + 1
   end
-else
-  echo "error: hpf2 stage 2 differential loop has no crossover"
-  set failed = 1
+  alter vcs{$id} acmag = 0
+  let i = i + 1
 end
-alter vjp22 acmag = 0
-alter vjn22 acmag = 0
-* hpf2 stage 2, common-mode loop
-alter vcs22 acmag = 1
-ac dec 40 10k 10g
-let loop = -0.4/0.625*(v(o22p) + v(o22n))/2/v(cs22)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-let fc = 0
-let phc = 0
-meas ac fc when loopdb=0 fall=1
-meas ac phc find loopph at=fc
-if fc gt 0
-  let pm = 180 + phc
-  echo "cm_pm_hpf2_stage2_deg = $&pm"
-  let fc = fc/1e6
-  echo "cm_fc_hpf2_stage2_mhz = $&fc"
-  if pm lt $cm_pm_worst
-    set cm_pm_worst = "$&pm"
-  end
-else
-  echo "error: hpf2 stage 2 common-mode loop has no crossover"
-  set failed = 1
-end
-alter vcs22 acmag = 0
-if $failed gt 0
+
+*-------------------------------------------------------------------------------
+* Figures, worst of the four stages
+*-------------------------------------------------------------------------------
+if failed gt 0
   echo "error: a check failed, no figure printed"
 else
-  echo "pm_deg = $pm_worst"
-  echo "cm_pm_deg = $cm_pm_worst"
+  echo "pm_deg = $&pm_worst"
+  echo "cm_pm_deg = $&cm_pm_worst"
 end
 .endc
 .end
