@@ -187,10 +187,10 @@ option reltol=1e-4
 *-------------------------------------------------------------------------------
 * Stages and their networks
 *-------------------------------------------------------------------------------
-* feedback and other virtual-ground capacitance of each stage, pF
 set ids    = ( 11 12 21 22 )
 set senses = ( sense1 sense2 sense1 sense2 )
 set names  = ( hpf1_stage1 hpf1_stage2 hpf2_stage1 hpf2_stage2 )
+* feedback and other virtual-ground capacitance of each stage, pF
 compose cf values 11.2 11.2 2.0 2.0
 compose cx values 18.5 11.2 3.79 2.0
 
