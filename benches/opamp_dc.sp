@@ -219,8 +219,9 @@ tran 0.2n 4000n 0 0.5n
 *-------------------------------------------------------------------------------
 * Read points
 *-------------------------------------------------------------------------------
-* Each stage is read at the end of its active phase, stage 1 at 1195 ns and
-* stage 2 at 995 ns plus 400 ns a period. The gain of a pair of periods is the
+* Each stage is read at the end of its active phase, stage 1 at 1193 ns and
+* stage 2 at 993 ns plus 400 ns a period, 1 ns before the early phase falls,
+* so that no switch on the virtual ground is moving at the read. The gain of a pair of periods is the
 * output step over the virtual-ground step, and the pairs cover the swing.
 compose per1   values 0 1 2 3 4 5 6 7
 compose from1  values 0 2 3 4
@@ -248,12 +249,12 @@ while i le 4
     let per = per1
     let from = from1
     let to = to1
-    let read = 1195e-9
+    let read = 1193e-9
   else
     let per = per2
     let from = from2
     let to = to2
-    let read = 995e-9
+    let read = 993e-9
   end
   let diff = v({$out}p) - v({$out}n)
   let verr = v({$in}.xp) - v({$in}.xn)

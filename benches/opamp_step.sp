@@ -222,7 +222,9 @@ let vdd = v(vdd)[0]
 *-------------------------------------------------------------------------------
 * Period of each reading and its target: 0.5 V steps are timed to 0.1 %, zero
 * outputs give the common mode only, and the 0.9 V steps are reported apart.
-* Stage 1 is active from 1000 ns, stage 2 from 800 ns, each read 195 ns later.
+* Stage 1 is active from 1000 ns, stage 2 from 800 ns, each read 193 ns later,
+* 1 ns before its early phase falls, so that no switch on the virtual ground
+* is moving at the read.
 compose per1  values 0 1 2 3 5 6
 compose tgt1  values 0.5 0 0.5 0 0.9 0.9
 compose per2  values 0 1 2 3 6 7
@@ -257,7 +259,7 @@ while i le 4
     let p = per[j]
     set point = "{$name}_period$&p"
     let t0 = start + 400e-9*p
-    let t1 = t0 + 195e-9
+    let t1 = t0 + 193e-9
     let vf = 1e9
     let vpf = 1e9
     let vnf = 1e9
