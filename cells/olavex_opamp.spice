@@ -21,6 +21,8 @@ xmxp    firstp  firstn  vss     vss  sg13_lv_nmos w=3.76u  l=1u     ng=1  as=1.2
 xmxn    firstn  firstp  vss     vss  sg13_lv_nmos w=3.76u  l=1u     ng=1  as=1.278p ad=1.278p ps=8.2u pd=8.2u
 
 * cascode bias for the level-shifter sinks
+* the cascodes hold the sink drains near 0.16 V, so the sink mirrors keep their
+* ratio while the gate nodes move from 0.5 V (ss_hot) to 0.85 V (ff_hot)
 xmbc    casc    ib      vdd     vdd  sg13_lv_pmos w=2u     l=0.5u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbd    casc    casc    vss     vss  sg13_lv_nmos w=0.5u   l=4u     ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -36,16 +38,18 @@ xmc2    cmfb2   sense2  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.
 ********************************************************************************
 
 * output devices
-* NMOS at 4 x the first-stage diodes, PMOS at 20 x its gate diode
+* NMOS at 6 x the first-stage diodes, PMOS at 15 x its gate diode, about 66 uA
+* a side, for the output pole and for the climb from ground at each turn-on
 xmn1p   o1p     firstp  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmn1n   o1n     firstn  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmp1p   o1p     gate1p  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * level shifter
-* the source current cancels most of the sinks, so the small diode carries
-* about 2 uA and the output mirror sees a large relative swing (class AB)
-* the CMFB sinks come from the pair at 1.6 x, footed with the level shifter
+* the source current cancels most of the sinks, so the diode carries about
+* 4.5 uA and the output mirror sees a large relative swing (class AB); the
+* CMFB sinks (about 11 uA, 4.6 x the pair's branch) are the largest share of
+* the node's current, which gives the CMFB its hold on the common mode
 xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xms1p   gate1p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
@@ -64,10 +68,12 @@ xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.3
 xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * release switches
-* narrow on purpose: a slow release lets the other stage hold the virtual ground
+* narrow on purpose: a slow release lets the other stage hold the virtual
+* ground; at 0.8 um the released outputs still reach ground within 0.1 mV
+* before the phase ends at ss_hot
 xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* stacked, because the sense node dips about 0.4 V below ground at turn-on and
+* stacked, because the sense node dips about VDD/5 below ground at turn-on and
 * a single switch would conduct from its source side and lose the stored charge
 xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr1t   stack1  rel1    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -82,6 +88,8 @@ xcc1n   firstn  o1n     cap_cmim w=23.1u  l=23.1u
 xco1p   sense1  o1p     cap_cmim w=11.55u l=11.55u
 xco1n   sense1  o1n     cap_cmim w=11.55u l=11.55u
 xcd1    sense1  en1b    cap_cmim w=11.55u l=11.55u
+* 0.4 pF to ground keeps the turn-on dip at VDD/5, clear of the reset
+* switches' threshold at ff_hot, where VDD/3 let them conduct
 xcg1    sense1  vss     cap_cmim w=16.33u l=16.33u
 
 ********************************************************************************

@@ -325,6 +325,97 @@ their p1e ends its fall, so the reading now takes in the top-plate switch's
 turn-off; whether the state held after p1 falls moves as well has not been
 checked. These rows were unmet before and stay in signoff/pending.
 
+### 3.16 Opamp common mode, settling and CMFB margin over the corners
+
+Seen: on the first-cut opamp the opamp benches read the output common mode 37
+to 109 mV from VDD/2, 28 to 68 mV over the mismatch samples at tt, settling at
+158 to 193 ns and a gain of 47.8 dB at ss_hot, and the whole modulator lost 4
+to 10 dB of SNDR at ss_hot and ff_hot (section 4.5). A current probe of HPF1's
+stage 1 at the end of its phase (a copy of the opamp_step deck with zero-volt
+sources in the drains, outside the project) found three causes.
+
+Cause 1: the sense node of the CMFB dips by VDD/3 when en1b falls at turn-on.
+At ff_hot (1.32 V, low threshold) that is 0.44 V below ground, and both stacked
+reset switches conduct from their source side, so the sense node gains charge
+from ground during the dip. The charge balance of the sense network then sets
+the output common mode 77 mV low, while the CMFB pair itself sits balanced.
+Fix: a 0.4 pF capacitor from each sense node to ground (xcg1, xcg2), which
+brings the dip to VDD/5 (0.26 V at ff_hot) at the cost of 40 % of the sense
+gain in place of 67 %.
+
+Cause 2: the CMFB sinks (xmk) and the level-shifter sinks (xml) had their
+drains on the PMOS gate node, which sits between 0.5 V (ss_hot) and 0.85 V
+(ff_hot), while their mirror references sit at 0.3 V. Channel-length modulation
+made the CMFB mirror 43 % stronger than its width ratio at tt, and differently
+at every corner, so the pair had to run far off balance. Fix: an NMOS cascode
+(xmh, gate on a diode bias casc) between each gate node and its sinks, which
+holds the sink drains near 0.16 V at every corner.
+
+Cause 3: the level-shifter diode carried about 2 uA and the output PMOS 20
+times that, so the current left to the CMFB was a small difference of larger
+currents. The level shifter now runs at twice the current (xmq 1.6 um, xms
+10.6 um, xml 2 um) and the CMFB sinks at about 11 uA, which doubles the
+CMFB's hold on the common mode and halves the time the PMOS gates take to come
+down from VDD at turn-on (about 25 ns before).
+
+Settling after these fixes was set by the output stage: a stage starts its
+phase with its outputs at ground and must carry them to VDD/2 plus the signal
+into about 9 pF, with the output pole below the loop's crossover. The output
+devices are 24 um in place of 16 um (about 66 uA a side in the active stage).
+At ss_hot the remaining tail came from the other stage's release, whose
+outputs still held 3.9 mV differential 130 ns into the phase and pushed that
+charge through the copy capacitor into the virtual ground. The release
+switches are 0.8 um in place of 0.5 um. At 1.2 um the virtual-ground dip at
+turn-on grew and the ss_hot settling got worse again.
+
+The table lists the opamp attempts in order. Each row is the worst of both
+filter networks and both stages from `signoff sim` of opamp_step, opamp_dc and
+opamp_loop on the schematic, with the rewritten benches of section 4.8 from
+attempt 11 on. Attempts 5, 7, 10 and 13 were taken back.
+
+| Attempt | Change | cm_error_mv tt / ss_cold / ss_hot / ff_hot | settle_ns tt / ss_cold / ss_hot / ff_hot | cm_pm_deg tt / ss_cold / ss_hot / ff_hot |
+|---|---|---|---|---|
+| first cut | | 36.8 / 55.4 / 73.7 / 109.4 | 169.1 / 184.1 / 193.1 / 157.9 | 48.1 / none / none / 37.8 |
+| 1 | level shifter and CMFB sinks at twice the current | 59.8 / 39.3 / 55.3 / 102.4 | 188.2 / 179.6 / 190.7 / 191.9 | not run |
+| 2 | 1 with cascoded sinks | 64.9 / 28.6 / 26.3 / 151.0 | 157.6 / 185.6 / 192.6 / 166.4 | not run |
+| 3 | 2 with 0.4 pF from each sense node to ground | 8.4 / 14.7 / 12.0 / 27.5 | 155.6 / 184.6 / 192.6 / 161.9 | 49.5 / no figure / no figure / 38.9 |
+| 4 | 3 with 24 um output devices | 8.8 / 14.2 / 13.7 / 27.7 | 131.8 / 170.0 / 178.3 / 145.3 | 38.7 / 53.3 / 41.6 / 28.2 |
+| 5 | 4 with a smaller level-shifter source and a 3.2 um diode | 37.3 / 61.9 / 32.0 / 17.2 | 153.1 / 176.7 / 188.8 / 143.1 | no figure |
+| 6 | 4 with the CMFB pair at 10 uA and a 4 um mirror diode | 46.8 / 82.0 / 46.1 / 23.8 | 128.9 / 163.9 / 174.3 / 117.1 | 65.4 / no figure / no figure / 49.7 |
+| 7 | 6 with 11.6 um CMFB sinks | 13.8 / 44.6 / 19.7 / 56.5 | 129.3 / 166.9 / 177.2 / 116.2 | 52.7 / no figure / 54.8 / 37.9 |
+| 8 | 4 with the CMFB mirror at L = 0.5 um (1 um and 4.6 um) | 17.9 / 11.4 / 36.1 / 27.7 | 132.3 / 172.5 / 180.9 / 130.2 | 48.3 / 58.6 / 49.9 / 40.4 |
+| 9 | 8 with the CMFB pair at 10 uA | 34.7 / 71.8 / 31.4 / 26.6 | 129.5 / 165.9 / 176.4 / 117.2 | 70.8 / no figure / no figure / 57.1 |
+| 10 | 8 with the CMFB pair at 7.5 uA | 33.5 / 14.0 / 46.0 / 57.1 | 131.3 / 171.5 / 180.0 / 117.2 | 53.6 / 65.8 / 56.2 / 44.0 |
+| 11 | 8 with 0.8 um release switches | 17.8 / 11.7 / 36.2 / 27.7 | 129.9 / 149.0 / 164.0 / 123.2 | 48.5 / 58.6 / 50.0 / 40.6 |
+| 12 | 11 with the CMFB pair at 10 uA | 34.7 / 71.8 / 31.4 / 26.6 | 126.9 / 145.5 / 161.2 / 121.1 | not run |
+| 13 | 11 with a 2 um / 1 um mirror diode against 0.5 um sinks | 296.8 / 513.3 / 280.8 / 155.6 | 149.3 / 193.3 / 180.6 / 135.9 | no figure |
+| 14 | 11 with 1.2 um release switches | not run at tt and ff_hot, 12.4 / 37.1 at ss_cold and ss_hot | 143.9 at ss_cold, 170.4 at ss_hot | not run |
+
+Attempt 11 is the circuit now drawn and simulated. With the read instant of
+section 4.8 it reads a gain of 56.4, 55.6, 54.3 and 56.8 dB, settling of 129.9,
+149.5, 164.5 and 123.2 ns, a common-mode error of 19.1, 12.4, 37.1 and 28.2 mV
+and a phase margin of 67.1, 68.2, 69.0 and 65.8 deg at tt, ss_cold, ss_hot and
+ff_hot. Over the 10 mismatch samples at tt the common-mode error reads 27.5 to
+48.6 mV, 4 of them over 40 mV. The CMFB margin reads 48.5, 58.6, 50.0 and 40.6
+deg.
+
+Three rows stay open on this circuit. opamp_cm_pm at ff_hot and
+opamp_cm_mismatch pull against each other through the CMFB mirror: a larger
+pair current or a shorter mirror raises the second pole of the common-mode
+loop (attempts 6, 8, 9) but either moves the balance of the level-shifter
+currents between the corners (attempts 6, 7, 9, 10) or raises the mirror's
+mismatch (attempt 3 read 11.4 to 26.2 mV over the same samples with the 2 um /
+1 um mirror, attempt 8 reads 27.5 to 48.6 mV). The CMFB has one stage of gain
+in weak inversion, so it can take up a change of the required sink current of
+only about 7 % for each 5 mV at the sense node. What is left of the spread is
+set by channel-length modulation in the output mirrors, whose drains follow
+the output swing. opamp_settle and opamp_gain miss at ss_hot only, by 14.5 ns
+and 0.7 dB. There the tail of the step follows the output common mode, which is
+still rising at the end of the phase, because each half of the output stage
+answers a change of common mode differently when the outputs sit 0.5 V apart.
+A CMFB with a second gain stage, or output mirrors with their drains held by
+cascodes, would attack both, and neither was tried here.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -600,3 +691,61 @@ samples after start-up, 41.8 % of the bits were high, HPF1 peaked at 0.44 V
 and HPF2 at 0.50 V, against 0.36 V and 0.28 V on bench phases, and dout
 changed twice within one clock period once. A whole run would need about six
 hours at this rate.
+
+### 4.8 Opamp benches (benches opamp_dc, opamp_step and opamp_loop of signoff/olavex.toml)
+
+The three benches keep their circuits: HPF1 loaded by HPF2 and the level
+shifter, HPF2 fed by a copy-output waveform and loaded by its level shifter,
+100 ohm phase and stimulus sources with 1 ns phase edges and 20 ns copy ramps.
+Every phase is a pulse source, and a phase that is high in reset is a short
+reset PWL in series with its pulse. The stimulus is given in the control
+section as lists with one level a 400 ns period, from which `alter` builds the
+PWL of each stimulus source, and the measurements are loops over the output
+stages and read periods. A failed measurement leaves its preset of 1e9, which
+is checked at every point, and no figure is printed unless every point was
+read (24 in opamp_step, 30 points and 16 pairs in opamp_dc). Note that compose
+reads "a -b" as a difference, so negative list entries stand in parentheses.
+
+The rewrite was compared with the earlier benches on the first-cut opamp at
+the four corners. Their scatter was judged from reltol 5e-5 in place of 1e-4,
+stimulus levels 0.1 % larger and, for opamp_loop, a read 0.5 ns earlier. The
+table gives the worst figures of both and the largest change a variant made.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Scatter |
+|---|---|---|---|---|---|
+| settle_ns, earlier / rewritten | 169.135 / 169.135 | 184.069 / 184.069 | 193.092 / 193.092 | 157.867 / 157.867 | 0.25 ns |
+| cm_error_mv, earlier / rewritten | 36.812 / 36.812 | 55.396 / 55.396 | 73.677 / 73.677 | 109.359 / 109.359 | 0.023 mV |
+| gain_db, earlier / rewritten | 56.696 / 56.697 | 53.918 / 53.917 | 47.811 / 47.810 | 56.954 / 56.954 | 0.014 dB |
+| pm_deg, earlier / rewritten | 63.934 / 63.930 | none / 65.429 | none / 67.525 | 62.392 / 62.390 | 0.006 deg |
+| cm_pm_deg, earlier / rewritten | 48.124 / 48.142 | none / 60.310 | none / 59.216 | 37.839 / 37.818 | 0.002 deg |
+
+The 10 mismatch samples of opamp_step at tt agree within 0.0001 mV and
+0.001 ns in every sample. cm_pm_deg moved by 0.02 deg, beyond its scatter,
+because of the operating-point change below.
+
+The earlier opamp_loop gave no figure at ss_cold and ss_hot, because its
+operating point's output common mode was 6.7 and 17.5 mV from the
+transient's. At the slow corners the transient's common mode is still rising
+at the read instant (0.66 mV/ns at ss_hot against 0.01 mV/ns at tt), in the
+same way every period, while the DC replicas land on the settled value, so no
+DC state holds both the transient's sense voltage and its common mode. The
+bench now holds the virtual grounds as before and trims each sense node's hold
+until the operating point's output common mode is within 0.2 mV of the
+transient's (at most six operating points). The 5 mV check is kept. The .ac
+is then taken with the CMFB pair balanced, while the real stage at that
+instant has it up to 12 mV off balance at ss_hot.
+
+opamp_dc and opamp_step first read each stage at the instant at which its
+early phase ends its fall, so the reading took in the top-plate switch's
+turn-off. On the first-cut opamp a read 2 ns earlier moved the worst gain by
+-0.32 to +1.45 dB (47.8 to 49.3 dB at ss_hot), a hundred times the bench's
+scatter. Both benches now read 1 ns before the early phase starts to fall
+(193 ns into the phase), with no switch on the virtual ground moving. On the
+opamp of section 3.16 the change moved the gain by -0.46 to +0.06 dB and the
+settling by at most 0.5 ns.
+
+The planted fault tests/faults/opamp_sense_crossed.patch ties the negative
+sense capacitor of output stage 2 to o1n in place of o2n ([[fault]]
+opamp_sense_crossed, spec:opamp_cm). On a patched copy of the first-cut opamp,
+opamp_step read 545.0, 482.6, 471.5 and 582.7 mV at tt, ss_cold, ss_hot and
+ff_hot.
