@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build signoff pending unit test sim accuracy sim-system reset input-branch clean
+.PHONY: all build layout layout-png signoff pending unit test sim accuracy sim-system reset input-branch clean
 
 all: build
 
@@ -22,6 +22,23 @@ build/netlists.ok: $(CELLS) benches/netlist_check.sh
 	@mkdir -p build
 	bash benches/netlist_check.sh $(CELLS)
 	@touch $@
+
+# ------------------------------------------------------------------------------
+# Layout: the opamp drawn by its Magic script
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/olavex_opamp.gds
+
+build/layout/olavex_opamp.gds: layout/olavex_opamp.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/olavex_opamp.tcl > olavex_opamp.log 2>&1 \
+	  || { tail -20 olavex_opamp.log; exit 1; }
+	@grep "Magic DRC errors" build/layout/olavex_opamp.log
+	@test -s $@
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/olavex_opamp.gds -rd png=doc/olavex_opamp_layout.png
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

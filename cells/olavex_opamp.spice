@@ -116,21 +116,4 @@ xco2p   sense2  o2p     cap_cmim w=11.55u l=11.55u
 xco2n   sense2  o2n     cap_cmim w=11.55u l=11.55u
 xcd2    sense2  en2b    cap_cmim w=11.55u l=11.55u
 
-********************************************************************************
-* Wire load estimates
-********************************************************************************
-xwtail     tail    vss  cparasitic c=5f
-xwfirstp   firstp  vss  cparasitic c=10f
-xwfirstn   firstn  vss  cparasitic c=10f
-xwcmtail   cmtail  vss  cparasitic c=3f
-xwcmfb1    cmfb1   vss  cparasitic c=2f
-xwcmfb2    cmfb2   vss  cparasitic c=2f
-xwgate1p   gate1p  vss  cparasitic c=5f
-xwgate1n   gate1n  vss  cparasitic c=5f
-xwgate2p   gate2p  vss  cparasitic c=5f
-xwgate2n   gate2n  vss  cparasitic c=5f
-xwsense1   sense1  vss  cparasitic c=3f
-xwsense2   sense2  vss  cparasitic c=3f
-xwfoot1    foot1   vss  cparasitic c=3f
-xwfoot2    foot2   vss  cparasitic c=3f
 .ends olavex_opamp
