@@ -93,8 +93,10 @@ set rows {
     pmos {dummy {cc xmc1 xmc2} dummy}
 }
 set cap_rows {
-    {xcc1p xcc1n xcc2n xcc2p}
-    {xco1p xco1n xcd1 xcd2 xco2n xco2p}
+    {xcc1p xcc1n}
+    {xcc2p xcc2n}
+    {xco1p xco1n xcd1}
+    {xco2p xco2n xcd2}
 }
 
 # ------------------------------------------------------------------------------
