@@ -92,6 +92,19 @@ set rows {
     pmos {dummy {cc xm1p xm1n} dummy}
     pmos {dummy {cc xmc1 xmc2} dummy}
 }
+# Routing channel from the left. Each sense or tail net runs between the two
+# halves that it serves, so that it couples equally to both. A net missing
+# here is placed after the last one listed.
+set channel {
+    en1b   en2b   en1    en2    rel1   rel2   stack1 stack2
+    inp    ib     inn
+    cmfb1  cmtail cmfb2
+    firstp tail   firstn
+    gate1p foot1  gate1n
+    gate2p foot2  gate2n
+    o1p    sense1 o1n
+    o2p    sense2 o2n
+}
 set cap_rows {
     {xcc1p xcc1n}
     {xcc2p xcc2n}
@@ -242,8 +255,8 @@ foreach {type groups} $rows {
 # ------------------------------------------------------------------------------
 # Nets and routing columns
 # ------------------------------------------------------------------------------
-# Every net gets one vertical Metal3 column in the channel on the left. The
-# supplies sit next to the devices so that the taps stay short.
+# Every net gets one vertical Metal3 column in the channel, in the order of
+# the channel table. The supplies sit next to the devices to keep the taps short.
 set nets {}
 foreach row $row_list {
     foreach finger [lindex $row 1] {
@@ -257,8 +270,12 @@ foreach port $ports {
     if {[lsearch -exact $nets $port] < 0} {error "port $port is not connected"}
 }
 set order {}
+foreach net $channel {
+    if {[lsearch -exact $nets $net] < 0} {error "channel net $net is not connected"}
+    lappend order $net
+}
 foreach net $nets {
-    if {$net ni {vdd vss}} {lappend order $net}
+    if {$net ni $order && $net ni {vdd vss}} {lappend order $net}
 }
 lappend order vss vdd
 
