@@ -163,17 +163,29 @@ proc place {cell name x y} {
     identify $name
 }
 
-# one kit cell for each finger size
-array set finger_cells {}
+# Kit device drawn into a cell named after its size. Magic's own gencell
+# names come from a short hash, which gave two finger sizes the same cell.
+proc kit_cell {name device args} {
+    if {[cellname list exists $name] ne "0"} {return $name}
+    set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
+    cellname create $name
+    pushstack $name
+    sg13g2::${device}_draw $parameters
+    property library sg13g2
+    property gencell $device
+    property parameters $parameters
+    popstack
+    return $name
+}
+
+proc size_name {prefix w l} {
+    return [string map {. p} [format "%s_w%g_l%g" $prefix $w $l]]
+}
+
 proc finger_cell {type w l} {
-    global finger_cells
-    set key "$type $w $l"
-    if {![info exists finger_cells($key)]} {
-        set finger_cells($key) [magic::gencell_makecell sg13g2::sg13_lv_$type \
-            w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0 \
-            viasrc 0 viadrn 0 viagate 0]
-    }
-    return $finger_cells($key)
+    return [kit_cell [size_name $type $w $l] sg13_lv_$type \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0 \
+        viasrc 0 viadrn 0 viagate 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -459,8 +471,7 @@ foreach cap_row $cap_rows {
     array unset cap_points
     foreach name $cap_row {
         lassign $capacitor($name) w l top bottom
-        set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 0]
-        load olavex_opamp
+        set cell [kit_cell [size_name cmim $w $l] cap_cmim w $w l $l doports 0]
         set cx [expr {$x + $w / 2.0 + 0.6}]
         place $cell $name $cx $cap_center
         set plate_low [expr {$cap_center - $l / 2.0}]
