@@ -20,6 +20,10 @@ xmdn    firstn  firstn  vss     vss  sg13_lv_nmos w=4u     l=1u     ng=1  as=1.3
 xmxp    firstp  firstn  vss     vss  sg13_lv_nmos w=3.76u  l=1u     ng=1  as=1.278p ad=1.278p ps=8.2u pd=8.2u
 xmxn    firstn  firstp  vss     vss  sg13_lv_nmos w=3.76u  l=1u     ng=1  as=1.278p ad=1.278p ps=8.2u pd=8.2u
 
+* cascode bias for the level-shifter sinks
+xmbc    casc    ib      vdd     vdd  sg13_lv_pmos w=2u     l=0.5u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbd    casc    casc    vss     vss  sg13_lv_nmos w=0.5u   l=4u     ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * common-mode feedback pair, shared by both stages
 * the released stage's sense node is held at ground, so its device is the
 * reference of the pair; wide devices in weak inversion for loop gain
@@ -33,34 +37,36 @@ xmc2    cmfb2   sense2  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.
 
 * output devices
 * NMOS at 4 x the first-stage diodes, PMOS at 20 x its gate diode
-xmn1p   o1p     firstp  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmn1n   o1n     firstn  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp1p   o1p     gate1p  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmn1p   o1p     firstp  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmn1n   o1n     firstn  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp1p   o1p     gate1p  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * level shifter
 * the source current cancels most of the sinks, so the small diode carries
 * about 2 uA and the output mirror sees a large relative swing (class AB)
 * the CMFB sinks come from the pair at 1.6 x, footed with the level shifter
-xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xms1p   gate1p  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms1n   gate1n  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xml1p   gate1p  firstn  foot1   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xml1n   gate1n  firstp  foot1   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk1p   gate1p  cmfb1   foot1   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xmk1n   gate1n  cmfb1   foot1   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xms1p   gate1p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
+xms1n   gate1n  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
+xml1p   sink1p  firstn  foot1   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml1n   sink1n  firstp  foot1   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
+xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
+xmh1p   gate1p  casc    sink1p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh1n   gate1n  casc    sink1n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable
 * an open footing cuts every sink, so the sources pull both gates to vdd and
 * the stage draws no current
-xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=4u     l=0.13u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * release switches
 * narrow on purpose: a slow release lets the other stage hold the virtual ground
-xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * stacked, because the sense node dips about 0.4 V below ground at turn-on and
 * a single switch would conduct from its source side and lose the stored charge
 xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -76,34 +82,37 @@ xcc1n   firstn  o1n     cap_cmim w=23.1u  l=23.1u
 xco1p   sense1  o1p     cap_cmim w=11.55u l=11.55u
 xco1n   sense1  o1n     cap_cmim w=11.55u l=11.55u
 xcd1    sense1  en1b    cap_cmim w=11.55u l=11.55u
+xcg1    sense1  vss     cap_cmim w=16.33u l=16.33u
 
 ********************************************************************************
 * Output stage 2
 ********************************************************************************
 
 * output devices
-xmn2p   o2p     firstp  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmn2n   o2n     firstn  vss     vss  sg13_lv_nmos w=16u    l=1u     ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp2p   o2p     gate2p  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmp2n   o2n     gate2n  vdd     vdd  sg13_lv_pmos w=16u    l=0.5u   ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmn2p   o2p     firstp  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmn2n   o2n     firstn  vss     vss  sg13_lv_nmos w=24u    l=1u     ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp2p   o2p     gate2p  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmp2n   o2n     gate2n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * level shifter
-xmq2p   gate2p  gate2p  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmq2n   gate2n  gate2n  vdd     vdd  sg13_lv_pmos w=0.8u   l=0.5u   ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xms2p   gate2p  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms2n   gate2n  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xml2p   gate2p  firstn  foot2   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xml2n   gate2n  firstp  foot2   vss  sg13_lv_nmos w=1u     l=1u     ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk2p   gate2p  cmfb2   foot2   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xmk2n   gate2n  cmfb2   foot2   vss  sg13_lv_nmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmq2p   gate2p  gate2p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmq2n   gate2n  gate2n  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xms2p   gate2p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
+xms2n   gate2n  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
+xml2p   sink2p  firstn  foot2   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml2n   sink2n  firstp  foot2   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
+xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
+xmh2p   gate2p  casc    sink2p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh2n   gate2n  casc    sink2n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable
-xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * release switches
-xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmr2s   sense2  rel2    stack2  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr2t   stack2  rel2    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -115,5 +124,6 @@ xcc2n   firstn  o2n     cap_cmim w=23.1u  l=23.1u
 xco2p   sense2  o2p     cap_cmim w=11.55u l=11.55u
 xco2n   sense2  o2n     cap_cmim w=11.55u l=11.55u
 xcd2    sense2  en2b    cap_cmim w=11.55u l=11.55u
+xcg2    sense2  vss     cap_cmim w=16.33u l=16.33u
 
 .ends olavex_opamp

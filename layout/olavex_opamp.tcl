@@ -16,45 +16,51 @@ set devices {
     xmdn     nmos  4      1      1        firstn   firstn   vss
     xmxp     nmos  3.76   1      1        firstp   firstn   vss
     xmxn     nmos  3.76   1      1        firstn   firstp   vss
+    xmbc     pmos  2      0.5    1        casc     ib       vdd
+    xmbd     nmos  0.5    4      1        casc     casc     vss
     xmct     pmos  5      0.5    1        cmtail   ib       vdd
     xmc1     pmos  32     1      8        cmfb1    sense1   cmtail
     xmc2     pmos  32     1      8        cmfb2    sense2   cmtail
 
-    xmn1p    nmos  16     1      4        o1p      firstp   vss
-    xmn1n    nmos  16     1      4        o1n      firstn   vss
-    xmp1p    pmos  16     0.5    4        o1p      gate1p   vdd
-    xmp1n    pmos  16     0.5    4        o1n      gate1n   vdd
-    xmq1p    pmos  0.8    0.5    1        gate1p   gate1p   vdd
-    xmq1n    pmos  0.8    0.5    1        gate1n   gate1n   vdd
-    xms1p    pmos  5      0.5    1        gate1p   ib       vdd
-    xms1n    pmos  5      0.5    1        gate1n   ib       vdd
-    xml1p    nmos  1      1      1        gate1p   firstn   foot1
-    xml1n    nmos  1      1      1        gate1n   firstp   foot1
-    xmk1p    nmos  1.6    0.5    1        gate1p   cmfb1    foot1
-    xmk1n    nmos  1.6    0.5    1        gate1n   cmfb1    foot1
+    xmn1p    nmos  24     1      6        o1p      firstp   vss
+    xmn1n    nmos  24     1      6        o1n      firstn   vss
+    xmp1p    pmos  24     0.5    6        o1p      gate1p   vdd
+    xmp1n    pmos  24     0.5    6        o1n      gate1n   vdd
+    xmq1p    pmos  1.6    0.5    1        gate1p   gate1p   vdd
+    xmq1n    pmos  1.6    0.5    1        gate1n   gate1n   vdd
+    xms1p    pmos  10.6   0.5    3        gate1p   ib       vdd
+    xms1n    pmos  10.6   0.5    3        gate1n   ib       vdd
+    xml1p    nmos  2      1      1        sink1p   firstn   foot1
+    xml1n    nmos  2      1      1        sink1n   firstp   foot1
+    xmk1p    nmos  4.6    0.5    1        sink1p   cmfb1    foot1
+    xmk1n    nmos  4.6    0.5    1        sink1n   cmfb1    foot1
+    xmh1p    nmos  4      0.5    1        gate1p   casc     sink1p
+    xmh1n    nmos  4      0.5    1        gate1n   casc     sink1n
     xmd1     nmos  1      0.5    1        cmfb1    cmfb1    vss
-    xmf1     nmos  4      0.13   1        foot1    en1      vss
-    xmr1p    nmos  0.5    0.13   1        o1p      rel1     vss
-    xmr1n    nmos  0.5    0.13   1        o1n      rel1     vss
+    xmf1     nmos  8      0.13   2        foot1    en1      vss
+    xmr1p    nmos  0.8    0.13   1        o1p      rel1     vss
+    xmr1n    nmos  0.8    0.13   1        o1n      rel1     vss
     xmr1s    nmos  0.3    0.13   1        sense1   rel1     stack1
     xmr1t    nmos  0.3    0.13   1        stack1   rel1     vss
 
-    xmn2p    nmos  16     1      4        o2p      firstp   vss
-    xmn2n    nmos  16     1      4        o2n      firstn   vss
-    xmp2p    pmos  16     0.5    4        o2p      gate2p   vdd
-    xmp2n    pmos  16     0.5    4        o2n      gate2n   vdd
-    xmq2p    pmos  0.8    0.5    1        gate2p   gate2p   vdd
-    xmq2n    pmos  0.8    0.5    1        gate2n   gate2n   vdd
-    xms2p    pmos  5      0.5    1        gate2p   ib       vdd
-    xms2n    pmos  5      0.5    1        gate2n   ib       vdd
-    xml2p    nmos  1      1      1        gate2p   firstn   foot2
-    xml2n    nmos  1      1      1        gate2n   firstp   foot2
-    xmk2p    nmos  1.6    0.5    1        gate2p   cmfb2    foot2
-    xmk2n    nmos  1.6    0.5    1        gate2n   cmfb2    foot2
+    xmn2p    nmos  24     1      6        o2p      firstp   vss
+    xmn2n    nmos  24     1      6        o2n      firstn   vss
+    xmp2p    pmos  24     0.5    6        o2p      gate2p   vdd
+    xmp2n    pmos  24     0.5    6        o2n      gate2n   vdd
+    xmq2p    pmos  1.6    0.5    1        gate2p   gate2p   vdd
+    xmq2n    pmos  1.6    0.5    1        gate2n   gate2n   vdd
+    xms2p    pmos  10.6   0.5    3        gate2p   ib       vdd
+    xms2n    pmos  10.6   0.5    3        gate2n   ib       vdd
+    xml2p    nmos  2      1      1        sink2p   firstn   foot2
+    xml2n    nmos  2      1      1        sink2n   firstp   foot2
+    xmk2p    nmos  4.6    0.5    1        sink2p   cmfb2    foot2
+    xmk2n    nmos  4.6    0.5    1        sink2n   cmfb2    foot2
+    xmh2p    nmos  4      0.5    1        gate2p   casc     sink2p
+    xmh2n    nmos  4      0.5    1        gate2n   casc     sink2n
     xmd2     nmos  1      0.5    1        cmfb2    cmfb2    vss
-    xmf2     nmos  4      0.13   1        foot2    en2      vss
-    xmr2p    nmos  0.5    0.13   1        o2p      rel2     vss
-    xmr2n    nmos  0.5    0.13   1        o2n      rel2     vss
+    xmf2     nmos  8      0.13   2        foot2    en2      vss
+    xmr2p    nmos  0.8    0.13   1        o2p      rel2     vss
+    xmr2n    nmos  0.8    0.13   1        o2n      rel2     vss
     xmr2s    nmos  0.3    0.13   1        sense2   rel2     stack2
     xmr2t    nmos  0.3    0.13   1        stack2   rel2     vss
 }
@@ -69,9 +75,11 @@ set capacitors {
     xco1p    11.55  11.55  sense1   o1p
     xco1n    11.55  11.55  sense1   o1n
     xcd1     11.55  11.55  sense1   en1b
+    xcg1     16.33  16.33  sense1   vss
     xco2p    11.55  11.55  sense2   o2p
     xco2n    11.55  11.55  sense2   o2n
     xcd2     11.55  11.55  sense2   en2b
+    xcg2     16.33  16.33  sense2   vss
 }
 
 set ports {inp inn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss}
@@ -82,13 +90,14 @@ set ports {inp inn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss}
 # Rows from the bottom up. "cc A B" interleaves the fingers of a matched pair
 # as ABBA ABBA, "dummy" repeats the size of the finger next to it.
 set rows {
-    nmos {dummy xmf1 xmr1p xmr1n xmr1s xmr1t xml1p xml1n xmk1p xmk1n xmd1 dummy
-          dummy xmd2 xmk2n xmk2p xml2n xml2p xmr2t xmr2s xmr2n xmr2p xmf2 dummy}
+    nmos {dummy xmf1 xmr1p xmr1n xmr1s xmr1t xml1p xmk1p xmh1p xmh1n xmk1n xml1n
+          xmd1 dummy dummy xmd2 xml2n xmk2n xmh2n xmh2p xmk2p xml2p xmr2t xmr2s
+          xmr2n xmr2p xmf2 dummy}
     nmos {dummy {cc xmn1p xmn1n} dummy dummy {cc xmn2p xmn2n} dummy}
-    nmos {dummy xmdp xmxp xmxn xmdn dummy}
+    nmos {dummy xmdp xmxp xmxn xmdn dummy xmbd}
     pmos {dummy {cc xmp1p xmp1n} dummy dummy xmq1p xmq1n xmq2n xmq2p dummy
           dummy {cc xmp2p xmp2n} dummy}
-    pmos {dummy xms1p xms1n xmb xmt xmct xms2n xms2p dummy}
+    pmos {dummy xms1p xms1n xmb xmbc xmt xmct xms2n xms2p dummy}
     pmos {dummy {cc xm1p xm1n} dummy}
     pmos {dummy {cc xmc1 xmc2} dummy}
 }
@@ -97,25 +106,26 @@ set rows {
 # here is placed after the last one listed.
 set channel {
     en1b   en2b   en1    en2    rel1   rel2   stack1 stack2
-    inp    ib     inn
+    inp    ib     inn    casc
     cmfb1  cmtail cmfb2
     firstp tail   firstn
-    gate1p foot1  gate1n
-    gate2p foot2  gate2n
+    sink1p gate1p foot1  gate1n sink1n
+    sink2p gate2p foot2  gate2n sink2n
     o1p    sense1 o1n
     o2p    sense2 o2n
 }
 set cap_rows {
     {xcc1p xcc1n}
     {xcc2p xcc2n}
-    {xco1p xco1n xcd1}
-    {xco2p xco2n xcd2}
+    {xco1p xco1n xcd1 xcg1}
+    {xco2p xco2n xcd2 xcg2}
 }
 
 # ------------------------------------------------------------------------------
 # Drawing rules of this script (um)
 # ------------------------------------------------------------------------------
 set grid          0.005
+set finger_grid   0.01
 set finger_space  0.30
 set strip_width   0.26
 set via_size      0.20
@@ -193,7 +203,8 @@ proc finger_cell {type w l} {
 # ------------------------------------------------------------------------------
 array set device {}
 foreach {name type w l fingers drain gate source} $devices {
-    set device($name) [list $type [snap [expr {double($w) / $fingers}]] $l $fingers $drain $gate $source]
+    set finger_w [expr {round(double($w) / $fingers / $finger_grid) * $finger_grid}]
+    set device($name) [list $type $finger_w $l $fingers $drain $gate $source]
 }
 array set capacitor {}
 foreach {name w l top bottom} $capacitors {
