@@ -102,18 +102,22 @@ set rows {
     pmos {dummy {cc xmc1 xmc2} dummy}
 }
 # Routing channel from the left. Each sense or tail net runs between the two
-# halves that it serves, so that it couples equally to both. A net missing
-# here is placed after the last one listed.
+# halves that it serves, so that it couples equally to both. The first-stage
+# nets come last, next to the fingers, because a track crosses every column on
+# its right. A net missing here is placed after the last one listed.
 set channel {
     en1b   en2b   en1    en2    rel1   rel2   stack1 stack2
     inp    ib     inn    casc
-    cmfb1  cmtail cmfb2
-    firstp tail   firstn
-    sink1p gate1p foot1  gate1n sink1n
-    sink2p gate2p foot2  gate2n sink2n
     o1p    sense1 o1n
     o2p    sense2 o2n
+    sink1p gate1p foot1  gate1n sink1n
+    sink2p gate2p foot2  gate2n sink2n
+    cmfb1  cmtail cmfb2
+    firstp tail   firstn
 }
+# Tracks and columns of these nets keep a free pitch on each side.
+set spaced {firstp firstn tail sense1 sense2 gate1p gate1n gate2p gate2n cmfb1 cmfb2}
+set balanced {{o1p o1n} {o2p o2n}}
 set cap_rows {
     {xcc1p xcc1n}
     {xcc2p xcc2n}
@@ -256,6 +260,16 @@ proc row_fingers {type groups} {
     return $fingers
 }
 
+proc by_column {first second} {
+    global column_x
+    return [expr {$column_x($first) < $column_x($second) ? -1 : 1}]
+}
+
+proc spaced_pair {previous net} {
+    global spaced
+    return [expr {$previous ne "" && ($previous in $spaced || $net in $spaced)}]
+}
+
 proc add_unique {listname item} {
     upvar $listname items
     if {[lsearch -exact $items $item] < 0} {lappend items $item}
@@ -304,9 +318,12 @@ lappend order vss vdd
 
 array set column_x {}
 set x [expr {$column_pitch / 2.0}]
+set previous ""
 foreach net $order {
+    if {[spaced_pair $previous $net]} {set x [expr {$x + $column_pitch}]}
     set column_x($net) [snap $x]
     set x [expr {$x + $column_pitch}]
+    set previous $net
 }
 set device_x0 [snap [expr {$x + 1.5}]]
 
@@ -378,6 +395,28 @@ foreach row $row_list {
         add_unique sd_nets $source
         add_unique gate_nets $gate
     }
+    # Spaced nets take the source and drain tracks nearest the fingers, which
+    # keeps their strips short beside the strips of other nets.
+    set near {}
+    set far {}
+    foreach net $sd_nets {
+        if {$net in $spaced} {lappend near $net} else {lappend far $net}
+    }
+    set sd_nets [concat $far $near]
+
+    # Each finger faces its neighbour with the net they share where it can.
+    set sides {}
+    set facing ""
+    foreach finger $fingers {
+        lassign $finger - - - - drain - source
+        if {$source eq $facing && $drain ne $facing} {
+            lappend sides [list $source $drain]
+            set facing $drain
+        } else {
+            lappend sides [list $drain $source]
+            set facing $source
+        }
+    }
 
     # tap
     set tap_y [expr {$y + $tap_height / 2.0}]
@@ -393,9 +432,12 @@ foreach row $row_list {
 
     # source and drain tracks
     array unset sd_y
+    set previous ""
     foreach net $sd_nets {
+        if {[spaced_pair $previous $net]} {set y [expr {$y + $track_pitch}]}
         set sd_y($net) [expr {$y + $track_width / 2.0}]
         set y [expr {$y + $track_pitch}]
+        set previous $net
     }
     set y [expr {$y + 0.5}]
 
@@ -405,13 +447,14 @@ foreach row $row_list {
     set gate_top 0
     array unset sd_points
     array unset gate_points
-    foreach finger $fingers position $positions {
+    foreach finger $fingers position $positions side $sides {
         lassign $finger name t w l drain gate source
+        lassign $side left right
         set cell [finger_cell $t $w $l]
         place $cell "${name}_[incr count($name)]" $position $origin_y
         set contact_x [expr {$l / 2.0 + $contact_gap}]
         set half_strip [expr {$strip_width / 2.0}]
-        foreach net [list $drain $source] sign {-1 1} {
+        foreach net [list $left $right] sign {-1 1} {
             set xc [expr {$position + $sign * $contact_x}]
             rect metal1 [expr {$xc - $half_strip}] [expr {$sd_y($net) - 0.15}] [expr {$xc + $half_strip}] $diff_center
             square via1 $xc $sd_y($net) $via_size
@@ -424,7 +467,10 @@ foreach row $row_list {
     set y [expr {$gate_top + 0.6}]
 
     # gate tracks
+    set previous ""
     foreach net $gate_nets {
+        if {[spaced_pair $previous $net]} {set y [expr {$y + $track_pitch}]}
+        set previous $net
         set gy [expr {$y + $track_width / 2.0}]
         set xs {}
         foreach point $gate_points($net) {
@@ -455,7 +501,8 @@ set y [expr {$y + 1.0}]
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
-# Each row of capacitors has a Metal4 track for each of its nets below it.
+# Each row of capacitors has a Metal4 track for each of its nets below it,
+# in the order of the channel.
 # The top plate leaves on TopMetal1 down to a TopVia1 on a Metal5 pad, the
 # bottom plate on a Metal5 tab, both well clear of the MIM.
 foreach cap_row $cap_rows {
@@ -465,10 +512,14 @@ foreach cap_row $cap_rows {
         add_unique cap_nets $top
         add_unique cap_nets $bottom
     }
+    set cap_nets [lsort -command by_column $cap_nets]
     array unset cap_y
+    set previous ""
     foreach net $cap_nets {
+        if {[spaced_pair $previous $net]} {set y [expr {$y + $cap_pitch}]}
         set cap_y($net) [expr {$y + $track_width / 2.0}]
         set y [expr {$y + $cap_pitch}]
+        set previous $net
     }
     set y [expr {$y + 1.5}]
 
@@ -505,6 +556,15 @@ foreach cap_row $cap_rows {
         lappend cap_points($bottom) $bx
 
         set x [expr {$x + $w + 1.2 + $cap_space}]
+    }
+    # The two outputs beside a sense track run equally far along it.
+    foreach pair $balanced {
+        lassign $pair first second
+        if {[info exists cap_points($first)] && [info exists cap_points($second)]} {
+            set reach [tcl::mathfunc::max {*}$cap_points($first) {*}$cap_points($second)]
+            lappend cap_points($first) $reach
+            lappend cap_points($second) $reach
+        }
     }
     foreach net $cap_nets {
         track metal4 via3 $net $cap_y($net) $cap_points($net)
