@@ -116,8 +116,13 @@ set channel {
     firstp tail   firstn
 }
 # Tracks and columns of these nets keep a free pitch on each side.
-set spaced {firstp firstn tail sense1 sense2 gate1p gate1n gate2p gate2n cmfb1 cmfb2}
-set balanced {{o1p o1n} {o2p o2n}}
+set spaced {
+    firstp tail   firstn sense1 sense2
+    gate1p gate1n gate2p gate2n cmfb1  cmfb2
+    o1p    o1n    o2p    o2n
+}
+# Outputs either side of a sense track in the capacitor rows
+set balanced {{o1p sense1 o1n} {o2p sense2 o2n}}
 set cap_rows {
     {xcc1p xcc1n}
     {xcc2p xcc2n}
@@ -395,14 +400,15 @@ foreach row $row_list {
         add_unique sd_nets $source
         add_unique gate_nets $gate
     }
-    # Spaced nets take the source and drain tracks nearest the fingers, which
-    # keeps their strips short beside the strips of other nets.
+    # Spaced nets take the source and drain tracks nearest the fingers, in the
+    # order of the channel, which keeps their strips short beside the strips
+    # of other nets.
     set near {}
     set far {}
     foreach net $sd_nets {
         if {$net in $spaced} {lappend near $net} else {lappend far $net}
     }
-    set sd_nets [concat $far $near]
+    set sd_nets [concat $far [lsort -command by_column $near]]
 
     # Each finger faces its neighbour with the net they share where it can.
     set sides {}
@@ -558,9 +564,9 @@ foreach cap_row $cap_rows {
         set x [expr {$x + $w + 1.2 + $cap_space}]
     }
     # The two outputs beside a sense track run equally far along it.
-    foreach pair $balanced {
-        lassign $pair first second
-        if {[info exists cap_points($first)] && [info exists cap_points($second)]} {
+    foreach group $balanced {
+        lassign $group first middle second
+        if {[info exists cap_points($middle)] && [info exists cap_points($first)] && [info exists cap_points($second)]} {
             set reach [tcl::mathfunc::max {*}$cap_points($first) {*}$cap_points($second)]
             lappend cap_points($first) $reach
             lappend cap_points($second) $reach
