@@ -83,11 +83,13 @@ xcc1p   firstp  o1p     cap_cmim w=23.1u  l=23.1u
 xcc1n   firstn  o1n     cap_cmim w=23.1u  l=23.1u
 
 * sense capacitors
-* Cout = Cdc = 0.2 pF; en1b falls by VDD while the sense node floats, so the
-* outputs end at VDD/2 when the sense node is back at ground
+* Cout = 0.2 pF; en1b falls by VDD while the sense node floats, so the outputs
+* end at VDD/2 when the sense node is back at ground; Cdc is 3.5 % larger than
+* Cout, which centres the common mode over the corners with the 11 to 13 fF
+* that the drawn wiring adds from each output to its sense node
 xco1p   sense1  o1p     cap_cmim w=11.55u l=11.55u
 xco1n   sense1  o1n     cap_cmim w=11.55u l=11.55u
-xcd1    sense1  en1b    cap_cmim w=11.55u l=11.55u
+xcd1    sense1  en1b    cap_cmim w=11.75u l=11.75u
 * 0.4 pF to ground keeps the turn-on dip at VDD/5, clear of the reset
 * switches' threshold at ff_hot, where VDD/3 let them conduct
 xcg1    sense1  vss     cap_cmim w=16.33u l=16.33u
@@ -131,24 +133,7 @@ xcc2n   firstn  o2n     cap_cmim w=23.1u  l=23.1u
 * sense capacitors
 xco2p   sense2  o2p     cap_cmim w=11.55u l=11.55u
 xco2n   sense2  o2n     cap_cmim w=11.55u l=11.55u
-xcd2    sense2  en2b    cap_cmim w=11.55u l=11.55u
+xcd2    sense2  en2b    cap_cmim w=11.75u l=11.75u
 xcg2    sense2  vss     cap_cmim w=16.33u l=16.33u
 
-********************************************************************************
-* Wire load estimates
-********************************************************************************
-xwtail     tail    vss  cparasitic c=5f
-xwfirstp   firstp  vss  cparasitic c=10f
-xwfirstn   firstn  vss  cparasitic c=10f
-xwcmtail   cmtail  vss  cparasitic c=3f
-xwcmfb1    cmfb1   vss  cparasitic c=2f
-xwcmfb2    cmfb2   vss  cparasitic c=2f
-xwgate1p   gate1p  vss  cparasitic c=5f
-xwgate1n   gate1n  vss  cparasitic c=5f
-xwgate2p   gate2p  vss  cparasitic c=5f
-xwgate2n   gate2n  vss  cparasitic c=5f
-xwsense1   sense1  vss  cparasitic c=3f
-xwsense2   sense2  vss  cparasitic c=3f
-xwfoot1    foot1   vss  cparasitic c=3f
-xwfoot2    foot2   vss  cparasitic c=3f
 .ends olavex_opamp
