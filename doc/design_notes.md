@@ -749,3 +749,87 @@ sense capacitor of output stage 2 to o1n in place of o2n ([[fault]]
 opamp_sense_crossed, spec:opamp_cm). On a patched copy of the first-cut opamp,
 opamp_step read 545.0, 482.6, 471.5 and 582.7 mV at tt, ss_cold, ss_hot and
 ff_hot.
+
+### 4.9 Opamp layout (signoff/olavex_opamp.toml)
+
+The opamp is drawn by layout/olavex_opamp.tcl with the kit's Magic generators, and `make layout` writes build/layout/olavex_opamp.gds. Every device is placed as single-finger cells of W / fingers, with the finger width rounded to 10 nm (xms1p to xms2n are three fingers of 3.53 um, 10.59 um in total). There are seven rows. The three NMOS rows at the bottom hold the release switches with the level-shifter sinks and their cascodes, the output NMOS, and the first-stage loads with the cascode bias diode (xmbd). The four PMOS rows under one n-well hold the output PMOS with the level-shifter diodes, the ib-gated sources with the cascode bias source (xmbc), the input pair, and the CMFB pair. Each row has its own tap strip and Metal2 tracks below (drains and sources) and above (gates). A Metal3 column for each net runs in a channel on the left. The twelve MIM capacitors sit above the transistors in four rows, one for each stage and kind, each with Metal4 tracks below it. The cell measures 29971 um².
+
+The input pair (xm1p, xm1n) and the CMFB pair (xmc1, xmc2) are interleaved ABBA along their row, which puts both devices on one centroid, with a dummy at each end. Each output stage's NMOS and PMOS pairs are interleaved the same way between dummies. The first-stage loads are placed as xmdp xmxp xmxn xmdn between dummies. In the sink row each stage's cascodes stand between their sinks (xml1p xmk1p xmh1p xmh1n xmk1n xml1n), and the stage 2 group mirrors stage 1. The Miller capacitors of each stage stand side by side, and so do its sense capacitors, with xcg1 or xcg2 at the end of the sense row.
+
+The wiring follows four rules, all set in the floorplan tables of the script.
+
+1. The first-stage nets (firstp, tail, firstn) have the columns next to the fingers, because a track crosses every column on its right. Outputs, sense nodes, level-shifter nets and CMFB nets come before them.
+2. The nets listed as spaced (first stage, tail, sense, gate, CMFB and output nets) keep a free pitch beside their columns and tracks. They take the source and drain tracks nearest the fingers, in the channel order, so their strips are short and each sense track runs between its two outputs.
+3. Each finger is turned so that it faces its neighbour with the net they share. Together with rule 2 this halved the coupling from firstp to tail (12.5 to 6.1 fF in the trial that added both).
+4. In the capacitor rows the tracks also follow the channel order. Where a sense track runs between two outputs, both output tracks end at the same point along it.
+
+Four problems were met on the way, all in the layout. The n-well first stopped short of the left end of the PMOS tap strips (NW.e), so it now starts at the vdd column. Magic names a generated cell from a short hash of its parameters, and two finger sizes once got one cell (Cnt.e, M1.b and an LVS size error), so finger and capacitor cells are named after their size. In the first column order sense1 ran beside o1n only (18.9 fF to o1n against 3.7 fF to o1p). The output NMOS was also tried as four fingers of 6 um, which shortens its row, but the extracted idle power at tt rose from 261.5 to 279.7 uW because its fingers no longer matched the 4 um diodes of the first stage. It is drawn as six fingers of 4 um, as in the schematic.
+
+The sign-off results below come from `signoff run signoff/olavex_opamp.toml` at commit 558d8d0 (SIGNOFF OPEN), before the sense capacitors were trimmed for the drawn wiring (below). CI repeats that run on every commit.
+
+| Check | Result |
+|---|---|
+| DRC (kit KLayout deck) | no violation |
+| LVS | 80 merged devices and 36 nets match uniquely |
+| opamp_idle_power, extracted | 261.3 uW at tt, 217.3 uW at ss_hot, 309.0 uW at ff_hot (limit 275 uW), open in signoff/pending |
+| Fault opamp_layout_tap_contact | caught by LVS: 33 NMOS bodies on an untied substrate |
+
+The power row misses at ff_hot on the circuit itself, which reads 262.1 uW at tt and 310.4 uW at ff_hot as a schematic in the same deck.
+
+The extracted wiring is 903 fF in total (`signoff extract`), against 1059 fF for the first placement. The table below compares the first placement of the resized circuit, which kept the earlier channel order and pitches, with the present layout.
+
+| Net | First placement, total (fF) | Total (fF) | To vss (fF) |
+|---|---|---|---|
+| firstp | 120.7 | 69.6 | 31.5 |
+| firstn | 113.9 | 67.1 | 36.3 |
+| tail | 65.5 | 26.0 | 0.6 |
+| cmtail | 51.7 | 28.3 | 1.0 |
+| sense1 | 77.0 | 60.8 | 19.6 |
+| sense2 | 81.3 | 64.5 | 20.8 |
+| cmfb1 | 62.0 | 29.6 | 7.3 |
+| cmfb2 | 61.5 | 28.5 | 7.8 |
+| gate1p | 54.4 | 37.9 | 5.9 |
+| gate1n | 58.0 | 37.5 | 5.2 |
+| gate2p | 62.1 | 42.3 | 5.6 |
+| gate2n | 69.5 | 39.4 | 5.1 |
+| sink1p | 16.1 | 19.3 | 4.7 |
+| sink1n | 13.6 | 17.7 | 3.1 |
+| sink2p | 16.9 | 23.6 | 2.5 |
+| sink2n | 17.0 | 18.5 | 3.4 |
+| casc | 51.0 | 45.7 | 18.6 |
+| foot1 | 26.4 | 26.1 | 14.8 |
+| foot2 | 24.7 | 33.2 | 12.8 |
+
+The coupling from each sense node to the outputs is listed below. It adds to the sense capacitors of the schematic. In the first placement sense1 coupled 16.3 fF to o1p and 17.1 fF to o1n, and sense2 17.4 fF to o2p and 22.6 fF to o2n.
+
+| Sense node | To o1p (fF) | To o1n (fF) | To o2p (fF) | To o2n (fF) |
+|---|---|---|---|---|
+| sense1 | 11.18 | 10.98 | 0.17 | 0.15 |
+| sense2 | 0.39 | 0.24 | 12.92 | 12.83 |
+
+The outputs carry 85.6 fF (o1p), 84.6 fF (o1n), 90.7 fF (o2p) and 85.2 fF (o2n), of which 21.4 fF lies between o1p and o1n and 19.2 fF between o2p and o2n. Before the outputs were spaced (commit a34c2bf) they carried 114 to 138 fF, with 41.2 and 49.5 fF between the two sides, but each sense node then coupled only 8.8 to 9.3 fF to each of its outputs.
+
+Most of what remains on firstp belongs to the devices and to the length of the column. Magic gives each 4 um by 1 um NMOS finger 0.59 fF from its gate to the substrate, so the twelve output NMOS fingers alone carry 7.1 fF. When the tracks of firstp were extracted one by one, the output NMOS row carried 19.9 fF, the input pair row 13.0 fF, the column 11.1 fF, the sink row 6.7 fF, each Miller track with its top-plate connection 6.6 fF (3.2 fF of it to vss) and the load row 6.3 fF. A second free pitch beside the first-stage tracks, or more space under the next tap strip, changed firstp by less than 1 fF. The column runs 144 um, from the sink row to the upper Miller row, so a shorter first-stage net would need another floorplan.
+
+The coupling from each output to its sense node adds to Cout, which sets the
+output common mode at VDD/2 times Cdc over Cout. On the extracted opamp with
+Cdc equal to Cout, opamp_idle settled at 556 mV against 594 mV on the
+schematic at tt. Cdc (xcd1, xcd2) is now 11.75 um square, 3.5 % larger than
+Cout. A trial at 11.9 um (6 %) put the common mode 27 mV high at tt and
+46 mV high at ss_hot in opamp_step, so the smaller trim centres it over the
+corners. The extracted opamp then reads, in `signoff sim` of the three opamp
+benches at commit 591fae4, the figures in the table below.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| opamp_dc gain_db | >= 55 | 56.2 | 55.4 | 54.2 | 56.5 |
+| opamp_step settle_ns | <= 150 | 140.4 | 160.2 | 165.1 | 139.5 |
+| opamp_step cm_error_mv | <= 40 | 12.8 | 8.2 | 33.0 | 18.0 |
+| opamp_loop pm_deg | >= 45 | 64.4 | 65.7 | 66.6 | 62.9 |
+| opamp_loop cm_pm_deg | >= 45 | 42.3 | 53.1 | 43.5 | 34.2 |
+
+Against the schematic of section 3.16 the wiring costs HPF2's stage, which
+runs at 4 uA of bias, 10 to 20 ns of settling (ss_cold now misses by 10 ns),
+and the CMFB loop 6 to 7 deg of margin, because cmfb1 and cmfb2 carry 30 fF
+against the 2 fF that the schematic had estimated.
+
