@@ -812,9 +812,9 @@ The outputs carry 85.6 fF (o1p), 84.6 fF (o1n), 90.7 fF (o2p) and 85.2 fF (o2n),
 Most of what remains on firstp belongs to the devices and to the length of the column. Magic gives each 4 um by 1 um NMOS finger 0.59 fF from its gate to the substrate, so the twelve output NMOS fingers alone carry 7.1 fF. When the tracks of firstp were extracted one by one, the output NMOS row carried 19.9 fF, the input pair row 13.0 fF, the column 11.1 fF, the sink row 6.7 fF, each Miller track with its top-plate connection 6.6 fF (3.2 fF of it to vss) and the load row 6.3 fF. A second free pitch beside the first-stage tracks, or more space under the next tap strip, changed firstp by less than 1 fF. The column runs 144 um, from the sink row to the upper Miller row, so a shorter first-stage net would need another floorplan.
 
 The coupling from each output to its sense node adds to Cout, which sets the
-output common mode at VDD/2 times Cdc over Cout. On the extracted opamp with
-Cdc equal to Cout, opamp_idle settled at 556 mV against 594 mV on the
-schematic at tt. Cdc (xcd1, xcd2) is now 11.75 um square, 3.5 % larger than
+output common mode at VDD/2 times Cdc over Cout. On the first drawn opamp, before
+the resize of section 3.16 and with Cdc equal to Cout, opamp_idle settled at
+556 mV extracted against 594 mV on the schematic at tt. Cdc (xcd1, xcd2) is now 11.75 um square, 3.5 % larger than
 Cout. A trial at 11.9 um (6 %) put the common mode 27 mV high at tt and
 46 mV high at ss_hot in opamp_step, so the smaller trim centres it over the
 corners. The extracted opamp then reads, in `signoff sim` of the three opamp
