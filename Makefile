@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build signoff pending unit test sim accuracy sim-system reset input-branch clean
+.PHONY: all build signoff pending unit test sim accuracy sim-system reset input-branch crossings clean
 
 all: build
 
@@ -71,6 +71,19 @@ reset: build
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10
+
+# Block benches at the corners that the four of the sign-off leave out, and at
+# ss_cold for comparison. Every corner runs and the status comes last.
+CROSSINGS        := ss_cold ff_low ff_wcs ss_bcs
+CROSSING_BENCHES := opamp_step opamp_dc opamp_loop comp bias_startup clkgen input_branch
+
+crossings: build
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
