@@ -72,8 +72,8 @@ reset: build
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10
 
-# Block benches at the corners that the four of the sign-off leave out, and at
-# ss_cold for comparison. Every corner runs and the status comes last.
+# Block benches at the corner crossings, and at ss_cold for comparison. A missed
+# row makes signoff sim fail, so every corner runs and the status comes last.
 CROSSINGS        := ss_cold ff_low ff_wcs ss_bcs
 CROSSING_BENCHES := opamp_step opamp_dc opamp_loop comp bias_startup clkgen input_branch
 
