@@ -16,7 +16,7 @@ all: build
 # ------------------------------------------------------------------------------
 # Build: every netlist is read by ngspice with the kit's models
 # ------------------------------------------------------------------------------
-build: build/netlists.ok build/layout/olavex_opamp.gds
+build: build/netlists.ok build/layout/olavex_opamp.gds build/layout/olavex_opamp.spice
 
 build/netlists.ok: $(CELLS) benches/netlist_check.sh
 	@mkdir -p build
@@ -28,7 +28,16 @@ build/netlists.ok: $(CELLS) benches/netlist_check.sh
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/olavex_opamp.gds
+layout: build/layout/olavex_opamp.gds build/layout/olavex_opamp.spice
+
+# The opamp's LVS netlist: its schematic without the estimated wire loads,
+# which stay in the schematic that the modulator's benches simulate until the
+# extracted opamp replaces it there.
+build/layout/olavex_opamp.spice: cells/olavex_opamp.spice
+	@mkdir -p build/layout
+	sed '/^\* Wire load estimates/,/^\.ends/{/^\.ends/!d}' $< > $@
+	@grep -q '^\.ends olavex_opamp' $@
+	@! grep -q cparasitic $@
 
 build/layout/olavex_opamp.gds: layout/olavex_opamp.tcl
 	@mkdir -p build/layout

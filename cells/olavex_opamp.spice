@@ -69,10 +69,9 @@ xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.7
 
 * release switches
 * narrow on purpose: a slow release lets the other stage hold the virtual
-* ground; at 0.8 um the released outputs still reach ground within 0.1 mV
-* before the phase ends at ss_hot
-xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* ground; at 0.8 um the faster release cost HPF2 its charge transfer at ff_hot
+xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * stacked, because the sense node dips about VDD/5 below ground at turn-on and
 * a single switch would conduct from its source side and lose the stored charge
 xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -83,13 +82,11 @@ xcc1p   firstp  o1p     cap_cmim w=23.1u  l=23.1u
 xcc1n   firstn  o1n     cap_cmim w=23.1u  l=23.1u
 
 * sense capacitors
-* Cout = 0.2 pF; en1b falls by VDD while the sense node floats, so the outputs
-* end at VDD/2 when the sense node is back at ground; Cdc is 3.5 % larger than
-* Cout, which centres the common mode over the corners with the 11 to 13 fF
-* that the drawn wiring adds from each output to its sense node
+* Cout = Cdc = 0.2 pF; en1b falls by VDD while the sense node floats, so the
+* outputs end at VDD/2 when the sense node is back at ground
 xco1p   sense1  o1p     cap_cmim w=11.55u l=11.55u
 xco1n   sense1  o1n     cap_cmim w=11.55u l=11.55u
-xcd1    sense1  en1b    cap_cmim w=11.75u l=11.75u
+xcd1    sense1  en1b    cap_cmim w=11.55u l=11.55u
 * 0.4 pF to ground keeps the turn-on dip at VDD/5, clear of the reset
 * switches' threshold at ff_hot, where VDD/3 let them conduct
 xcg1    sense1  vss     cap_cmim w=16.33u l=16.33u
@@ -121,8 +118,8 @@ xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.3
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * release switches
-xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.8u   l=0.13u  ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2s   sense2  rel2    stack2  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr2t   stack2  rel2    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -133,7 +130,24 @@ xcc2n   firstn  o2n     cap_cmim w=23.1u  l=23.1u
 * sense capacitors
 xco2p   sense2  o2p     cap_cmim w=11.55u l=11.55u
 xco2n   sense2  o2n     cap_cmim w=11.55u l=11.55u
-xcd2    sense2  en2b    cap_cmim w=11.75u l=11.75u
+xcd2    sense2  en2b    cap_cmim w=11.55u l=11.55u
 xcg2    sense2  vss     cap_cmim w=16.33u l=16.33u
 
+********************************************************************************
+* Wire load estimates
+********************************************************************************
+xwtail     tail    vss  cparasitic c=5f
+xwfirstp   firstp  vss  cparasitic c=10f
+xwfirstn   firstn  vss  cparasitic c=10f
+xwcmtail   cmtail  vss  cparasitic c=3f
+xwcmfb1    cmfb1   vss  cparasitic c=2f
+xwcmfb2    cmfb2   vss  cparasitic c=2f
+xwgate1p   gate1p  vss  cparasitic c=5f
+xwgate1n   gate1n  vss  cparasitic c=5f
+xwgate2p   gate2p  vss  cparasitic c=5f
+xwgate2n   gate2n  vss  cparasitic c=5f
+xwsense1   sense1  vss  cparasitic c=3f
+xwsense2   sense2  vss  cparasitic c=3f
+xwfoot1    foot1   vss  cparasitic c=3f
+xwfoot2    foot2   vss  cparasitic c=3f
 .ends olavex_opamp

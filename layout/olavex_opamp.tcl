@@ -38,8 +38,8 @@ set devices {
     xmh1n    nmos  4      0.5    1        gate1n   casc     sink1n
     xmd1     nmos  1      0.5    1        cmfb1    cmfb1    vss
     xmf1     nmos  8      0.13   2        foot1    en1      vss
-    xmr1p    nmos  0.8    0.13   1        o1p      rel1     vss
-    xmr1n    nmos  0.8    0.13   1        o1n      rel1     vss
+    xmr1p    nmos  0.5    0.13   1        o1p      rel1     vss
+    xmr1n    nmos  0.5    0.13   1        o1n      rel1     vss
     xmr1s    nmos  0.3    0.13   1        sense1   rel1     stack1
     xmr1t    nmos  0.3    0.13   1        stack1   rel1     vss
 
@@ -59,8 +59,8 @@ set devices {
     xmh2n    nmos  4      0.5    1        gate2n   casc     sink2n
     xmd2     nmos  1      0.5    1        cmfb2    cmfb2    vss
     xmf2     nmos  8      0.13   2        foot2    en2      vss
-    xmr2p    nmos  0.8    0.13   1        o2p      rel2     vss
-    xmr2n    nmos  0.8    0.13   1        o2n      rel2     vss
+    xmr2p    nmos  0.5    0.13   1        o2p      rel2     vss
+    xmr2n    nmos  0.5    0.13   1        o2n      rel2     vss
     xmr2s    nmos  0.3    0.13   1        sense2   rel2     stack2
     xmr2t    nmos  0.3    0.13   1        stack2   rel2     vss
 }
@@ -74,11 +74,11 @@ set capacitors {
     xcc2n    23.1   23.1   firstn   o2n
     xco1p    11.55  11.55  sense1   o1p
     xco1n    11.55  11.55  sense1   o1n
-    xcd1     11.75  11.75  sense1   en1b
+    xcd1     11.55  11.55  sense1   en1b
     xcg1     16.33  16.33  sense1   vss
     xco2p    11.55  11.55  sense2   o2p
     xco2n    11.55  11.55  sense2   o2n
-    xcd2     11.75  11.75  sense2   en2b
+    xcd2     11.55  11.55  sense2   en2b
     xcg2     16.33  16.33  sense2   vss
 }
 

@@ -391,30 +391,57 @@ attempt 11 on. Attempts 5, 7, 10 and 13 were taken back.
 | 13 | 11 with a 2 um / 1 um mirror diode against 0.5 um sinks | 296.8 / 513.3 / 280.8 / 155.6 | 149.3 / 193.3 / 180.6 / 135.9 | no figure |
 | 14 | 11 with 1.2 um release switches | not run at tt and ff_hot, 12.4 / 37.1 at ss_cold and ss_hot | 143.9 at ss_cold, 170.4 at ss_hot | not run |
 
-Attempt 11 is the circuit now drawn and simulated. With the read instant of
-section 4.8 it reads a gain of 56.4, 55.6, 54.3 and 56.8 dB, settling of 129.9,
-149.5, 164.5 and 123.2 ns, a common-mode error of 19.1, 12.4, 37.1 and 28.2 mV
-and a phase margin of 67.1, 68.2, 69.0 and 65.8 deg at tt, ss_cold, ss_hot and
-ff_hot. Over the 10 mismatch samples at tt the common-mode error reads 27.5 to
-48.6 mV, 4 of them over 40 mV. The CMFB margin reads 48.5, 58.6, 50.0 and 40.6
-deg.
+With the read instant of section 4.8, attempt 11 on the schematic reads a
+gain of 56.4, 55.6, 54.3 and 56.8 dB and settling of 129.9, 149.5, 164.5 and
+123.2 ns at tt, ss_cold, ss_hot and ff_hot.
 
-Three rows stay open on this circuit. opamp_cm_pm at ff_hot and
-opamp_cm_mismatch pull against each other through the CMFB mirror: a larger
-pair current or a shorter mirror raises the second pole of the common-mode
-loop (attempts 6, 8, 9) but either moves the balance of the level-shifter
-currents between the corners (attempts 6, 7, 9, 10) or raises the mirror's
-mismatch (attempt 3 read 11.4 to 26.2 mV over the same samples with the 2 um /
-1 um mirror, attempt 8 reads 27.5 to 48.6 mV). The CMFB has one stage of gain
-in weak inversion, so it can take up a change of the required sink current of
-only about 7 % for each 5 mV at the sense node. What is left of the spread is
-set by channel-length modulation in the output mirrors, whose drains follow
-the output swing. opamp_settle and opamp_gain miss at ss_hot only, by 14.5 ns
-and 0.7 dB. There the tail of the step follows the output common mode, which is
-still rising at the end of the phase, because each half of the output stage
-answers a change of common mode differently when the outputs sit 0.5 V apart.
-A CMFB with a second gain stage, or output mirrors with their drains held by
-cascodes, would attack both, and neither was tried here.
+In the whole modulator the faster release of attempt 11 did harm. The
+sign-off run of commit 19d09a7 (schematic, `signoff run signoff/olavex.toml`)
+read 65.6, 71.7, 71.3 and 44.3 dB of SNDR at tt, ss_cold, ss_hot and ff_hot,
+with the fundamental 1.1 dB low at ff_hot, and 63.9, 62.1 and 56.4 dB over
+the three mismatch samples, while attempt 8 with 0.5 um release switches had
+read 72.4, 78.7, 72.1 and 51.0 dB (`signoff sim` of the modulator at commit
+6941a52, nominal only). The opamp_step bench shows the same thing in HPF2,
+whose small capacitors and 4 uA of bias make its virtual ground the easiest
+to pull: where HPF2's stage 1 is set to hold 0 V after a copy, it reads
+16 mV on the first cut, 13 mV on attempt 8 and 24 mV on attempt 11 at tt, and
+58, 75 and 108 mV at ff_hot. These readings are warnings of the bench and gate
+nothing. The release switches went back to 0.5 um, so the opamp that is
+drawn and simulated is attempt 8. HPF2's
+copy error at ff_hot, present since the first cut, is the likeliest cause of
+the low SNDR at ff_hot and has not been traced further.
+
+The present opamp is attempt 8. With the read instant of section 4.8 it reads
+the figures below (`signoff sim` of the three opamp benches on the schematic,
+commit 6941a52's cell).
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| opamp_dc gain_db | >= 55 | 56.2 | 55.6 | 53.6 | 56.5 |
+| opamp_step settle_ns | <= 150 | 132.4 | 172.5 | 180.4 | 119.5 |
+| opamp_step cm_error_mv | <= 40 | 19.2 | 12.3 | 36.9 | 28.2 |
+| opamp_loop pm_deg | >= 45 | 67.5 | 68.6 | 69.4 | 66.2 |
+| opamp_loop cm_pm_deg | >= 45 | 48.4 | 58.5 | 49.9 | 40.5 |
+
+Over the 10 mismatch samples at tt the common-mode error reads 28.9 to
+48.6 mV, 4 of them over 40 mV.
+
+Four rows stay open. opamp_cm_pm at ff_hot and opamp_cm_mismatch pull against
+each other through the CMFB mirror: a larger pair current or a shorter mirror
+raises the second pole of the common-mode loop (attempts 6, 8, 9) but either
+moves the balance of the level-shifter currents between the corners
+(attempts 6, 7, 9, 10) or raises the mirror's mismatch (attempt 3 read 11.4
+to 26.2 mV over the same samples with the 2 um / 1 um mirror). The CMFB has
+one stage of gain in weak inversion, so it can take up a change of the
+required sink current of only about 7 % for each 5 mV at the sense node, and
+what is left of the spread is set by channel-length modulation in the output
+mirrors, whose drains follow the output swing. opamp_settle misses at ss_cold
+and ss_hot and opamp_gain at ss_hot. There the tail of each step follows the
+other stage's release and the output common mode, which is still rising at
+the end of the phase, because each half of the output stage answers a change
+of common mode differently when the outputs sit 0.5 V apart. A CMFB with a
+second gain stage, or output mirrors with their drains held by cascodes,
+would attack all four, and neither was tried here.
 
 ## 4 Runs
 
@@ -765,7 +792,7 @@ The wiring follows four rules, all set in the floorplan tables of the script.
 
 Four problems were met on the way, all in the layout. The n-well first stopped short of the left end of the PMOS tap strips (NW.e), so it now starts at the vdd column. Magic names a generated cell from a short hash of its parameters, and two finger sizes once got one cell (Cnt.e, M1.b and an LVS size error), so finger and capacitor cells are named after their size. In the first column order sense1 ran beside o1n only (18.9 fF to o1n against 3.7 fF to o1p). The output NMOS was also tried as four fingers of 6 um, which shortens its row, but the extracted idle power at tt rose from 261.5 to 279.7 uW because its fingers no longer matched the 4 um diodes of the first stage. It is drawn as six fingers of 4 um, as in the schematic.
 
-The sign-off results below come from `signoff run signoff/olavex_opamp.toml` at commit 558d8d0 (SIGNOFF OPEN), before the sense capacitors were trimmed for the drawn wiring (below). CI repeats that run on every commit.
+The sign-off results below come from `signoff run signoff/olavex_opamp.toml` at commit 558d8d0 (SIGNOFF OPEN), with the 0.8 um release switches. CI repeats that run on every commit.
 
 | Check | Result |
 |---|---|
@@ -812,13 +839,14 @@ The outputs carry 85.6 fF (o1p), 84.6 fF (o1n), 90.7 fF (o2p) and 85.2 fF (o2n),
 Most of what remains on firstp belongs to the devices and to the length of the column. Magic gives each 4 um by 1 um NMOS finger 0.59 fF from its gate to the substrate, so the twelve output NMOS fingers alone carry 7.1 fF. When the tracks of firstp were extracted one by one, the output NMOS row carried 19.9 fF, the input pair row 13.0 fF, the column 11.1 fF, the sink row 6.7 fF, each Miller track with its top-plate connection 6.6 fF (3.2 fF of it to vss) and the load row 6.3 fF. A second free pitch beside the first-stage tracks, or more space under the next tap strip, changed firstp by less than 1 fF. The column runs 144 um, from the sink row to the upper Miller row, so a shorter first-stage net would need another floorplan.
 
 The coupling from each output to its sense node adds to Cout, which sets the
-output common mode at VDD/2 times Cdc over Cout. On the first drawn opamp, before
-the resize of section 3.16 and with Cdc equal to Cout, opamp_idle settled at
-556 mV extracted against 594 mV on the schematic at tt. Cdc (xcd1, xcd2) is now 11.75 um square, 3.5 % larger than
-Cout. A trial at 11.9 um (6 %) put the common mode 27 mV high at tt and
-46 mV high at ss_hot in opamp_step, so the smaller trim centres it over the
-corners. The extracted opamp then reads, in `signoff sim` of the three opamp
-benches at commit 591fae4, the figures in the table below.
+output common mode at VDD/2 times Cdc over Cout. On the first drawn opamp,
+before the resize of section 3.16 and with Cdc equal to Cout, opamp_idle
+settled at 556 mV extracted against 594 mV on the schematic at tt. In trials
+on the extracted opamp with the 0.8 um release switches of attempt 11,
+Cdc at 11.9 um (6 % above Cout) put the common mode 27 mV high at tt and
+46 mV high at ss_hot in opamp_step, and Cdc at 11.75 um (3.5 %) centred it:
+`signoff sim` of the three opamp benches at commit 591fae4 read the figures
+below.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -828,8 +856,103 @@ benches at commit 591fae4, the figures in the table below.
 | opamp_loop pm_deg | >= 45 | 64.4 | 65.7 | 66.6 | 62.9 |
 | opamp_loop cm_pm_deg | >= 45 | 42.3 | 53.1 | 43.5 | 34.2 |
 
-Against the schematic of section 3.16 the wiring costs HPF2's stage, which
-runs at 4 uA of bias, 10 to 20 ns of settling (ss_cold now misses by 10 ns),
-and the CMFB loop 6 to 7 deg of margin, because cmfb1 and cmfb2 carry 30 fF
-against the 2 fF that the schematic had estimated.
+Against the schematic the wiring costs HPF2's stage, which runs at 4 uA of
+bias, 10 to 20 ns of settling, and the CMFB loop 6 to 7 deg of margin,
+because cmfb1 and cmfb2 carry 30 fF against the 2 fF that the schematic had
+estimated. The same three benches on the extracted attempt 8 (0.5 um release,
+Cdc at 11.75 um) read a gain of 56.2, 55.6, 53.9 and 56.5 dB, settling of
+132.3, 172.0, 179.5 and 139.0 ns, a common-mode error of 12.8, 8.1, 32.6 and
+19.6 mV, a phase margin of 64.8, 66.1, 67.0 and 63.3 deg and a CMFB margin of
+42.2, 53.0, 43.4 and 34.1 deg at tt, ss_cold, ss_hot and ff_hot.
 
+The modulator's benches still simulate the opamp's schematic with its
+estimated wire loads, and the layout draws Cdc at 11.55 um like the
+schematic, so the trim is not taken in yet. The extracted opamp has 165
+MOSFETs, one for each drawn finger and dummy, where the schematic has 79 with
+their fingers in one instance. A whole-modulator run on it advanced about one
+segment of its 22 in four minutes with seven such runs on eight cores, which
+puts one run near 90 minutes, the bench's time-out, so the extracted netlist
+is not yet in signoff/olavex.toml. LVS compares the layout with the
+schematic less its wire-load estimates, which `make layout` writes to
+build/layout/olavex_opamp.spice.
+
+### 4.10 Corner crossings (make crossings)
+
+The four corners of the sign-off pair slow transistors with slow passives and
+a low supply, and fast transistors with fast passives and a high supply. The
+block benches were run once more at three crossings that the specification's
+ranges allow, and at ss_cold for comparison. The crossings are corners of
+benches/crossings.toml, which has the library and simulator options of
+signoff/olavex.toml.
+
+| Corner | Process | vdd, vddd (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.08 | -20 | wcs |
+| ff_low | ff | 1.08 | 85 | bcs |
+| ff_wcs | ff | 1.32 | 85 | wcs |
+| ss_bcs | ss | 1.08 | -20 | bcs |
+
+The run was `make crossings`, which calls `signoff sim benches/crossings.toml`
+with the benches opamp_step, opamp_dc, opamp_loop, comp, bias_startup, clkgen
+and input_branch at each corner, nominal only (`--samples 0`). The first run was made with the 0.8 um release
+switches of attempt 11 (section 3.16). The three opamp benches were run again
+on the present opamp (0.5 um release), one `signoff sim` of each at each
+crossing, and the opamp rows of the table are from those runs; ss_cold's are
+from the runs of section 3.16. The other blocks did not change between the
+two. The modulator
+bench was not run. Every figure is from the schematic. The table gives each
+figure that a row of the sign-off judges, with the limit of that row.
+
+| Bench and figure | Limit | ss_cold | ff_low | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| opamp_dc gain_db | >= 55 dB | 55.61 met | 54.77 missed | 56.48 met | 55.63 met |
+| opamp_step settle_ns | <= 150 ns | 172.50 missed | 128.85 met | 142.07 met | 147.50 met |
+| opamp_step settle_hpf1_ns | | 172.50 | 128.85 | 142.07 | 147.50 |
+| opamp_step settle_hpf2_ns | | 138.31 | 120.11 | 114.44 | 120.99 |
+| opamp_step cm_error_mv | <= 40 mV | 12.29 met | 23.25 met | 27.38 met | 13.02 met |
+| opamp_step cm_error_hpf1_mv | | 12.29 | 23.25 | 27.38 | 13.02 |
+| opamp_step cm_error_hpf2_mv | | 6.08 | 11.97 | 14.85 | 6.42 |
+| opamp_loop pm_deg | >= 45 deg | 68.55 met | 66.52 met | 68.37 met | 66.45 met |
+| opamp_loop cm_pm_deg | >= 45 deg | 58.51 met | 44.26 missed | 46.40 met | 52.53 met |
+| bias_startup start_us | <= 20 us | 2.77 met | 0 met | 0 met | 2.07 met |
+| comp decide_rise_ns | <= 3 ns | 1.88 met | 0.97 met | 0.70 met | 1.89 met |
+| comp decide_fall_ns | <= 3 ns | 2.15 met | 1.23 met | 0.88 met | 2.08 met |
+| clkgen nonoverlap_ns | >= 3 ns | 4.48 met | 5.21 met | 5.23 met | 4.46 met |
+| clkgen early_ns | >= 1 ns | 2.02 met | 2.34 met | 2.36 met | 1.99 met |
+| clkgen edge_ns | <= 1 ns | 0.67 met | 0.36 met | 0.44 met | 0.55 met |
+| clkgen complement_ns | <= 0.5 ns | 0.16 met | 0.09 met | 0.09 met | 0.14 met |
+| clkgen release_ns | 0 to 1.5 ns | 0.20 to 0.39 met | 0.13 to 0.22 met | 0.14 to 0.24 met | 0.18 to 0.35 met |
+| clkgen release_in_reset | 1 | 1 met | 1 met | 1 met | 1 met |
+| clkgen sel_ns | <= 2 ns | 1.12 met | 0.68 met | 0.63 met | 1.09 met |
+| clkgen skew_ps | <= 10 ps | 1.87 met | 0.63 met | 0.26 met | 1.83 met |
+| clkgen rst_lead_ns | >= 3 ns | 4.54 met | 5.25 met | 5.27 met | 4.51 met |
+| clkgen rst_phases_low | 1 | 1 met | 1 met | 1 met | 1 met |
+| clkgen first_sample_a | 1 | 1 met | 1 met | 1 met | 1 met |
+| clkgen reset_state | 1 | 1 met | 1 met | 1 met | 1 met |
+| clkgen level_mv | <= 1 mV | 0.000015 met | 0.0049 met | 0.0049 met | 0.000015 met |
+| input_branch delay_ps | | 0 | 0 | 0 | 0 |
+
+The clkgen figures are the worst of the corner's own supplies and both 0.24 V
+splits of vdd and vddd. The input branches have no row at these corners
+(input_skew is judged over mismatch at tt), and their phase delay was 14.67 ns
+with slow passives and 10.07 to 10.12 ns with fast ones. No bench stopped and
+none printed an error.
+
+Three rows miss. At ff_low the gain reads 54.77 dB in HPF1's stage 1 and
+the CMFB margin 44.26 deg in HPF2's stage 2, where ff_hot gives 40.5 deg. At
+ss_cold, a corner of the sign-off, the settling reads 172.5 ns (section 3.16).
+The two ff_low cases stand in signoff/pending.
+
+In the first run, at both fast crossings opamp_step warned that final values
+were off their targets (7 of the 24 readings at ff_low, 12 at ff_wcs; 3 and 9
+on the present opamp). HPF2 is off from its
+second period on. At ff_wcs its stage 1 read 0.112 and -0.089 V where 0 V was
+set, -0.595 V for 0.5 V and 0.514 V for 0.9 V, and its stage 2 read 0.364 V
+for 0.9 V. HPF1 at ff_wcs read 0.70 to 0.88 V on its 0.9 V steps. The ss
+crossings gave no warning. The same bench at ff_hot, run for comparison with
+`signoff sim signoff/olavex.toml opamp_step --corner ff_hot,ss_hot --samples
+0`, gives 12 warnings with HPF2 values within 5 mV of those at ff_wcs, and
+ss_hot gives 3, all on 0.9 V steps. The effect is therefore already present at
+a sign-off corner. Note that settle_ns is timed against each reading's own
+final value, so HPF2's settling figures at the fast corners are taken at
+levels that the bench did not set.
