@@ -25,7 +25,7 @@ that of the current tree.
      - critical
      - HPF1 scaled by 0.75 (Cin : Cf1 = 3 : 8), HPF2 by 0.8
      - modulator bench prints hpf1_peak_v and hpf2_peak_v; opamp_step prints
-       settle_0p9_ns (180 ns at tt)
+       settle_0p9_ns (141.7 ns at tt)
      - built; the modulator bench runs in CI at every corner and prints
        both peaks (design notes, section 4.5)
    * - R2
@@ -51,9 +51,10 @@ that of the current tree.
      - tau at most 15 ns, rppd of at least 350 um^2
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
        sigma 9.45 ps, tau 12.2 ns at tt; tran_sndr_mismatch
-     - built; tran_sndr_mismatch met (62.1, 65.8 and 68.1 dB) after the
-       first filter's transfer switches stopped adding a path mismatch
-       (design notes, sections 3.15 and 4.5)
+     - built; tran_sndr_mismatch MISMATCH_R4 on the opamp of design notes,
+       section 3.16 (62.1, 65.8 and 68.1 dB on the first opamp, after the
+       first filter's transfer switches stopped adding a path mismatch,
+       section 3.15)
    * - R5
      - the error budget lacked quantization and image terms
      - major
@@ -67,10 +68,10 @@ that of the current tree.
      - in reset both stages are off and released, every state plate is
        grounded, release through two flops on clk
      - benches/reset.sp at ss_cold and ff_hot (make reset)
-     - built; on olavex every case converts at tt, ss_cold and ff_hot, and
-       the residue is under 0.001 mV at tt; at ss_cold and ff_hot path B's
-       residue is not measured where its first bit, a decision on equal
-       inputs, differs between the runs (design notes, section 4.4)
+     - built; on olavex with the first opamp every case converts at tt,
+       ss_cold and ff_hot with the same first bits and a residue under
+       0.26 mV (design notes, section 4.4); not repeated on the opamp of
+       section 3.16 (signoff/pending)
    * - R7
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major
@@ -83,7 +84,8 @@ that of the current tree.
      - gain from a clocked transient; .ac with nodes held at their transient
        values, failing beyond 5 mV of output common mode
      - opamp_dc, opamp_loop
-     - built
+     - built; opamp_loop trims its sense holds to the transient's common
+       mode and gives figures at every corner (design notes, section 4.8)
    * - R9
      - seven whole-circuit runs at 20 minutes do not fit CI
      - major
@@ -96,7 +98,8 @@ that of the current tree.
      - minor
      - swing VDD/2 +- 0.25 V, benches centred on VDD/2
      - opamp_step cm_error_mv at every corner
-     - built
+     - built; met at every corner (36.9 mV at ss_hot), unmet over mismatch
+       (48.6 mV in 1 of 10 samples; design notes, section 3.16)
 
 2 Second review of the plan
 ===========================
@@ -156,10 +159,9 @@ the current tree.
        what the phase sources deliver into the phase ports
      - the modulator bench in signoff/olavex.toml, every corner and three
        mismatch samples; the clkgen bench rows
-     - built; power met at tt (0.820 mW with the phase ports) and
-       tran_sndr_mismatch met (62.1, 65.8 and 68.1 dB); tran_sndr met at tt
-       and ss_cold, unmet at ss_hot (58.5 dB) and ff_hot (61.9 dB) (design
-       notes, section 4.5)
+     - built; power met at tt (1.080 mW with the phase ports); tran_sndr met
+       at tt, ss_cold and ss_hot (72.4, 78.7 and 72.1 dB) and unmet at ff_hot
+       (51.0 dB); tran_sndr_mismatch MISMATCH_P1 (design notes, section 3.16)
    * - P2
      - the plan's own run times (19 to 26 minutes a run at tt) miss the
        15-minute budget before the slowest corner and the other runs
@@ -167,9 +169,9 @@ the current tree.
      - no clock generator inside, coinciding phase edges, settings for speed
        shown accurate, fewer start-up samples; a time-out a run
      - the modulator bench prints cpu_s; README records CI's wall time
-     - unmet: 1444 to 1930 s a run in design runs and 1829 to 2423 s in
-       CI, against 900 s, after seven recorded attempts (design notes,
-       section 3.8)
+     - unmet: 1641 to 2645 s a run in the design runs of the present
+       circuit, against 900 s, after seven recorded attempts (design notes,
+       section 3.8); the extracted opamp would double it
    * - P3
      - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
      - major
@@ -202,6 +204,7 @@ the current tree.
        path B first
      - benches/reset.sp (make reset); the clkgen rows clkgen_rst_lead,
        clkgen_first_sample_a and clkgen_release_in_reset
-     - built; all three release cases convert at tt, ss_cold and ff_hot
-       with the same first bits, with a residue under 0.26 mV (design notes,
-       section 4.4); the clkgen reset rows met at every corner
+     - built; with the first opamp all three release cases convert at tt,
+       ss_cold and ff_hot with the same first bits, with a residue under
+       0.26 mV (design notes, section 4.4), not yet repeated on the opamp of
+       section 3.16; the clkgen reset rows met at every corner

@@ -280,6 +280,21 @@ proc add_unique {listname item} {
     if {[lsearch -exact $items $item] < 0} {lappend items $item}
 }
 
+# one track a net from y up, a free pitch beside every spaced net
+proc stack_tracks {nets y pitch result} {
+    global track_width
+    upvar $result track_y
+    array unset track_y
+    set previous ""
+    foreach net $nets {
+        if {[spaced_pair $previous $net]} {set y [expr {$y + $pitch}]}
+        set track_y($net) [expr {$y + $track_width / 2.0}]
+        set y [expr {$y + $pitch}]
+        set previous $net
+    }
+    return $y
+}
+
 # ------------------------------------------------------------------------------
 # Fingers
 # ------------------------------------------------------------------------------
@@ -437,14 +452,7 @@ foreach row $row_list {
     set y [expr {$y + $tap_height + 0.6}]
 
     # source and drain tracks
-    array unset sd_y
-    set previous ""
-    foreach net $sd_nets {
-        if {[spaced_pair $previous $net]} {set y [expr {$y + $track_pitch}]}
-        set sd_y($net) [expr {$y + $track_width / 2.0}]
-        set y [expr {$y + $track_pitch}]
-        set previous $net
-    }
+    set y [stack_tracks $sd_nets $y $track_pitch sd_y]
     set y [expr {$y + 0.5}]
 
     # fingers
@@ -519,14 +527,7 @@ foreach cap_row $cap_rows {
         add_unique cap_nets $bottom
     }
     set cap_nets [lsort -command by_column $cap_nets]
-    array unset cap_y
-    set previous ""
-    foreach net $cap_nets {
-        if {[spaced_pair $previous $net]} {set y [expr {$y + $cap_pitch}]}
-        set cap_y($net) [expr {$y + $track_width / 2.0}]
-        set y [expr {$y + $cap_pitch}]
-        set previous $net
-    }
+    set y [stack_tracks $cap_nets $y $cap_pitch cap_y]
     set y [expr {$y + 1.5}]
 
     set lmax 0

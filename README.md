@@ -54,51 +54,78 @@ against.
 
 The table gives every transistor row of the specification, and the project's own
 rows, with their figures per corner. All figures are from the schematic (SPICE
-netlists with junction areas and estimated wire loads, no layout) and come from
-`signoff run signoff/olavex.toml` in CI, whose run of commit ab0a389 took 2530 s (42 minutes)
-on this 8-core machine, from a clean clone with an empty HOME, with one
-design run alongside for its first minutes. A row that is not met is listed in signoff/pending with its reason.
+netlists with junction areas and estimated wire loads). The opamp is drawn
+(section 3.1), but the benches below still simulate its schematic, because its
+extracted netlist is not yet in signoff/olavex.toml. The figures come from
+design runs of the present circuit with `signoff sim signoff/olavex.toml`, which
+uses the models, cells and settings of `signoff run`: the opamp benches with
+the cell of commit 6941a52, the whole modulator at commit 6941a52 for the four
+corners and at commit c0918d9 for the mismatch samples. A row that is not met
+is listed in signoff/pending with its reason.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
 resistances. olavex_clkgen is a companion cell, signed off against the phase
 contract by its own bench (the clkgen rows below). The one run of the clock
 generator driving olavex (make sim-system), made on the circuit before the
-armed comparator and the HPF1 switch change, reached 77 us before it was ended,
-and gives no SNDR (design notes, section 4.7).
+armed comparator, the HPF1 switch change and the opamp of design notes,
+section 3.16, reached 77 us before it was ended, and gives no SNDR (design
+notes, section 4.7).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| opamp DC gain (dB) | >= 55 | 56.7 | 53.9 | 47.8 | 57.0 | unmet |
-| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 169.1 | 184.1 | 193.1 | 157.9 | unmet |
-| opamp output common mode error (mV) | <= 40 | 36.8 | 55.4 | 73.7 | 109.4 | unmet |
-| same, 10 mismatch samples at tt (mV) | <= 40 | 28.4 to 68.0 | | | | unmet |
-| opamp phase margin (deg) | >= 45 | 63.9 | none | none | 62.4 | unmet (no figure at ss) |
-| opamp CMFB phase margin (deg) | >= 45 | 48.1 | none | none | 37.8 | unmet |
+| opamp DC gain (dB) | >= 55 | 56.2 | 55.6 | 53.6 | 56.5 | unmet at ss_hot |
+| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 132.4 | 172.5 | 180.4 | 119.5 | unmet at ss_cold and ss_hot |
+| opamp output common mode error (mV) | <= 40 | 19.2 | 12.3 | 36.9 | 28.2 | met |
+| same, 10 mismatch samples at tt (mV) | <= 40 | 28.9 to 48.6 | | | | unmet |
+| opamp phase margin (deg) | >= 45 | 67.5 | 68.6 | 69.4 | 66.2 | met |
+| opamp CMFB phase margin (deg) | >= 45 | 48.4 | 58.5 | 49.9 | 40.5 | unmet at ff_hot |
 | bias start-up (us) | <= 20 | 0 | 2.8 | 0 | 0 | met |
-| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 68.1 | 63.0 | 58.5 | 61.9 | unmet at ss_hot and ff_hot |
-| same at reltol 1e-4, make accuracy outside CI, circuit before the HPF1 switch change (dB) | >= 62 | 68.9 | 71.4 | not run | not run | see the text |
-| same, 3 mismatch samples at tt (dB) | >= 62 | 62.1, 65.8, 68.1 | | | | met |
-| power at tt, phase ports included (mW) | <= 1.2 | 0.820 | | | | met |
+| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 72.4 | 78.7 | 72.1 | 51.0 | unmet at ff_hot |
+| same, 3 mismatch samples at tt (dB) | >= 62 | MISMATCH_SNDR | | | | MISMATCH_STATE |
+| power at tt, phase ports included (mW) | <= 1.2 | 1.080 | | | | met |
 | model against transistors (dB) | <= 0.5 | | | | | not built |
-| CPU time of one whole run (s), project row | <= 900 | 2147 | 2423 | 1829 | 2353 | unmet |
+| CPU time of one whole run (s), project row | <= 900 | 2355 | 1792 | 1641 | 2645 | unmet |
 | dout transitions beyond one a period, project row | 0 | 0 | 0 | 0 | 0 | met |
 | comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 1.05 / 1.25 | 1.88 / 2.15 | 1.73 / 2.08 | 0.66 / 0.84 | met |
 
 The whole-modulator figures come from the bench's simulator settings (gear,
-reltol 2e-3, 10 ns step limit), which the accuracy run compares with reltol
-1e-4: SNDR within 2.7 dB at tt and 2.9 dB at ss_cold, the fundamental within
-0.04 dB and power within 0.2 %, while the image bins differ by up to 6.0 dB and
-the states at ss_cold drift apart over 71 samples, so that run stays open
-(design notes, section 4.6). ss_hot is the corner where the opamp misses its
-gain and settling rows. doc/spectrum_tt.png, made by
-benches/plot_spectrum.py (the command of `make sim`) from the tt run of design
-notes, section 4.5, on the present circuit, shows the notch around the tone. The opamp figures are
-the worst of both output stages in both filter networks (HPF1 at 10 uA and HPF2
-at 4 uA of bias). A start-up of 0 us means that the bias current was already
-within 5 % when the supply passed 90 %. The modulator's power includes 0.067 mW
-that the phase sources deliver into the phase ports at tt. The clock generator
-draws a further 86 uW at tt from its own supply.
+reltol 2e-3, 10 ns step limit). The accuracy run, made on an earlier circuit,
+compared them with reltol 1e-4: SNDR within 2.7 dB at tt and 2.9 dB at
+ss_cold, the fundamental within 0.04 dB and power within 0.2 %, while the
+image bins differed by up to 6.0 dB and the states at ss_cold drifted apart
+over 71 samples, so that run stays open (design notes, section 4.6). ff_hot
+is the corner where HPF2's charge copy loses part of its state (design notes,
+section 3.16). doc/spectrum_tt.png, made by benches/plot_spectrum.py (the
+command of `make sim`) from the tt run of the present circuit, shows the notch
+around the tone. The opamp figures are the worst of both output stages in
+both filter networks (HPF1 at 10 uA and HPF2 at 4 uA of bias), read 1 ns
+before each early phase falls. A start-up of 0 us means that the bias current
+was already within 5 % when the supply passed 90 %. The modulator's power
+includes 0.066 mW that the phase sources deliver into the phase ports at tt.
+The clock generator draws a further 86 uW at tt from its own supply. The
+block benches were also run at three corner crossings outside CI (make
+crossings), where the opamp misses its gain and CMFB margin at ff with a
+1.08 V supply (design notes, section 4.10).
+
+### 3.1 Drawn opamp
+
+layout/olavex_opamp.tcl draws olavex_opamp with its CMFB from the kit's Magic
+device generators, and signoff/olavex_opamp.toml holds the drawn cell to the
+kit's DRC, to LVS against the schematic less its wire-load estimates, and to
+one row of its own. doc/olavex_opamp_layout.png (make layout-png) shows the
+cell. The figures below come from `signoff run signoff/olavex_opamp.toml` at
+commit c0918d9, on the extracted netlist (capacitance only).
+
+| Check | Limit | tt | ss_hot | ff_hot | State |
+|---|---|---|---|---|---|
+| DRC, kit KLayout deck | no violation | | | | met |
+| LVS | match | | | | met (80 merged devices) |
+| idle power of one opamp, stage 1 active (uW), project row | <= 275 | 261.3 | 217.3 | 309.0 | unmet at ff_hot |
+| area (um^2) | | 29971 | | | |
+
+The extracted wiring is 903 fF against the 64 fF that the schematic estimates
+(design notes, section 4.9).
 
 The clock generator's rows hold every line of the phase contract at each
 corner, with vdd and vddd also 0.24 V apart both ways (worst of the three
@@ -125,7 +152,7 @@ The loop itself was checked with its difference equations alone
 ## 4 Use
 
 Every command needs `signoff`, the project's sign-off tool, on the PATH,
-together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
+together with ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -135,6 +162,9 @@ together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make sim-system` | olavex_clkgen driving olavex at tt |
 | `make reset` | reset, release order and recovery after an overload burst (benches/reset.sp) |
 | `make input-branch` | input time constants of both paths with mismatch |
+| `make layout` | draws the opamp with Magic into build/layout/olavex_opamp.gds, and writes its LVS netlist |
+| `make layout-png` | doc/olavex_opamp_layout.png from that GDS, with KLayout |
+| `make crossings` | the block benches at the corner crossings (benches/crossings.toml) |
 
 `signoff` prints a verdict on its last line. Only `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -148,6 +178,7 @@ The project keeps one block a file.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | benches/ | ngspice decks, the modulator bench, the spectrum and accuracy measurements |
-| signoff/ | olavex.toml, the locked olavex.limits.toml and the pending list |
-| tests/ | tests of the measurement code and their inputs |
+| layout/ | the Magic script that draws the opamp, and the script of its PNG |
+| signoff/ | olavex.toml, the locked olavex.limits.toml, olavex_opamp.toml and the pending list |
+| tests/ | tests of the measurement code and their inputs, and the planted faults |
 | doc/ | design notes, design review table and plots |
