@@ -51,10 +51,11 @@ that of the current tree.
      - tau at most 15 ns, rppd of at least 350 um^2
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
        sigma 9.45 ps, tau 12.2 ns at tt; tran_sndr_mismatch
-     - built; tran_sndr_mismatch MISMATCH_R4 on the opamp of design notes,
-       section 3.16 (62.1, 65.8 and 68.1 dB on the first opamp, after the
-       first filter's transfer switches stopped adding a path mismatch,
-       section 3.15)
+     - built; tran_sndr_mismatch met on the first opamp (62.1, 65.8 and
+       68.1 dB), after the
+       first filter's transfer switches stopped adding a path mismatch
+       (design notes, section 3.15); on the opamp of section 3.16 only
+       CI's run gives the figures
    * - R5
      - the error budget lacked quantization and image terms
      - major
@@ -161,7 +162,8 @@ the current tree.
        mismatch samples; the clkgen bench rows
      - built; power met at tt (1.080 mW with the phase ports); tran_sndr met
        at tt, ss_cold and ss_hot (72.4, 78.7 and 72.1 dB) and unmet at ff_hot
-       (51.0 dB); tran_sndr_mismatch MISMATCH_P1 (design notes, section 3.16)
+       (51.0 dB); tran_sndr_mismatch from CI's run only (design notes,
+       section 3.16)
    * - P2
      - the plan's own run times (19 to 26 minutes a run at tt) miss the
        15-minute budget before the slowest corner and the other runs

@@ -60,7 +60,8 @@ extracted netlist is not yet in signoff/olavex.toml. The figures come from
 design runs of the present circuit with `signoff sim signoff/olavex.toml`, which
 uses the models, cells and settings of `signoff run`: the opamp benches with
 the cell of commit 6941a52, the whole modulator at commit 6941a52 for the four
-corners and at commit c0918d9 for the mismatch samples. A row that is not met
+corners. The mismatch samples of the whole modulator were not run in the
+design runs of this circuit, and CI's run gives their figures. A row that is not met
 is listed in signoff/pending with its reason.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
@@ -82,7 +83,7 @@ notes, section 4.7).
 | opamp CMFB phase margin (deg) | >= 45 | 48.4 | 58.5 | 49.9 | 40.5 | unmet at ff_hot |
 | bias start-up (us) | <= 20 | 0 | 2.8 | 0 | 0 | met |
 | whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 72.4 | 78.7 | 72.1 | 51.0 | unmet at ff_hot |
-| same, 3 mismatch samples at tt (dB) | >= 62 | MISMATCH_SNDR | | | | MISMATCH_STATE |
+| same, 3 mismatch samples at tt (dB) | >= 62 | CI only | | | | see signoff/pending |
 | power at tt, phase ports included (mW) | <= 1.2 | 1.080 | | | | met |
 | model against transistors (dB) | <= 0.5 | | | | | not built |
 | CPU time of one whole run (s), project row | <= 900 | 2355 | 1792 | 1641 | 2645 | unmet |
