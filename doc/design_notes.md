@@ -728,7 +728,10 @@ Every phase is a pulse source, and a phase that is high in reset is a short
 reset PWL in series with its pulse. The stimulus is given in the control
 section as lists with one level a 400 ns period, from which `alter` builds the
 PWL of each stimulus source, and the measurements are loops over the output
-stages and read periods. A failed measurement leaves its preset of 1e9, which
+stages and read periods. opamp_dc and opamp_step differ only in their level lists
+and their measurements, so both include one netlist and stimulus builder,
+benches/opamp_networks.inc, and give their lists in a control block ahead of
+it. A failed measurement leaves its preset of 1e9, which
 is checked at every point, and no figure is printed unless every point was
 read (24 in opamp_step, 30 points and 16 pairs in opamp_dc). Note that compose
 reads "a -b" as a difference, so negative list entries stand in parentheses.
