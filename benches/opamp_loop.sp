@@ -198,6 +198,7 @@ compose cx values 18.5 11.2 3.79 2.0
 setplot const
 let cmtran = vector(4)*0
 let stran = vector(4)*0
+let divider = vector(4)*0
 let hold = vector(4)*0
 let failed = 0
 let i = 0
@@ -225,6 +226,8 @@ while i lt 4
   let outp = 1e9
   let outn = 1e9
   let early = 1e9
+  let sa = 1e9
+  let cma = 1e9
   meas tran xp    find v(x{$id}p)              at=1594n
   meas tran xn    find v(x{$id}n)              at=1594n
   meas tran s     find v(xop{$id}.{$sense})    at=1594n
@@ -232,7 +235,9 @@ while i lt 4
   meas tran outn  find v(o{$id}n)              at=1594n
   let cm = (v(o{$id}p) + v(o{$id}n))/2
   meas tran early find cm                      at=1584n
-  if xp gt 1e8 or xn gt 1e8 or s gt 1e8 or outp gt 1e8 or outn gt 1e8 or early gt 1e8
+  meas tran sa    find v(xop{$id}.{$sense})    at=1430n
+  meas tran cma   find cm                      at=1430n
+  if xp gt 1e8 or xn gt 1e8 or s gt 1e8 or outp gt 1e8 or outn gt 1e8 or early gt 1e8 or sa gt 1e8 or cma gt 1e8
     echo "error: {$name} end of phase not measured"
     let failed = failed + 1
   else
@@ -243,6 +248,15 @@ while i lt 4
     alter vhx{$id}p dc = $&hxp
     alter vhx{$id}n dc = $&hxn
     let cmtran[i] = (outp + outn)/2
+    * the sense node floats through the phase, so its rise against the output
+    * common mode's from 30 ns into the phase to the read is the sense divider
+    let divider[i] = (s - sa)/(cmtran[i] - cma)
+    let div = divider[i]
+    echo "sense_divider_{$name} = $&div"
+    if cmtran[i] - cma lt 0.05 or div lt 0.2 or div gt 0.8
+      echo "error: {$name} sense divider not found from the transient"
+      let failed = failed + 1
+    end
     let stran[i] = s
     let hold[i] = 3*s - outp - outn
     let slope = (cmtran[i] - early)*1e3/10
@@ -321,7 +335,7 @@ end
 *-------------------------------------------------------------------------------
 * The differential loop is broken at the feedback capacitors, the common-mode
 * loop at the sense node, where ccs is now 1 F; its return is the output
-* common mode times the sense divider (0.4 pF of 0.625 pF, with gate and wiring).
+* common mode times the sense divider read from the transient.
 let i = 0
 while i lt 4
   let k = i + 1
@@ -359,7 +373,8 @@ while i lt 4
   * common mode
   alter vcs{$id} acmag = 1
   ac dec 40 10k 10g
-  let loop = -0.4/0.625*(v(o{$id}p) + v(o{$id}n))/2/v(cs{$id})
+  let div = divider[i]
+  let loop = -div*(v(o{$id}p) + v(o{$id}n))/2/v(cs{$id})
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
   let fc = 0

@@ -80,7 +80,7 @@ notes, section 4.7).
 | opamp output common mode error (mV) | <= 40 | 19.2 | 12.3 | 36.9 | 28.2 | met |
 | same, 10 mismatch samples at tt (mV) | <= 40 | 28.9 to 48.6 | | | | unmet |
 | opamp phase margin (deg) | >= 45 | 67.5 | 68.6 | 69.4 | 66.2 | met |
-| opamp CMFB phase margin (deg) | >= 45 | 48.4 | 58.5 | 49.9 | 40.5 | unmet at ff_hot |
+| opamp CMFB phase margin (deg) | >= 45 | 73.8 | 81.4 | 75.3 | 66.4 | met |
 | bias start-up (us) | <= 20 | 0 | 2.8 | 0 | 0 | met |
 | whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 72.4 | 78.7 | 72.1 | 51.0 | unmet at ff_hot |
 | same, 3 mismatch samples at tt (dB) | >= 62 | CI only | | | | see signoff/pending |
@@ -106,7 +106,7 @@ was already within 5 % when the supply passed 90 %. The modulator's power
 includes 0.066 mW that the phase sources deliver into the phase ports at tt.
 The clock generator draws a further 86 uW at tt from its own supply. The
 block benches were also run at three corner crossings outside CI (make
-crossings), where the opamp misses its gain and CMFB margin at ff with a
+crossings), where the opamp misses its gain at ff with a
 1.08 V supply (design notes, section 4.10).
 
 ### 3.1 Drawn opamp

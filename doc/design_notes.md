@@ -368,6 +368,13 @@ charge through the copy capacitor into the virtual ground. The release
 switches are 0.8 um in place of 0.5 um. At 1.2 um the virtual-ground dip at
 turn-on grew and the ss_hot settling got worse again.
 
+The cm_pm_deg figures of this table and of the attempts in the text were
+made with opamp_loop's common-mode return scaled by a fixed sense divider of
+0.4 / 0.625, the first cut's. With the sense-node capacitor of cause 1 the
+divider is about 0.35, and opamp_loop now reads it from the transient
+(section 4.8), so these figures overstate the common-mode loop gain by about
+1.8 times and understate its margin.
+
 The table lists the opamp attempts in order. Each row is the worst of both
 filter networks and both stages from `signoff sim` of opamp_step, opamp_dc and
 opamp_loop on the schematic, with the rewritten benches of section 4.8 from
@@ -413,7 +420,8 @@ the low SNDR at ff_hot and has not been traced further.
 
 The present opamp is attempt 8. With the read instant of section 4.8 it reads
 the figures below (`signoff sim` of the three opamp benches on the schematic,
-commit 6941a52's cell).
+commit 6941a52's cell, the CMFB margin with the sense divider read from the
+transient).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -421,27 +429,25 @@ commit 6941a52's cell).
 | opamp_step settle_ns | <= 150 | 132.4 | 172.5 | 180.4 | 119.5 |
 | opamp_step cm_error_mv | <= 40 | 19.2 | 12.3 | 36.9 | 28.2 |
 | opamp_loop pm_deg | >= 45 | 67.5 | 68.6 | 69.4 | 66.2 |
-| opamp_loop cm_pm_deg | >= 45 | 48.4 | 58.5 | 49.9 | 40.5 |
+| opamp_loop cm_pm_deg | >= 45 | 73.8 | 81.4 | 75.3 | 66.4 |
 
 Over the 10 mismatch samples at tt the common-mode error reads 28.9 to
 48.6 mV, 4 of them over 40 mV.
 
-Four rows stay open. opamp_cm_pm at ff_hot and opamp_cm_mismatch pull against
-each other through the CMFB mirror: a larger pair current or a shorter mirror
-raises the second pole of the common-mode loop (attempts 6, 8, 9) but either
-moves the balance of the level-shifter currents between the corners
-(attempts 6, 7, 9, 10) or raises the mirror's mismatch (attempt 3 read 11.4
-to 26.2 mV over the same samples with the 2 um / 1 um mirror). The CMFB has
-one stage of gain in weak inversion, so it can take up a change of the
-required sink current of only about 7 % for each 5 mV at the sense node, and
-what is left of the spread is set by channel-length modulation in the output
-mirrors, whose drains follow the output swing. opamp_settle misses at ss_cold
-and ss_hot and opamp_gain at ss_hot. There the tail of each step follows the
-other stage's release and the output common mode, which is still rising at
-the end of the phase, because each half of the output stage answers a change
-of common mode differently when the outputs sit 0.5 V apart. A CMFB with a
-second gain stage, or output mirrors with their drains held by cascodes,
-would attack all four, and neither was tried here.
+Three rows stay open, and the CMFB margin, which the attempts above traded
+against the mismatch, is met at every corner with the divider read from the
+transient. opamp_cm_mismatch misses in 4 of 10 samples. The short CMFB mirror
+(attempt 8) has the larger mismatch, and attempt 3 read 11.4 to 26.2 mV over
+the same samples with the 2 um / 1 um mirror. The CMFB has one stage of gain
+in weak inversion, so it can take up a change of the required sink current of
+only about 7 % for each 5 mV at the sense node. opamp_settle misses at
+ss_cold and ss_hot and opamp_gain at ss_hot. There the tail of each step
+follows the other stage's release and the output common mode, which is still
+rising at the end of the phase, because each half of the output stage answers
+a change of common mode differently when the outputs sit 0.5 V apart. A CMFB
+with a second gain stage, a longer mirror now that the margin allows it, or
+output mirrors with their drains held by cascodes, would attack these, and
+none was tried here.
 
 ## 4 Runs
 
@@ -765,6 +771,18 @@ transient's (at most six operating points). The 5 mV check is kept. The .ac
 is then taken with the CMFB pair balanced, while the real stage at that
 instant has it up to 12 mV off balance at ss_hot.
 
+The common-mode return of opamp_loop is the output common mode times the
+sense divider. The bench first took that divider as 0.4 / 0.625, the first
+cut's capacitors, which stayed in the bench after the opamp gained its 0.4 pF
+sense-node capacitor (section 3.16) and then overstated the loop gain by
+about 1.8 times. The sense node floats through the active phase, so the bench
+now reads the divider from the transient, as the rise of the sense node over
+the rise of the output common mode from 30 ns into the phase to the read
+instant, and fails if the common mode rises by less than 50 mV or the divider
+lies outside 0.2 to 0.8. It reads 0.34 to 0.36 at every corner, and cm_pm_deg
+went from 48.4, 58.5, 49.9 and 40.5 deg to 73.8, 81.4, 75.3 and 66.4 deg at
+tt, ss_cold, ss_hot and ff_hot (`signoff sim` of opamp_loop at each corner).
+
 opamp_dc and opamp_step first read each stage at the instant at which its
 early phase ends its fall, so the reading took in the top-plate switch's
 turn-off. On the first-cut opamp a read 2 ns earlier moved the worst gain by
@@ -859,6 +877,9 @@ below.
 | opamp_loop pm_deg | >= 45 | 64.4 | 65.7 | 66.6 | 62.9 |
 | opamp_loop cm_pm_deg | >= 45 | 42.3 | 53.1 | 43.5 | 34.2 |
 
+The cm_pm_deg figures in this section were read with the fixed sense
+divider of section 4.8 and understate the margin.
+
 Against the schematic the wiring costs HPF2's stage, which runs at 4 uA of
 bias, 10 to 20 ns of settling, and the CMFB loop 6 to 7 deg of margin,
 because cmfb1 and cmfb2 carry 30 fF against the 2 fF that the schematic had
@@ -916,7 +937,7 @@ figure that a row of the sign-off judges, with the limit of that row.
 | opamp_step cm_error_hpf1_mv | | 12.29 | 23.25 | 27.38 | 13.02 |
 | opamp_step cm_error_hpf2_mv | | 6.08 | 11.97 | 14.85 | 6.42 |
 | opamp_loop pm_deg | >= 45 deg | 68.55 met | 66.52 met | 68.37 met | 66.45 met |
-| opamp_loop cm_pm_deg | >= 45 deg | 58.51 met | 44.26 missed | 46.40 met | 52.53 met |
+| opamp_loop cm_pm_deg | >= 45 deg | 81.44 met | 69.60 met | 71.33 met | 77.25 met |
 | bias_startup start_us | <= 20 us | 2.77 met | 0 met | 0 met | 2.07 met |
 | comp decide_rise_ns | <= 3 ns | 1.88 met | 0.97 met | 0.70 met | 1.89 met |
 | comp decide_fall_ns | <= 3 ns | 2.15 met | 1.23 met | 0.88 met | 2.08 met |
@@ -941,10 +962,11 @@ splits of vdd and vddd. The input branches have no row at these corners
 with slow passives and 10.07 to 10.12 ns with fast ones. No bench stopped and
 none printed an error.
 
-Three rows miss. At ff_low the gain reads 54.77 dB in HPF1's stage 1 and
-the CMFB margin 44.26 deg in HPF2's stage 2, where ff_hot gives 40.5 deg. At
+Two rows miss. At ff_low the gain reads 54.77 dB in HPF1's stage 1, and at
 ss_cold, a corner of the sign-off, the settling reads 172.5 ns (section 3.16).
-The two ff_low cases stand in signoff/pending.
+The ff_low case stands in signoff/pending. The CMFB margins in the table come
+from opamp_loop with the sense divider read from the transient (section 4.8).
+With the earlier fixed divider ff_low had read 44.26 deg, a miss.
 
 In the first run, at both fast crossings opamp_step warned that final values
 were off their targets (7 of the 24 readings at ff_low, 12 at ff_wcs; 3 and 9
