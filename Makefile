@@ -16,7 +16,7 @@ all: build
 # ------------------------------------------------------------------------------
 # Build: every netlist is read by ngspice with the kit's models
 # ------------------------------------------------------------------------------
-build: build/netlists.ok build/layout/olavex_opamp.gds build/layout/olavex_opamp.spice
+build: build/netlists.ok layout
 
 build/netlists.ok: $(CELLS) benches/netlist_check.sh
 	@mkdir -p build
@@ -28,16 +28,26 @@ build/netlists.ok: $(CELLS) benches/netlist_check.sh
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/olavex_opamp.gds build/layout/olavex_opamp.spice
+LAYOUT := build/layout/olavex_opamp.gds build/layout/olavex_opamp.spice build/layout/olavex_opamp.extracted.spice
+
+layout: $(LAYOUT)
 
 # The opamp's LVS netlist: its schematic without the estimated wire loads,
-# which stay in the schematic that the modulator's benches simulate until the
-# extracted opamp replaces it there.
+# which the extraction replaces.
 build/layout/olavex_opamp.spice: cells/olavex_opamp.spice
 	@mkdir -p build/layout
 	sed '/^\* Wire load estimates/,/^\.ends/{/^\.ends/!d}' $< > $@
 	@grep -q '^\.ends olavex_opamp' $@
 	@! grep -q cparasitic $@
+
+# The simulated opamp: Magic's flat extraction with the fingers of each device
+# merged, which every bench of the modulator's sign-off simulates.
+build/layout/olavex_opamp.extracted.spice: build/layout/olavex_opamp.gds layout/extract_opamp.tcl layout/merged_netlist.py
+	cd build/layout && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_opamp.tcl > extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	@grep -q "exttospice finished" build/layout/extract.log
+	$(PYTHON) layout/merged_netlist.py olavex_opamp build/layout/olavex_opamp.merged.spice \
+	  build/layout/olavex_opamp.fingers.spice $@
 
 build/layout/olavex_opamp.gds: layout/olavex_opamp.tcl
 	@mkdir -p build/layout

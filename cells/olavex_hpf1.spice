@@ -64,6 +64,13 @@ xsan1   can  rel1 xn   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.6
 xsap2   cap  p1   xn   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsan2   can  p1   xp   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* output release
+* 1 um: the released copy outputs must be down within the next phase's
+* settling time, and 0.5 um left 3 mV on them 130 ns in at ss_hot
+xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr2p   o2p  rel2 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr2n   o2n  rel2 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * opamp
 xop     xp xn o1p o1n o2p o2n p1 p1b p2 p2b rel1 rel2 ib vdd vss olavex_opamp

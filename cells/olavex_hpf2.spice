@@ -43,6 +43,13 @@ xscn1   can  rel1 xn   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.6
 xscp2   cap  p1   xn   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xscn2   can  p1   xp   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* output release
+* long and slow: a fast release drags the virtual ground 0.3 V below ground
+* through 2 pF, and the off switches on it then conduct at ff_hot
+xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr2p   o2p  rel2 vss  vss  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr2n   o2n  rel2 vss  vss  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * opamp
 xop     xp xn o1p o1n o2p o2n p1 p1b p2 p2b rel1 rel2 ib vdd vss olavex_opamp

@@ -67,13 +67,10 @@ xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.3
 * the stage draws no current
 xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* release switches
-* narrow on purpose: a slow release lets the other stage hold the virtual
-* ground; at 0.8 um the faster release cost HPF2 its charge transfer at ff_hot
-xmr1p   o1p     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr1n   o1n     rel1    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sense reset
 * stacked, because the sense node dips about VDD/5 below ground at turn-on and
-* a single switch would conduct from its source side and lose the stored charge
+* a single switch would conduct from its source side and lose the stored charge;
+* the output release switches are sized by each filter for its own capacitors
 xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr1t   stack1  rel1    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -117,9 +114,7 @@ xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.3
 * enable
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* release switches
-xmr2p   o2p     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr2n   o2n     rel2    vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sense reset
 xmr2s   sense2  rel2    stack2  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr2t   stack2  rel2    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -38,8 +38,6 @@ set devices {
     xmh1n    nmos  4      0.5    1        gate1n   casc     sink1n
     xmd1     nmos  1      0.5    1        cmfb1    cmfb1    vss
     xmf1     nmos  8      0.13   2        foot1    en1      vss
-    xmr1p    nmos  0.5    0.13   1        o1p      rel1     vss
-    xmr1n    nmos  0.5    0.13   1        o1n      rel1     vss
     xmr1s    nmos  0.3    0.13   1        sense1   rel1     stack1
     xmr1t    nmos  0.3    0.13   1        stack1   rel1     vss
 
@@ -59,8 +57,6 @@ set devices {
     xmh2n    nmos  4      0.5    1        gate2n   casc     sink2n
     xmd2     nmos  1      0.5    1        cmfb2    cmfb2    vss
     xmf2     nmos  8      0.13   2        foot2    en2      vss
-    xmr2p    nmos  0.5    0.13   1        o2p      rel2     vss
-    xmr2n    nmos  0.5    0.13   1        o2n      rel2     vss
     xmr2s    nmos  0.3    0.13   1        sense2   rel2     stack2
     xmr2t    nmos  0.3    0.13   1        stack2   rel2     vss
 }
@@ -90,9 +86,9 @@ set ports {inp inn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss}
 # Rows from the bottom up. "cc A B" interleaves the fingers of a matched pair
 # as ABBA ABBA, "dummy" repeats the size of the finger next to it.
 set rows {
-    nmos {dummy xmf1 xmr1p xmr1n xmr1s xmr1t xml1p xmk1p xmh1p xmh1n xmk1n xml1n
+    nmos {dummy xmf1 xmr1s xmr1t xml1p xmk1p xmh1p xmh1n xmk1n xml1n
           xmd1 dummy dummy xmd2 xml2n xmk2n xmh2n xmh2p xmk2p xml2p xmr2t xmr2s
-          xmr2n xmr2p xmf2 dummy}
+          xmf2 dummy}
     nmos {dummy {cc xmn1p xmn1n} dummy dummy {cc xmn2p xmn2n} dummy}
     nmos {dummy xmdp xmxp xmxn xmdn dummy xmbd}
     pmos {dummy {cc xmp1p xmp1n} dummy dummy xmq1p xmq1n xmq2n xmq2p dummy
@@ -588,12 +584,22 @@ foreach net $order {
     rect metal3 [expr {$x - $half}] [expr {$column_low($net) - 0.3}] [expr {$x + $half}] [expr {$column_high($net) + 0.3}]
 }
 
+# Inner nets are labelled too, so that the extracted netlist keeps the
+# schematic's names where the benches probe it.
+proc column_label {net} {
+    global column_x column_low column_high
+    set x $column_x($net)
+    set ym [snap [expr {($column_low($net) + $column_high($net)) / 2.0}]]
+    box [snap [expr {$x - 0.1}]]um ${ym}um [snap [expr {$x + 0.1}]]um [snap [expr {$ym + 0.2}]]um
+    label $net c metal3
+}
+
+foreach net $order {
+    if {$net ni $ports} {column_label $net}
+}
 set index 0
 foreach port $ports {
-    set x $column_x($port)
-    set ym [snap [expr {($column_low($port) + $column_high($port)) / 2.0}]]
-    box [snap [expr {$x - 0.1}]]um ${ym}um [snap [expr {$x + 0.1}]]um [snap [expr {$ym + 0.2}]]um
-    label $port c metal3
+    column_label $port
     port make [incr index]
 }
 

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# merged_netlist.py : simulation netlist from Magic's merged extraction
+# ==============================================================================
+"""Write the opamp's simulation netlist from Magic's merged extraction.
+
+Magic writes a merged device with the junction figures of one of its fingers,
+while the kit's MOSFET multiplies its junctions by m. The figures are therefore
+summed here over the device's fingers, taken from the same extraction written
+finger by finger, and divided by m. Dummies with drain, gate and source on one
+net are dropped, as LVS drops them, and every MOSFET gets pre_layout=0, because the
+extraction already holds the fringe capacitance that pre_layout adds.
+"""
+import collections
+import re
+import sys
+
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unreadable value {text!r}")
+    number, suffix = match.groups()
+    return float(number) * SCALE.get(suffix, 1.0)
+
+
+def statements(lines):
+    joined = []
+    for line in lines:
+        line = line.rstrip("\n")
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def mosfet(words, line):
+    params = {}
+    for word in words[6:]:
+        key, _, text = word.partition("=")
+        if not text:
+            raise ValueError(f"unreadable parameter {word!r} in: {line}")
+        params[key.lower()] = text
+    return words[1:5], params
+
+
+def group_key(model, terminals, params):
+    drain, gate, source, bulk = terminals
+    return (model, gate, bulk, frozenset((drain, source)), value(params["w"]), value(params["l"]))
+
+
+def finger_junctions(lines):
+    """Area and perimeter of each net, summed over the fingers of each group."""
+    totals = collections.defaultdict(lambda: collections.defaultdict(float))
+    for line in statements(lines):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[5] in MOSFETS:
+            terminals, params = mosfet(words, line)
+            if "m" in params and value(params["m"]) != 1:
+                raise ValueError(f"merged device in the finger netlist: {line}")
+            net = totals[group_key(words[5], terminals, params)]
+            drain, _, source, _ = terminals
+            net[("a", drain)] += value(params.get("ad", "0"))
+            net[("p", drain)] += value(params.get("pd", "0"))
+            net[("a", source)] += value(params.get("as", "0"))
+            net[("p", source)] += value(params.get("ps", "0"))
+    return totals
+
+
+def convert(merged, fingers, name):
+    totals = finger_junctions(fingers)
+    out = []
+    devices = dropped = 0
+    subckt = ends = False
+    for line in statements(merged):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            subckt = True
+            out.append(" ".join([words[0], name] + words[2:]))
+        elif head == ".ends":
+            ends = True
+            out.append(".ends " + name)
+        elif len(words) > 5 and head[0] == "x" and words[5] in MOSFETS:
+            terminals, params = mosfet(words, line)
+            drain, gate, source, _ = terminals
+            if drain == gate == source:
+                dropped += 1
+                continue
+            count = int(value(params.pop("m", "1")))
+            key = group_key(words[5], terminals, params)
+            if key not in totals:
+                raise ValueError(f"no fingers found for: {line}")
+            net = totals[key]
+            # a net on both sides shares its figures between them
+            share = count * (2 if drain == source else 1)
+            params["ad"] = f"{net[('a', drain)] / share:.6g}"
+            params["pd"] = f"{net[('p', drain)] / share:.6g}"
+            params["as"] = f"{net[('a', source)] / share:.6g}"
+            params["ps"] = f"{net[('p', source)] / share:.6g}"
+            params["m"] = str(count)
+            params["pre_layout"] = "0"
+            fields = " ".join(f"{key}={text}" for key, text in params.items())
+            out.append(f"{words[0]} {' '.join(terminals)} {words[5]} {fields}")
+            devices += 1
+        elif head[0] in "xc":
+            out.append(line)
+        else:
+            raise ValueError(f"unexpected line: {line}")
+    if not (subckt and ends and devices):
+        raise ValueError("no subcircuit with devices in the extraction")
+    header = [f"* {name}, extracted by the project: {devices} MOSFETs with their fingers merged,",
+              f"* {dropped} shorted dummies dropped, capacitance only",
+              "* generated by layout/merged_netlist.py from Magic's extraction (make layout)"]
+    return header + out
+
+
+def main():
+    if len(sys.argv) != 5:
+        sys.exit("usage: merged_netlist.py CELL MERGED_SPICE FINGERS_SPICE OUT_SPICE")
+    name, merged_path, fingers_path, out_path = sys.argv[1:]
+    with open(merged_path) as handle:
+        merged = handle.readlines()
+    with open(fingers_path) as handle:
+        fingers = handle.readlines()
+    out = convert(merged, fingers, name)
+    with open(out_path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()
