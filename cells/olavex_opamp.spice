@@ -48,7 +48,7 @@ xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.1
 * level shifter
 * the source current cancels most of the sinks, so the diode carries about
 * 4.5 uA and the output mirror sees a large relative swing (class AB); the
-* CMFB sinks (about 11 uA, 4.6 x the pair's branch) are the largest share of
+* CMFB sinks (about 11 uA, 4.4 x the pair's branch) are the largest share of
 * the node's current, which gives the CMFB its hold on the common mode
 xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -56,11 +56,16 @@ xms1p   gate1p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.6
 xms1n   gate1n  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
 xml1p   sink1p  firstn  foot1   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xml1n   sink1n  firstp  foot1   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
-xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
 xmh1p   gate1p  casc    sink1p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh1n   gate1n  casc    sink1n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* CMFB mirror
+* the diode dominates the common-mode spread over mismatch, so it has 4 x
+* its first area; it keeps 1 um fingers, because one 4 um finger put the
+* common mode 90 mV lower, and the 4.4 um sink fingers centre it at tt
+xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=4u     l=0.5u   ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
+xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
 
 * enable
 * an open footing cuts every sink, so the sources pull both gates to vdd and
@@ -105,11 +110,13 @@ xms2p   gate2p  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.6
 xms2n   gate2n  ib      vdd     vdd  sg13_lv_pmos w=10.6u  l=0.5u   ng=3  as=3.604p ad=3.604p ps=21.88u pd=21.88u
 xml2p   sink2p  firstn  foot2   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xml2n   sink2n  firstp  foot2   vss  sg13_lv_nmos w=2u     l=1u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
-xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=4.6u   l=0.5u   ng=1  as=1.564p ad=1.564p ps=9.88u pd=9.88u
 xmh2p   gate2p  casc    sink2p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh2n   gate2n  casc    sink2n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* CMFB mirror
+xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=4u     l=0.5u   ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
+xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
 
 * enable
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
