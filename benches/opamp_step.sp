@@ -47,6 +47,8 @@ set names = ( hpf1_stage1 hpf1_stage2 hpf2_stage1 hpf2_stage2 )
 * worst of the first network, the second network and the 0.9 V steps
 let settle = vector(3)*0
 let cmworst = vector(3)*0
+* largest reading of a stage set to hold 0 V, each network
+let holdzero = vector(2)*0
 let failed = 0
 let points = 0
 
@@ -105,6 +107,9 @@ while i le 4
       if target gt 0 and ns gt settle[group]
         let settle[group] = ns
       end
+      if target eq 0 and abs(vf)*1e3 gt holdzero[network]
+        let holdzero[network] = abs(vf)*1e3
+      end
       if mv gt cmworst[group]
         let cmworst[group] = mv
       end
@@ -131,6 +136,8 @@ else
   let cm_hpf1 = cmworst[0]
   let cm_hpf2 = cmworst[1]
   let cm_0p9 = cmworst[2]
+  let hold_hpf1 = holdzero[0]
+  let hold_hpf2 = holdzero[1]
   let settle_ns = vecmax(settle[0,1])
   let cm_error_mv = vecmax(cmworst[0,1])
   echo "settle_hpf1_ns = $&settle_hpf1"
@@ -139,6 +146,8 @@ else
   echo "cm_error_hpf1_mv = $&cm_hpf1"
   echo "cm_error_hpf2_mv = $&cm_hpf2"
   echo "cm_error_0p9_mv = $&cm_0p9"
+  echo "hold_zero_hpf1_mv = $&hold_hpf1"
+  echo "hold_zero_hpf2_mv = $&hold_hpf2"
   echo "settle_ns = $&settle_ns"
   echo "cm_error_mv = $&cm_error_mv"
 end

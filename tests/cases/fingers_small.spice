@@ -1,0 +1,10 @@
+* the same cell written finger by finger; the two fingers of X0 share their drain
+.subckt pair a b g vss
+X0 a g vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
+X1 vss g a vss sg13_lv_nmos ad=0 pd=0 as=3p ps=12u w=2u l=0.5u
+X2 vss vss vss vss sg13_lv_nmos ad=1p pd=4u as=50p ps=200u w=2u l=0.5u
+X3 vss vss vss vss sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=2u l=0.5u
+X4 b g vss vss sg13_lv_nmos ad=0.6p pd=3u as=0.6p ps=3u w=1u l=0.5u
+C0 a vss 1.5f
+C1 a b 0.2f
+.ends
