@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build layout layout-png signoff pending unit test sim accuracy sim-system reset input-branch crossings clean
+.PHONY: all build layout layout-png signoff pending unit test sim accuracy sim-system reset input-branch leakage crossings clean
 
 all: build
 
@@ -107,6 +107,10 @@ reset: build
 
 input-branch: build
 	signoff sim benches/design_runs.toml input_branch --corner tt --samples 10
+
+# ff_hot is the leakage corner, tt is for comparison
+leakage: build
+	signoff sim benches/design_runs.toml leakage --corner ff_hot,tt --samples 0 -j 2 --out build/leakage
 
 # Block benches at the corner crossings, and at ss_cold for comparison. A missed
 # row makes signoff sim fail, so every corner runs and the status comes last.

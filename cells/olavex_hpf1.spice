@@ -65,12 +65,15 @@ xsap2   cap  p1   xn   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.6
 xsan2   can  p1   xp   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output release
-* 1 um: the released copy outputs must be down within the next phase's
-* settling time, and 0.5 um left 3 mV on them 130 ns in at ss_hot
-xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr2p   o2p  rel2 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr2n   o2n  rel2 vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Long channels limit the release current, so that the stage turning on can
+* follow the falling outputs. The 1 um / 0.13 um release pulled the virtual
+* grounds to -0.37 V through 11.2 pF at ff_hot, and the off switches on them
+* passed 0.6 pC a period. 0.8 um keeps the copy-out dip above -0.08 V, and
+* 2 um is the narrowest copy-back release that keeps stage 1 within 150 ns
+xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=0.8u l=1u    as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=0.8u l=1u    as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsr2p   o2p  rel2 vss  vss  sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr2n   o2n  rel2 vss  vss  sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * opamp
 xop     xp xn o1p o1n o2p o2n p1 p1b p2 p2b rel1 rel2 ib vdd vss olavex_opamp

@@ -163,6 +163,7 @@ together with ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make sim-system` | olavex_clkgen driving olavex at tt |
 | `make reset` | reset, release order and recovery after an overload burst (benches/reset.sp) |
 | `make input-branch` | input time constants of both paths with mismatch |
+| `make leakage` | lowest voltage and charge through off switches on the filters' floating nodes, at ff_hot and tt (benches/leakage.sp) |
 | `make layout` | draws the opamp with Magic into build/layout/olavex_opamp.gds, and writes its LVS netlist |
 | `make layout-png` | doc/olavex_opamp_layout.png from that GDS, with KLayout |
 | `make crossings` | the block benches at the corner crossings (benches/crossings.toml) |
