@@ -70,6 +70,7 @@ xsan2   can  p1   xp   vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.6
 * grounds to -0.37 V through 11.2 pF at ff_hot, and the off switches on them
 * passed 0.6 pC a period. 0.8 um keeps the copy-out dip above -0.08 V, and
 * 2 um is the narrowest copy-back release that keeps stage 1 within 150 ns
+* at ff_hot.
 xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=0.8u l=1u    as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=0.8u l=1u    as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xsr2p   o2p  rel2 vss  vss  sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
