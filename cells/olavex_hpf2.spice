@@ -46,10 +46,10 @@ xscn2   can  p1   xp   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.6
 * output release
 * long and slow: a fast release drags the virtual ground 0.3 V below ground
 * through 2 pF, and the off switches on it then conduct at ff_hot. The
-* copy-out release is 1.5 um long, because at 1 um the virtual grounds still
+* copy-out release is 2 um long, because at 1 um the virtual grounds still
 * fell to -0.19 V and passed up to 5 fC a period at ff_hot.
-xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=0.5u l=1.5u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=0.5u l=1.5u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr1p   o1p  rel1 vss  vss  sg13_lv_nmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr1n   o1n  rel1 vss  vss  sg13_lv_nmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsr2p   o2p  rel2 vss  vss  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsr2n   o2n  rel2 vss  vss  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
