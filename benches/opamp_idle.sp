@@ -47,10 +47,10 @@ xcfn    xn    o1p  cap_cmim w=36.5u l=36.5u
 xclp    o1p   vss  cap_cmim w=25.8u l=25.8u
 xcln    o1n   vss  cap_cmim w=25.8u l=25.8u
 * output release switches of the first filter
-xsr1p   o1p   rel1 vss   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr1n   o1n   rel1 vss   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr2p   o2p   rel2 vss   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr2n   o2n   rel2 vss   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr1p   o1p   rel1 vss   vss  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsr1n   o1n   rel1 vss   vss  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsr2p   o2p   rel2 vss   vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr2n   o2n   rel2 vss   vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 xdut    xp xn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss olavex_opamp
 

@@ -37,10 +37,10 @@ rrls    rlss  rls  100
 *-------------------------------------------------------------------------------
 xop11   x11p x11n o11p o11n q11p q11n on onb off offb rel rls iba vdd 0 olavex_opamp
 * output release switches of the first filter
-xro11p   o11p     rel  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xro11n   o11n     rel  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrq11p   q11p     rls  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrq11n   q11n     rls  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xro11p   o11p     rel  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xro11n   o11n     rel  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xrq11p   q11p     rls  0    0  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrq11n   q11n     rls  0    0  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * loop injection between the output and its feedback capacitor
 vjp11   o11p    f11p    dc 0 ac 0
 vjn11   o11n    f11n    dc 0 ac 0
@@ -79,10 +79,10 @@ ccs11   cs11     xop11.sense1 1e-18
 *-------------------------------------------------------------------------------
 xop12   x12p x12n q12p q12n o12p o12n off offb on onb rls rel iba vdd 0 olavex_opamp
 * output release switches of the first filter
-xrq12p   q12p     rls  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrq12n   q12n     rls  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xro12p   o12p     rel  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xro12n   o12n     rel  0    0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrq12p   q12p     rls  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xrq12n   q12n     rls  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xro12p   o12p     rel  0    0  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xro12n   o12n     rel  0    0  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * loop injection between the output and its feedback capacitor
 vjp12   o12p    f12p    dc 0 ac 0
 vjn12   o12n    f12n    dc 0 ac 0
@@ -121,8 +121,8 @@ ccs12   cs12     xop12.sense2 1e-18
 *-------------------------------------------------------------------------------
 xop21   x21p x21n o21p o21n q21p q21n on onb off offb rel rls ibb vdd 0 olavex_opamp
 * output release switches of the second filter
-xro21p   o21p     rel  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xro21n   o21n     rel  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xro21p   o21p     rel  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xro21n   o21n     rel  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrq21p   q21p     rls  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrq21n   q21n     rls  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * loop injection between the output and its feedback capacitor
@@ -163,8 +163,8 @@ ccs21   cs21     xop21.sense1 1e-18
 *-------------------------------------------------------------------------------
 xop22   x22p x22n q22p q22n o22p o22n off offb on onb rls rel ibb vdd 0 olavex_opamp
 * output release switches of the second filter
-xrq22p   q22p     rls  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrq22n   q22n     rls  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrq22p   q22p     rls  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrq22n   q22n     rls  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xro22p   o22p     rel  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xro22n   o22n     rel  0    0  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * loop injection between the output and its feedback capacitor
