@@ -42,12 +42,13 @@ build/layout/olavex_opamp.spice: cells/olavex_opamp.spice
 
 # The simulated opamp: Magic's flat extraction with the fingers of each device
 # merged, which every bench of the modulator's sign-off simulates.
-build/layout/olavex_opamp.extracted.spice: build/layout/olavex_opamp.gds layout/extract_opamp.tcl layout/merged_netlist.py
+build/layout/olavex_opamp.extracted.spice: build/layout/olavex_opamp.gds build/layout/olavex_opamp.spice \
+  layout/extract_opamp.tcl layout/merged_netlist.py
 	cd build/layout && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_opamp.tcl > extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
 	@grep -q "exttospice finished" build/layout/extract.log
 	$(PYTHON) layout/merged_netlist.py olavex_opamp build/layout/olavex_opamp.merged.spice \
-	  build/layout/olavex_opamp.fingers.spice $@
+	  build/layout/olavex_opamp.fingers.spice build/layout/olavex_opamp.spice $@
 
 build/layout/olavex_opamp.gds: layout/olavex_opamp.tcl
 	@mkdir -p build/layout

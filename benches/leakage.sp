@@ -25,11 +25,9 @@ option abstol=1e-12
 *-------------------------------------------------------------------------------
 * Switches that open, their terminals and gates
 *-------------------------------------------------------------------------------
-* The opamp is the extracted one, whose devices keep Magic's numbers: x46 and
-* x55 are xmr1s and xmr1t, x1 and x23 are xmr2s and xmr2t. Every device's
-* terminals and gate are checked against these lists after the run, so a
-* renumbered extraction stops the deck. A grounded second terminal is marked
-* in tied.
+* Every device's terminals and gate are checked against these lists after the
+* run, so a wrong name or net stops the deck. A grounded second terminal is
+* marked in tied, and the opamp's thick-oxide sense reset in kinds.
 set devices = ( xa1.xsxp       xa1.xsxn       xa1.xsap1      xa1.xsan1      xa1.xsap2      xa1.xsan2      xa1.xsap       xa1.xsan     )
 set side_a  = ( xa1.bp         xa1.bn         xa1.cap        xa1.can        xa1.cap        xa1.can        xa1.ap         xa1.an       )
 set side_b  = ( xa1.xp         xa1.xn         xa1.xp         xa1.xn         xa1.xn         xa1.xp         xa1.ap         xa1.an       )
@@ -41,12 +39,14 @@ foreach filter xal xb2
   set gates   = ( $gates   rel2           rel2           rel1            rel1            p1              p1              )
 end
 foreach opamp xa1.xop xal.xop xb2.xop
-  set devices = ( $devices {$opamp}.x46    {$opamp}.x55    {$opamp}.x1     {$opamp}.x23    )
+  set devices = ( $devices {$opamp}.xmr1s  {$opamp}.xmr1t  {$opamp}.xmr2s  {$opamp}.xmr2t  )
   set side_a  = ( $side_a  {$opamp}.sense1 {$opamp}.stack1 {$opamp}.sense2 {$opamp}.stack2 )
   set side_b  = ( $side_b  {$opamp}.stack1 {$opamp}.stack1 {$opamp}.stack2 {$opamp}.stack2 )
   set gates   = ( $gates   rel1            rel1            rel2            rel2            )
 end
 compose tied values 0 0 0 0 0 0 1 1  0 0 0 0 0 0  0 0 0 0 0 0  0 1 0 1  0 1 0 1  0 1 0 1
+set kinds = ( lv lv lv lv lv lv lv lv  lv lv lv lv lv lv  lv lv lv lv lv lv )
+set kinds = ( $kinds hv hv hv hv  hv hv hv hv  hv hv hv hv )
 let ndev = length(tied)
 
 *-------------------------------------------------------------------------------
@@ -75,8 +75,8 @@ save p1 p1e rel1 rel2 vdd
 let i = 1
 while i le ndev
   set k = "$&i"
-  set device = $devices[$k]
-  save @n.{$device}.nsg13_lv_nmos[ids] @n.{$device}.nsg13_lv_nmos[vds] @n.{$device}.nsg13_lv_nmos[vgs]
+  set device = $devices[$k].nsg13_$kinds[$k]_nmos
+  save @n.{$device}[ids] @n.{$device}[vds] @n.{$device}[vgs]
   save $side_a[$k] $side_b[$k]
   let i = i + 1
 end
@@ -102,7 +102,7 @@ let i = 0
 while i lt ndev
   let j = i + 1
   set k = "$&j"
-  set device = $devices[$k]
+  set device = $devices[$k].nsg13_$kinds[$k]_nmos
   set gate = $gates[$k]
   set a = $side_a[$k]
   set b = $side_b[$k]
@@ -111,9 +111,9 @@ while i lt ndev
   let vgs = 0
   let va = 0
   let vb = 0
-  let current = @n.{$device}.nsg13_lv_nmos[ids]
-  let vds = @n.{$device}.nsg13_lv_nmos[vds]
-  let vgs = @n.{$device}.nsg13_lv_nmos[vgs]
+  let current = @n.{$device}[ids]
+  let vds = @n.{$device}[vds]
+  let vgs = @n.{$device}[vgs]
   let va = v($a)
   let vb = v($b)*(1 - tied[i])
   if length(current) ne length(time) or length(vds) ne length(time) or length(vgs) ne length(time) or length(va) ne length(time) or length(vb) ne length(time)

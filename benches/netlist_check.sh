@@ -11,7 +11,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
 
 {
   echo "* netlist check"
-  for file in MOSlv:mos_tt RES:res_typ CAP:cap_typ; do
+  for file in MOSlv:mos_tt MOShv:mos_tt RES:res_typ CAP:cap_typ; do
     echo ".lib $models/corner${file%%:*}.lib ${file##*:}"
   done
   for cell in "$@"; do echo ".include $PWD/$cell"; done

@@ -9,13 +9,15 @@ while the kit's MOSFET multiplies its junctions by m. The figures are therefore
 summed here over the device's fingers, taken from the same extraction written
 finger by finger, and divided by m. Dummies with drain, gate and source on one
 net are dropped, as LVS drops them, and every MOSFET gets pre_layout=0, because the
-extraction already holds the fringe capacitance that pre_layout adds.
+extraction already holds the fringe capacitance that pre_layout adds. A device
+that matches exactly one schematic device in model, nets and size takes its
+name, so that the benches can probe it as in the schematic.
 """
 import collections
 import re
 import sys
 
-MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -71,8 +73,30 @@ def finger_junctions(lines):
     return totals
 
 
-def convert(merged, fingers, name):
+def schematic_names(lines):
+    """Schematic devices by model, gate, bulk, drain-source pair and length."""
+    names = collections.defaultdict(list)
+    for line in statements(lines):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[5] in MOSFETS:
+            terminals, params = mosfet(words, line)
+            drain, gate, source, bulk = terminals
+            key = (words[5], gate, bulk, frozenset((drain, source)), value(params["l"]))
+            names[key].append((value(params["w"]), words[0]))
+    return names
+
+
+def schematic_name(names, model, terminals, width, length):
+    """The one schematic device of these nets whose width is within 1 %."""
+    drain, gate, source, bulk = terminals
+    found = [name for total, name in names.get((model, gate, bulk, frozenset((drain, source)), length), [])
+             if abs(total - width) <= 0.01 * total]
+    return found[0] if len(found) == 1 else None
+
+
+def convert(merged, fingers, name, schematic=()):
     totals = finger_junctions(fingers)
+    names = schematic_names(schematic)
     out = []
     devices = dropped = 0
     subckt = ends = False
@@ -105,7 +129,10 @@ def convert(merged, fingers, name):
             params["m"] = str(count)
             params["pre_layout"] = "0"
             fields = " ".join(f"{key}={text}" for key, text in params.items())
-            out.append(f"{words[0]} {' '.join(terminals)} {words[5]} {fields}")
+            # the schematic's name where one device matches, for the benches' probes
+            match = schematic_name(names, words[5], terminals, value(params["w"]) * count,
+                                   value(params["l"]))
+            out.append(f"{match or words[0]} {' '.join(terminals)} {words[5]} {fields}")
             devices += 1
         elif head[0] in "xc":
             out.append(line)
@@ -120,14 +147,16 @@ def convert(merged, fingers, name):
 
 
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: merged_netlist.py CELL MERGED_SPICE FINGERS_SPICE OUT_SPICE")
-    name, merged_path, fingers_path, out_path = sys.argv[1:]
+    if len(sys.argv) != 6:
+        sys.exit("usage: merged_netlist.py CELL MERGED_SPICE FINGERS_SPICE SCHEMATIC OUT_SPICE")
+    name, merged_path, fingers_path, schematic_path, out_path = sys.argv[1:]
     with open(merged_path) as handle:
         merged = handle.readlines()
     with open(fingers_path) as handle:
         fingers = handle.readlines()
-    out = convert(merged, fingers, name)
+    with open(schematic_path) as handle:
+        schematic = handle.readlines()
+    out = convert(merged, fingers, name, schematic)
     with open(out_path, "w") as handle:
         handle.write("\n".join(out) + "\n")
 

@@ -20,7 +20,7 @@ def devices(lines):
     found = {}
     for line in lines:
         words = line.split()
-        if words and words[0].startswith("X") and "mos" in line:
+        if words and words[0][0] in "xX" and "mos" in line:
             found[words[0]] = (words[1:5], dict(word.split("=") for word in words[6:]))
     return found
 
@@ -65,3 +65,13 @@ def test_garbled_parameter_fails():
 def test_empty_extraction_fails():
     with pytest.raises(ValueError, match="no subcircuit"):
         merged_netlist.convert([], read("fingers_small.spice"), "pair")
+
+
+def test_devices_take_the_schematic_name_within_one_percent():
+    out = merged_netlist.convert(read("merged_small.spice"), read("fingers_small.spice"), "pair",
+                                 read("schematic_small.spice"))
+    got = devices(out)
+    # two fingers of 2 um are the 4 um xin; 1 um is 17 % short of xout's 1.2 um
+    assert "xin" in got and "X0" not in got
+    assert got["xin"][0] == ["a", "g", "vss", "vss"]
+    assert "X2" in got and "xout" not in got
