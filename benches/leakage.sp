@@ -27,7 +27,7 @@ option abstol=1e-12
 *-------------------------------------------------------------------------------
 * Every device's terminals and gate are checked against these lists after the
 * run, so a wrong name or net stops the deck. A grounded second terminal is
-* marked in tied, and the opamp's thick-oxide sense reset in kinds.
+* marked in tied.
 set devices = ( xa1.xsxp       xa1.xsxn       xa1.xsap1      xa1.xsan1      xa1.xsap2      xa1.xsan2      xa1.xsap       xa1.xsan     )
 set side_a  = ( xa1.bp         xa1.bn         xa1.cap        xa1.can        xa1.cap        xa1.can        xa1.ap         xa1.an       )
 set side_b  = ( xa1.xp         xa1.xn         xa1.xp         xa1.xn         xa1.xn         xa1.xp         xa1.ap         xa1.an       )
@@ -45,8 +45,6 @@ foreach opamp xa1.xop xal.xop xb2.xop
   set gates   = ( $gates   rel1            rel1            rel2            rel2            )
 end
 compose tied values 0 0 0 0 0 0 1 1  0 0 0 0 0 0  0 0 0 0 0 0  0 1 0 1  0 1 0 1  0 1 0 1
-set kinds = ( lv lv lv lv lv lv lv lv  lv lv lv lv lv lv  lv lv lv lv lv lv )
-set kinds = ( $kinds hv hv hv hv  hv hv hv hv  hv hv hv hv )
 let ndev = length(tied)
 
 *-------------------------------------------------------------------------------
@@ -75,7 +73,7 @@ save p1 p1e rel1 rel2 vdd
 let i = 1
 while i le ndev
   set k = "$&i"
-  set device = $devices[$k].nsg13_$kinds[$k]_nmos
+  set device = $devices[$k].nsg13_lv_nmos
   save @n.{$device}[ids] @n.{$device}[vds] @n.{$device}[vgs]
   save $side_a[$k] $side_b[$k]
   let i = i + 1
@@ -102,7 +100,7 @@ let i = 0
 while i lt ndev
   let j = i + 1
   set k = "$&j"
-  set device = $devices[$k].nsg13_$kinds[$k]_nmos
+  set device = $devices[$k].nsg13_lv_nmos
   set gate = $gates[$k]
   set a = $side_a[$k]
   set b = $side_b[$k]

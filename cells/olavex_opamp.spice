@@ -73,13 +73,11 @@ xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.9
 xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * sense reset
-* The sense node dips 0.23 to 0.33 V below ground at turn-on, and a thin-oxide
-* switch stack lost 4 to 6 fC a period from its source side at ff_hot. The
-* thick-oxide stack's higher threshold keeps that under 2 fC, and 2 um still
-* resets the node within the release at ss_hot. The output release switches
-* are sized by each filter for its own capacitors.
-xmr1s   sense1  rel1    stack1  vss  sg13_hv_nmos w=2u     l=0.45u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr1t   stack1  rel1    vss     vss  sg13_hv_nmos w=2u     l=0.45u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stacked, because the sense node dips about VDD/5 below ground at turn-on and
+* a single switch would conduct from its source side and lose the stored charge;
+* the output release switches are sized by each filter for its own capacitors
+xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr1t   stack1  rel1    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Miller capacitors, 0.8 pF
 xcc1p   firstp  o1p     cap_cmim w=23.1u  l=23.1u
@@ -124,8 +122,8 @@ xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.9
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * sense reset
-xmr2s   sense2  rel2    stack2  vss  sg13_hv_nmos w=2u     l=0.45u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr2t   stack2  rel2    vss     vss  sg13_hv_nmos w=2u     l=0.45u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr2s   sense2  rel2    stack2  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr2t   stack2  rel2    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Miller capacitors
 xcc2p   firstp  o2p     cap_cmim w=23.1u  l=23.1u

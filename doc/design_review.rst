@@ -210,3 +210,77 @@ the current tree.
        ss_cold and ff_hot with the same first bits, with a residue under
        0.26 mV (design notes, section 4.4), not yet repeated on the opamp of
        section 3.16; the clkgen reset rows met at every corner
+
+4 Third round: the circuit at its corners
+=========================================
+
+The first CI run of the whole modulator on the resized opamp (schematic) met
+tran_sndr_mismatch and power, and read tran_sndr 72.4, 78.7, 72.1 and 51.0 dB
+at tt, ss_cold, ss_hot and ff_hot, with the notch filled in at ff_hot. The
+netlists and copies of the opamp benches were then read once more for causes.
+Each finding below gives the failing case, its severity, the fix and the run
+that covers it. The status is that of the current tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - at ff_hot the released stage drags HPF2's virtual ground to -0.31 V,
+       and three switches with their gates at 0 V pass 39 to 94 fC a period
+       against Cf2 = 2 pF; HPF2 then reads +74.5 and -57.3 mV where it holds
+       0 V
+     - critical
+     - the output release switches belong to each filter, long enough to
+       limit the release current (design notes, section 3.17)
+     - opamp_step prints hold_zero_hpf1_mv and hold_zero_hpf2_mv at every
+       corner; the modulator bench prints image_dbc; make leakage
+     - D1_STATUS
+   * - D2
+     - every bench simulated the opamp's schematic, while signoff's own
+       extraction (165 MOSFETs) would double the modulator's run time
+     - critical
+     - make layout writes the project's merged extraction (49 MOSFETs, every
+       parasitic capacitor, schematic names); every configuration simulates
+       it through a [[cell]] entry (design notes, section 4.9)
+     - signoff/olavex_opamp.toml (DRC, LVS and pex on that netlist); each
+       bench's cells file names the opamp "extracted by the project"
+     - D2_STATUS
+   * - D3
+     - opamp gain falls to 53.6 dB at the ends of the swing at ss_hot, where
+       the output PMOS has 0.25 V across it
+     - major
+     - centre the output common mode (D5) and raise the output stage's gain
+     - opamp_dc at every corner and at the crossings
+     - D3_STATUS
+   * - D4
+     - the slow corners' settling tail follows the output common mode and the
+       released copy, and HPF2's own settling was hidden behind HPF1's
+     - major
+     - a faster HPF1 release; each filter's settling printed apart
+     - opamp_step at ss_cold and ss_hot (settle_hpf1_ns, settle_hpf2_ns)
+     - D4_STATUS
+   * - D5
+     - the CMFB mirror diode (1 um by 0.5 um) sets the common-mode spread,
+       28.9 to 48.6 mV over 10 samples
+     - major
+     - a mirror of four times the area, with its fingers and sink width
+       chosen so that the nominal common mode stays centred (design notes,
+       section 3.18)
+     - opamp_cm_mismatch and opamp_cm_pm
+     - D5_STATUS
+   * - D6
+     - sense nodes, sense-reset stacks, HPF1's virtual grounds and its
+       resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
+       charge they lose not measured
+     - major
+     - measure the charge a period; long release switches (D1) and a
+       thick-oxide sense reset (design notes, section 3.20)
+     - benches/leakage.sp (make leakage) at ff_hot and tt
+     - D6_STATUS

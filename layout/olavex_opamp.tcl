@@ -38,8 +38,8 @@ set devices {
     xmh1n    nmos  4      0.5    1        gate1n   casc     sink1n
     xmd1     nmos  4      0.5    4        cmfb1    cmfb1    vss
     xmf1     nmos  8      0.13   2        foot1    en1      vss
-    xmr1s    hvnmos 2     0.45   1        sense1   rel1     stack1
-    xmr1t    hvnmos 2     0.45   1        stack1   rel1     vss
+    xmr1s    nmos  0.3    0.13   1        sense1   rel1     stack1
+    xmr1t    nmos  0.3    0.13   1        stack1   rel1     vss
 
     xmn2p    nmos  24     1      6        o2p      firstp   vss
     xmn2n    nmos  24     1      6        o2n      firstn   vss
@@ -57,8 +57,8 @@ set devices {
     xmh2n    nmos  4      0.5    1        gate2n   casc     sink2n
     xmd2     nmos  4      0.5    4        cmfb2    cmfb2    vss
     xmf2     nmos  8      0.13   2        foot2    en2      vss
-    xmr2s    hvnmos 2     0.45   1        sense2   rel2     stack2
-    xmr2t    hvnmos 2     0.45   1        stack2   rel2     vss
+    xmr2s    nmos  0.3    0.13   1        sense2   rel2     stack2
+    xmr2t    nmos  0.3    0.13   1        stack2   rel2     vss
 }
 
 # The top plate is the first terminal, as in the schematic.
@@ -86,9 +86,8 @@ set ports {inp inn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss}
 # Rows from the bottom up. "cc A B" interleaves the fingers of a matched pair
 # as ABBA ABBA, "dummy" repeats the size of the finger next to it.
 set rows {
-    hvnmos {xmr1s xmr1t xmr2t xmr2s}
-    nmos {dummy xmf1 xml1p xmk1p xmh1p xmh1n xmk1n xml1n
-          xmd1 dummy dummy xmd2 xml2n xmk2n xmh2n xmh2p xmk2p xml2p
+    nmos {dummy xmf1 xmr1s xmr1t xml1p xmk1p xmh1p xmh1n xmk1n xml1n
+          xmd1 dummy dummy xmd2 xml2n xmk2n xmh2n xmh2p xmk2p xml2p xmr2t xmr2s
           xmf2 dummy}
     nmos {dummy {cc xmn1p xmn1n} dummy dummy {cc xmn2p xmn2n} dummy}
     nmos {dummy xmdp xmxp xmxn xmdn dummy xmbd}
@@ -198,10 +197,8 @@ proc size_name {prefix w l} {
     return [string map {. p} [format "%s_w%g_l%g" $prefix $w $l]]
 }
 
-# thick-oxide NMOS rows are of type hvnmos
 proc finger_cell {type w l} {
-    set device [expr {$type eq "hvnmos" ? "sg13_hv_nmos" : "sg13_lv_$type"}]
-    return [kit_cell [size_name $type $w $l] $device \
+    return [kit_cell [size_name $type $w $l] sg13_lv_$type \
         w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0 \
         viasrc 0 viadrn 0 viagate 0]
 }

@@ -449,6 +449,118 @@ with a second gain stage, a longer mirror now that the margin allows it, or
 output mirrors with their drains held by cascodes, would attack these, and
 none was tried here.
 
+### 3.17 The output releases pulled the virtual grounds below ground
+
+Seen: with the drawn opamp in every bench, the whole modulator read 64.0 dB at
+tt (commit 01bc533), where the schematic had read 72.4 dB, and opamp_step at
+ff_hot had long shown HPF2's stage 1 reading +74.5 and -57.3 mV where it was
+set to hold 0 V. Cause: every opamp had the same 0.5 um / 0.13 um release
+switches on its outputs, and commit 01bc533 made HPF1's 1 um wide to shorten
+the slow corners' tail (section 3.19). At the start of a phase the released
+outputs fall from their state faster than the incoming stage can answer, and
+the feedback and copy capacitors carry the virtual grounds with them. HPF1's
+fell to -0.37 V through 11.2 pF at ff_hot, and HPF2's to -0.31 V through 2 pF.
+The top-plate and copy switches on them, whose gates sit at 0 V, then conduct
+from their source side. The leakage bench (section 4.11) measured 451 and
+633 fC a period through HPF1's switches at ff_hot and 170 to 207 fC at tt,
+and 2.2 to 5.2 fC on HPF2's, which had already received the 0.5 um / 1 um
+release of the design review's measured fix.
+
+Fix: the output release switches moved from the opamp into the filter cells,
+so that each filter sizes them for its own capacitors, and they are long
+enough to limit the release current. HPF1 releases stage 1 through 0.8 um /
+1 um and stage 2 through 2 um / 1 um, the narrowest that keeps stage 1 within
+150 ns at ff_hot (1.5 um read 155 ns). HPF2 releases stage 1 through 0.5 um /
+2 um and stage 2 through 0.5 um / 1 um. Every capacitor-only node of the
+filters now loses under 2 fC a period at ff_hot (section 4.11), and HPF2's
+hold-zero readings at ff_hot are 4.4 and -1.6 mV (opamp_step, extracted
+opamp, commit 8e2ca33). The cost is settling at ss_hot, where HPF1's stage 1
+went from 175.6 to 183.7 ns, on a row that was already missed.
+
+### 3.18 The CMFB mirror diode set the common-mode spread
+
+Seen: with the extracted opamp, opamp_cm_mismatch read 23.9 to 77.1 mV over
+the 10 samples at tt, 5 of them over 40 mV (commit 01bc533). Cause: the CMFB
+mirror diode (1 um / 0.5 um) had 64 times less area than a CMFB pair device,
+and a 5 mV offset in series with it moved the output common mode by 17.5 to
+19 mV. Area alone does not serve, because the diode's narrow-channel threshold
+was part of what centred the common mode: one 4 um finger put it 90 mV lower
+than four 1 um fingers at the same ratio. The attempts, each `signoff sim` of
+opamp_step, opamp_dc and opamp_loop on the extracted opamp (common-mode error
+signed where read from copies of the opamp_step deck):
+
+| Attempt | Change | cm_error_mv tt / ss_cold / ss_hot / ff_hot | Mismatch at tt (mV) | cm_pm_deg tt / ss_cold / ss_hot / ff_hot |
+|---|---|---|---|---|
+| 01bc533 | 1 um / 0.5 um diode, 4.6 um sinks | -13.3 / 13.0 / 21.7 / 10.8 | 23.9 to 77.1 | 68.5 / 77.5 / 70.1 / 60.3 |
+| 15 | diode 4 um in one finger, sinks 18.4 um | -71.1 / -115.9 / -65.6 / -28.1 | not run | not run |
+| 16 | diode as four 1 um fingers, sinks 18.4 um | 20.8 / 16.8 / 44.6 / 31.8 | not run | not run |
+| 17 | 16 with 16 um sinks | -33.8 / -30.6 / -11.1 / -29.7 | not run | not run |
+| 18 | 16 with 17.6 um sinks (four 4.4 um fingers) | 6.8 / 3.5 / 29.7 / 17.6 | 15.0 to 35.3 | 55.2 / 62.7 / 55.3 / 47.6 |
+| 19 | 18 at three times the first area (three 1 um fingers, 13.2 um sinks) | 9.4 at tt | 20.1 to 41.9 | 59.4 / 67.2 / 59.6 / 51.4 |
+
+Fix: attempt 18, a diode of four 1 um / 0.5 um fingers and sinks of four
+4.4 um / 0.5 um fingers. Every sample meets 40 mV, and the two worst sit at
++35.3 and -35.3 mV, so the centre at tt is already the best point for
+mismatch. The slower mirror costs CMFB margin, which is still met, by 2.6 deg
+at ff_hot. Settling did not change, and the idle power rose by 0.5 uW.
+
+### 3.19 Gain and settling at the slow corners
+
+Seen: opamp_gain misses at ss_hot and opamp_settle at ss_cold and ss_hot
+(section 3.16). opamp_dc at ss_hot read 56.1 dB for the middle pairs of its
+swing and 53.6 dB for the outer ones: at 0.83 V out of 1.08 V the output PMOS
+has 0.25 V across it and a gm/gds of about 17, against 66 at mid-swing, and
+the output common mode sat 36 mV high there. The settling tail at ss_hot
+followed the output common mode (about a 20 ns time constant, rising from
+0 V every phase) and the released copy outputs (3.1 mV still held 140 ns
+into the phase).
+
+Attempt 20, for settling: HPF1's release switches at 1 um wide, which the
+design review had measured 6.5 ns faster at ss_hot. On the extracted opamp
+stage 1 settled in 175.6 ns at ss_hot, but the release pulled HPF1's virtual
+grounds below ground (section 3.17), and the long release that replaced it
+reads 183.7 ns. Attempt 21, for gain: output PMOS at 36 um / 0.75 um (six
+6 um fingers) with the level-shifter diodes at 2.4 um / 0.75 um, on attempt
+18. The gain at ss_hot fell from 53.60 to 52.62 dB, settling at tt rose to
+168.7 ns and the CMFB margin at ff_hot fell to 41.6 deg, so it was taken back.
+One HPF1 reading rose to 61.4 dB while the others fell by about 1 dB, which
+points at the ss_hot gain figure being limited by settling and the slow rise
+of the common mode as much as by the output PMOS. Both rows stay in
+signoff/pending with their best figures. A CMFB with a second gain stage, or
+output mirrors with their drains held by cascodes, remain untried.
+
+### 3.20 The sense-node reset conducts from its source side at ff_hot
+
+Seen: the leakage bench (section 4.11) reads 2.0 to 3.1 fC a period on each
+CMFB sense node and 4.1 to 5.8 fC on each middle node of the sense-reset
+stacks at ff_hot, and under 0.4 fC at tt. Cause: at turn-on the sense node
+dips 0.23 to 0.33 V below ground (section 3.16, cause 1), and both thin-oxide
+switches of the stack see that as gate drive from their source side. The
+charge moves the active stage's output common mode, which opamp_cm measures,
+and never reaches the filter state.
+
+Three stacks were tried on the extracted opamp with the filters of section
+3.17 (`make leakage` at ff_hot, `signoff sim` of opamp_step at tt with its 10
+mismatch samples):
+
+| Attempt | Sense-reset stack | Sense and stack nodes at ff_hot (fC a period) | cm_error_mv over the samples at tt |
+|---|---|---|---|
+| present | two thin-oxide switches, 0.3 um / 0.13 um | 2.0 to 5.8 | 6.9 to 35.3 |
+| 22 | two thin-oxide switches, 0.3 um / 0.5 um | 8 to 33 | not run |
+| 23 | two thick-oxide switches, 2 um / 0.45 um | 0.53 to 1.04 | 11.1 to 50.6, 3 samples over 40 |
+| 24 | thin-oxide switch on the sense node, thick-oxide switch to ground | 3.3 to 4.5 | 7.1 to 39.2 |
+
+The thick-oxide stack (attempt 23) holds the charge, but its channel charge,
+23 times that of the thin switch, is injected onto the sense node at every
+release, and its threshold mismatch spreads the output common mode past the
+40 mV of opamp_cm_mismatch. It also moved the nominal common mode 7 mV at
+ff_hot. With only the ground-side switch thick (attempt 24), the sense node
+still trades charge with the middle node through the thin switch. The thin
+stack stays. Its loss is part of the common-mode error that opamp_cm reads
+at ff_hot (11.0 to 24.8 mV, met), and it stands in signoff/pending as
+sense_reset_leak, because it exceeds the 2 fC a period that the filter nodes
+meet.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -889,16 +1001,29 @@ Cdc at 11.75 um) read a gain of 56.2, 55.6, 53.9 and 56.5 dB, settling of
 19.6 mV, a phase margin of 64.8, 66.1, 67.0 and 63.3 deg and a CMFB margin of
 42.2, 53.0, 43.4 and 34.1 deg at tt, ss_cold, ss_hot and ff_hot.
 
-The modulator's benches still simulate the opamp's schematic with its
-estimated wire loads, and the layout draws Cdc at 11.55 um like the
-schematic, so the trim is not taken in yet. The extracted opamp has 165
-MOSFETs, one for each drawn finger and dummy, where the schematic has 79 with
-their fingers in one instance. A whole-modulator run on it advanced about one
-segment of its 22 in four minutes with seven such runs on eight cores, which
-puts one run near 90 minutes, the bench's time-out, so the extracted netlist
-is not yet in signoff/olavex.toml. LVS compares the layout with the
-schematic less its wire-load estimates, which `make layout` writes to
-build/layout/olavex_opamp.spice.
+The extraction that signoff makes for its own LVS keeps one MOSFET a drawn
+finger and the shorted dummies (165 instances where the schematic had 79
+with their fingers in one instance), and a whole-modulator run on it advanced
+about one segment of its 22 in four minutes with seven such runs on eight
+cores, near the bench's time-out. The project therefore extracts the opamp
+itself, and every bench of signoff/olavex.toml, benches/design_runs.toml and
+benches/crossings.toml simulates that netlist through a [[cell]] entry with
+the layout, the schematic without wire loads and the extracted netlist.
+`make layout` flattens the drawn cell in Magic, extracts it with capacitance
+only, and writes it twice, finger by finger and with the fingers of each
+device merged into one instance with m. layout/merged_netlist.py then gives
+each merged device the junction area and perimeter of all its fingers divided
+by m (Magic writes one finger's figures on a merged device, and the kit's
+MOSFET multiplies its junctions by m), drops the dummies whose drain, gate and
+source share one net, sets pre_layout=0 and names each device after the one
+schematic device with the same nets and a width within 1 %. Every inner net
+is labelled in the layout, so the netlist keeps the schematic's net names
+where the benches probe them. The result has 49 MOSFETs, 423 parasitic
+capacitors and, net by net, the junction areas of signoff's own extraction.
+signoff/olavex_opamp.toml signs it off as the opamp's extracted netlist: LVS
+matches it to the layout and pex reads PEX_FF fF of wiring in it.
+The sense capacitors are drawn at the schematic's 11.55 um, because the CMFB
+mirror of section 3.18 was centred on the extracted opamp.
 
 ### 4.10 Corner crossings (make crossings)
 
@@ -981,3 +1106,33 @@ ss_hot gives 3, all on 0.9 V steps. The effect is therefore already present at
 a sign-off corner. Note that settle_ns is timed against each reading's own
 final value, so HPF2's settling figures at the fast corners are taken at
 levels that the bench did not set.
+
+### 4.11 Charge lost through off switches (make leakage)
+
+benches/leakage.sp runs the opamp_step stimulus in both filter networks and
+integrates the drain current of every switch on a capacitor-only node while
+its gate is below 5 % of vdd, period by period over seven steady periods. It
+prints each node's lowest voltage and the worst period's charge. A device that
+is not found, or whose terminals and gate are not the nets listed for it,
+stops the deck. `make leakage` runs it at ff_hot and tt on the extracted opamp.
+The table gives the present circuit (commit 56249ef). HPF2 has two instances,
+the load of HPF1 (xal) and the network of its own (xb2), and the worst of the
+two is given. The opamp's nodes are the worst of its three instances.
+
+| Node | ff_hot lowest (V) | ff_hot charge (fC) | tt lowest (V) | tt charge (fC) |
+|---|---|---|---|---|
+| HPF1 xp, xn | -0.047 | 1.24 | -0.073 | 0.04 |
+| HPF1 ap, an | -0.364 | 63.6 | -0.409 | 27.6 |
+| HPF2 xp, xn | -0.032 | 0.44 | -0.107 | 0.01 |
+| HPF2 cap, can | -0.026 | 0.07 | -0.102 | 0.01 |
+| sense1, sense2 | -0.298 | 0.87 | -0.277 | 0.01 |
+| stack1, stack2 | -0.161 | 1.04 | -0.110 | 0.01 |
+
+Before the fixes of sections 3.17 and 3.20 (commit 01bc533) the same bench
+read 451 and 633 fC on HPF1's virtual grounds and 2.2 to 5.2 fC on HPF2's at
+ff_hot, and up to 5.8 fC on the stack nodes. ap and an are not capacitor-only
+nodes. They are driven through the 2.65 kohm input resistors, and the charge
+passes in the first few ns of the sampling phase, when bp is pulled to ground.
+The input then restores them with a time constant of 11.7 ns, about 16 time
+constants before the early phase samples, so the sampled charge keeps well
+under 1e-6 fC of it. That figure is calculated, not simulated.
