@@ -99,8 +99,8 @@ that of the current tree.
      - minor
      - swing VDD/2 +- 0.25 V, benches centred on VDD/2
      - opamp_step cm_error_mv at every corner
-     - built; met at every corner (36.9 mV at ss_hot), unmet over mismatch
-       (48.6 mV in 1 of 10 samples; design notes, section 3.16)
+     - built; met at every corner (31.1 mV at ss_hot) and over the 10
+       samples at tt (35.4 mV; design notes, section 3.18)
 
 2 Second review of the plan
 ===========================
@@ -171,9 +171,9 @@ the current tree.
      - no clock generator inside, coinciding phase edges, settings for speed
        shown accurate, fewer start-up samples; a time-out a run
      - the modulator bench prints cpu_s; README records CI's wall time
-     - unmet: 1641 to 2645 s a run in the design runs of the present
-       circuit, against 900 s, after seven recorded attempts (design notes,
-       section 3.8); the extracted opamp would double it
+     - unmet: 1780 to 2419 s a run in the design runs of the present
+       circuit with the extracted opamp, against 900 s, after seven recorded
+       attempts (design notes, section 3.8)
    * - P3
      - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
      - major
@@ -251,21 +251,27 @@ that covers it. The status is that of the current tree.
        it through a [[cell]] entry (design notes, section 4.9)
      - signoff/olavex_opamp.toml (DRC, LVS and pex on that netlist); each
        bench's cells file names the opamp "extracted by the project"
-     - D2_STATUS
+     - built; LVS matches 61 devices and pex reads 926.9 fF (commit
+       8749d2c); a whole-modulator run costs what the schematic's did
+       (1780 to 2419 s a run, against 1641 to 2645 s)
    * - D3
      - opamp gain falls to 53.6 dB at the ends of the swing at ss_hot, where
        the output PMOS has 0.25 V across it
      - major
      - centre the output common mode (D5) and raise the output stage's gain
      - opamp_dc at every corner and at the crossings
-     - D3_STATUS
+     - unmet, pending: 54.3 dB at ss_hot after the common mode was centred;
+       longer output PMOS (attempt 21) lowered it to 52.6 dB and was taken
+       back (design notes, section 3.19)
    * - D4
      - the slow corners' settling tail follows the output common mode and the
        released copy, and HPF2's own settling was hidden behind HPF1's
      - major
      - a faster HPF1 release; each filter's settling printed apart
      - opamp_step at ss_cold and ss_hot (settle_hpf1_ns, settle_hpf2_ns)
-     - D4_STATUS
+     - unmet, pending: 162.3 ns at ss_cold and 183.9 ns at ss_hot in HPF1,
+       150.4 and 171.9 ns in HPF2; the fast HPF1 release (attempt 20) leaked
+       the virtual grounds (D1), and the long release costs 8 ns at ss_hot
    * - D5
      - the CMFB mirror diode (1 um by 0.5 um) sets the common-mode spread,
        28.9 to 48.6 mV over 10 samples
@@ -274,7 +280,8 @@ that covers it. The status is that of the current tree.
        chosen so that the nominal common mode stays centred (design notes,
        section 3.18)
      - opamp_cm_mismatch and opamp_cm_pm
-     - D5_STATUS
+     - met: 15.1 to 35.4 mV over the 10 samples, CMFB margin 47.5 deg
+       or more at every corner
    * - D6
      - sense nodes, sense-reset stacks, HPF1's virtual grounds and its
        resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
@@ -283,4 +290,8 @@ that covers it. The status is that of the current tree.
      - measure the charge a period; long release switches (D1) and a
        thick-oxide sense reset (design notes, section 3.20)
      - benches/leakage.sp (make leakage) at ff_hot and tt
-     - D6_STATUS
+     - measured; every filter node under 2 fC a period at ff_hot (1.21 fC
+       worst); the sense and stack nodes lose 2.1 to 5.0 fC, a
+       thick-oxide reset that held them spread the common mode past 40 mV,
+       so they stay open in signoff/pending (design notes, sections 3.20
+       and 4.11); ap and an are driven nodes, restored before sampling

@@ -53,16 +53,15 @@ against.
 ## 3 Results
 
 The table gives every transistor row of the specification, and the project's own
-rows, with their figures per corner. All figures are from the schematic (SPICE
-netlists with junction areas and estimated wire loads). The opamp is drawn
-(section 3.1), but the benches below still simulate its schematic, because its
-extracted netlist is not yet in signoff/olavex.toml. The figures come from
-design runs of the present circuit with `signoff sim signoff/olavex.toml`, which
-uses the models, cells and settings of `signoff run`: the opamp benches with
-the cell of commit 6941a52, the whole modulator at commit 6941a52 for the four
-corners. The mismatch samples of the whole modulator were not run in the
-design runs of this circuit, and CI's run gives their figures. A row that is not met
-is listed in signoff/pending with its reason.
+rows, with their figures per corner. The Netlist column says what was
+simulated: "extracted" is the drawn opamp as extracted by the project
+(section 3.1) with every other block as schematic, "schematic" is SPICE with
+junction areas and estimated wire loads throughout. Every bench of
+signoff/olavex.toml simulates the extracted opamp. The figures come from design
+runs of commit 8749d2c's circuit with `signoff sim signoff/olavex.toml`, which
+uses the models, cells and settings of `signoff run`. A row that is not met is
+listed in signoff/pending with its reason. The last clean-clone run of CI
+(.ci/run) took CI_WALL of wall time on 8 cores.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -73,60 +72,63 @@ armed comparator, the HPF1 switch change and the opamp of design notes,
 section 3.16, reached 77 us before it was ended, and gives no SNDR (design
 notes, section 4.7).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
-|---|---|---|---|---|---|---|
-| opamp DC gain (dB) | >= 55 | 56.2 | 55.6 | 53.6 | 56.5 | unmet at ss_hot |
-| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 132.4 | 172.5 | 180.4 | 119.5 | unmet at ss_cold and ss_hot |
-| opamp output common mode error (mV) | <= 40 | 19.2 | 12.3 | 36.9 | 28.2 | met |
-| same, 10 mismatch samples at tt (mV) | <= 40 | 28.9 to 48.6 | | | | unmet |
-| opamp phase margin (deg) | >= 45 | 67.5 | 68.6 | 69.4 | 66.2 | met |
-| opamp CMFB phase margin (deg) | >= 45 | 73.8 | 81.4 | 75.3 | 66.4 | met |
-| bias start-up (us) | <= 20 | 0 | 2.8 | 0 | 0 | met |
-| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 72.4 | 78.7 | 72.1 | 51.0 | unmet at ff_hot |
-| same, 3 mismatch samples at tt (dB) | >= 62 | CI only | | | | see signoff/pending |
-| power at tt, phase ports included (mW) | <= 1.2 | 1.080 | | | | met |
-| model against transistors (dB) | <= 0.5 | | | | | not built |
-| CPU time of one whole run (s), project row | <= 900 | 2355 | 1792 | 1641 | 2645 | unmet |
-| dout transitions beyond one a period, project row | 0 | 0 | 0 | 0 | 0 | met |
-| comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | 1.05 / 1.25 | 1.88 / 2.15 | 1.73 / 2.08 | 0.66 / 0.84 | met |
+| Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| opamp DC gain (dB) | >= 55 | extracted | 56.2 | 55.4 | 54.3 | 56.7 | unmet at ss_hot |
+| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | extracted | 144.4 | 162.3 | 183.9 | 135.6 | unmet at ss_cold and ss_hot |
+| opamp output common mode error (mV) | <= 40 | extracted | 6.9 | 3.5 | 31.1 | 17.7 | met |
+| same, 10 mismatch samples at tt (mV) | <= 40 | extracted | 15.1 to 35.4 | | | | met |
+| opamp phase margin (deg) | >= 45 | extracted | 65.1 | 66.2 | 67.2 | 63.6 | met |
+| opamp CMFB phase margin (deg) | >= 45 | extracted | 55.2 | 62.7 | 55.3 | 47.5 | met |
+| bias start-up (us) | <= 20 | schematic | 0 | 2.8 | 0 | 0 | met |
+| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | extracted | 72.2 | 77.4 | 72.5 | 70.3 | met |
+| same, image bins (dBc) | | extracted | -86.8 | -91.5 | -83.8 | -85.9 | |
+MISMATCH_ROWS| power at tt, phase ports included (mW) | <= 1.2 | extracted | 1.097 | | | | met |
+| model against transistors (dB) | <= 0.5 | | | | | | not built |
+| CPU time of one whole run (s), project row | <= 900 | extracted | 1960 | 1989 | 1780 | 2419 | unmet |
+| dout transitions beyond one a period, project row | 0 | extracted | 0 | 0 | 0 | 0 | met |
+| comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | schematic | 1.05 / 1.25 | 1.88 / 2.15 | 1.73 / 2.08 | 0.66 / 0.84 | met |
 
-The whole-modulator figures come from the bench's simulator settings (gear,
-reltol 2e-3, 10 ns step limit). The accuracy run, made on an earlier circuit,
-compared them with reltol 1e-4: SNDR within 2.7 dB at tt and 2.9 dB at
-ss_cold, the fundamental within 0.04 dB and power within 0.2 %, while the
-image bins differed by up to 6.0 dB and the states at ss_cold drifted apart
-over 71 samples, so that run stays open (design notes, section 4.6). ff_hot
-is the corner where HPF2's charge copy loses part of its state (design notes,
-section 3.16). doc/spectrum_tt.png, made by benches/plot_spectrum.py (the
-command of `make sim`) from the tt run of the present circuit, shows the notch
-around the tone. The opamp figures are the worst of both output stages in
-both filter networks (HPF1 at 10 uA and HPF2 at 4 uA of bias), read 1 ns
-before each early phase falls. A start-up of 0 us means that the bias current
-was already within 5 % when the supply passed 90 %. The modulator's power
-includes 0.066 mW that the phase sources deliver into the phase ports at tt.
-The clock generator draws a further 86 uW at tt from its own supply. The
-block benches were also run at three corner crossings outside CI (make
-crossings), where the opamp misses its gain at ff with a
-1.08 V supply (design notes, section 4.10).
+The opamp rows were run at commit 8749d2c, the whole modulator at commit
+8c82b11, whose circuit is the same (the commits between them changed benches,
+the layout script's device names and a trial that was taken back). The bias
+and comparator benches hold no opamp and did not change. The whole-modulator
+figures come from the bench's simulator settings (gear, reltol 2e-3, 10 ns
+step limit). The accuracy run, made on an earlier circuit, compared them with
+reltol 1e-4: SNDR within 2.7 dB at tt and 2.9 dB at ss_cold, the fundamental
+within 0.04 dB and power within 0.2 %, while the image bins differed by up to
+6.0 dB and the states at ss_cold drifted apart over 71 samples, so that run
+stays open (design notes, section 4.6). The opamp figures are the worst of
+both output stages in both filter networks (HPF1 at 10 uA and HPF2 at 4 uA of
+bias), read 1 ns before each early phase falls. A start-up of 0 us means that
+the bias current was already within 5 % when the supply passed 90 %. The
+modulator's power includes 0.066 mW that the phase sources deliver into the
+phase ports at tt. The clock generator draws a further 86 uW at tt from its
+own supply. The block benches were also run at three corner crossings outside
+CI (make crossings), where the extracted opamp misses its gain at ff with a
+1.08 V supply (54.74 dB, design notes, section 4.10).
 
 ### 3.1 Drawn opamp
 
 layout/olavex_opamp.tcl draws olavex_opamp with its CMFB from the kit's Magic
-device generators, and signoff/olavex_opamp.toml holds the drawn cell to the
-kit's DRC, to LVS against the schematic less its wire-load estimates, and to
-one row of its own. doc/olavex_opamp_layout.png (make layout-png) shows the
-cell. The figures below come from `signoff run signoff/olavex_opamp.toml` at
-commit c0918d9, on the extracted netlist (capacitance only).
+device generators, and doc/olavex_opamp_layout.png (make layout-png) shows the
+cell. `make layout` extracts it with capacitance only and with the fingers of
+each device merged into one instance, which keeps the modulator's run time at
+that of the schematic (design notes, section 4.9). signoff/olavex_opamp.toml
+holds the drawn cell to the kit's DRC, and that extracted netlist to LVS
+against the schematic less its wire-load estimates, to pex and to one row of
+its own. The figures below come from `signoff run signoff/olavex_opamp.toml` at
+commit 8749d2c.
 
 | Check | Limit | tt | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|
 | DRC, kit KLayout deck | no violation | | | | met |
-| LVS | match | | | | met (80 merged devices) |
-| idle power of one opamp, stage 1 active (uW), project row | <= 275 | 261.3 | 217.3 | 309.0 | unmet at ff_hot |
-| area (um^2) | | 29971 | | | |
+| LVS | match | | | | met (61 devices) |
+| idle power of one opamp, stage 1 active (uW), project row | <= 275 | 261.7 | 216.3 | 309.9 | unmet at ff_hot |
+| area (um^2) | | 29407 | | | |
 
-The extracted wiring is 903 fF against the 64 fF that the schematic estimates
-(design notes, section 4.9).
+The extracted wiring is 926.9 fF, against the 64 fF that the schematic
+estimates.
 
 The clock generator's rows hold every line of the phase contract at each
 corner, with vdd and vddd also 0.24 V apart both ways (worst of the three
@@ -164,7 +166,7 @@ together with ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make reset` | reset, release order and recovery after an overload burst (benches/reset.sp) |
 | `make input-branch` | input time constants of both paths with mismatch |
 | `make leakage` | lowest voltage and charge through off switches on the filters' floating nodes, at ff_hot and tt (benches/leakage.sp) |
-| `make layout` | draws the opamp with Magic into build/layout/olavex_opamp.gds, and writes its LVS netlist |
+| `make layout` | draws the opamp with Magic into build/layout/olavex_opamp.gds, and writes its LVS netlist and its merged extraction |
 | `make layout-png` | doc/olavex_opamp_layout.png from that GDS, with KLayout |
 | `make crossings` | the block benches at the corner crossings (benches/crossings.toml) |
 
@@ -180,7 +182,7 @@ The project keeps one block a file.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | benches/ | ngspice decks, the modulator bench, the spectrum and accuracy measurements |
-| layout/ | the Magic script that draws the opamp, and the script of its PNG |
+| layout/ | the Magic scripts that draw and extract the opamp, the writer of its merged netlist and the script of its PNG |
 | signoff/ | olavex.toml, the locked olavex.limits.toml, olavex_opamp.toml and the pending list |
 | tests/ | tests of the measurement code and their inputs, and the planted faults |
 | doc/ | design notes, design review table and plots |

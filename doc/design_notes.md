@@ -143,10 +143,13 @@ iterations.
 | 6 | as 3 with a 10 ns step limit in place of 40 ns (a copy of the bench, section 4.6) | 1531 s at tt, against 1868 s, and SNDR 74.1 dB in place of 53.2 dB |
 | 7 | the 10 ns step limit in the bench, with the armed comparator (370 MOSFETs, section 3.14) and the HPF1 switches of section 3.15 | 1444 s at ss_hot to 1930 s at ss_cold (1571 s at tt) in the runs of section 4.5 |
 
-Best figure: the present circuit took 1444 s at ss_hot, 1571 s at tt, 1890 s
-at ff_hot and 1930 s at ss_cold in the runs of section 4.5 (attempt 7), with
-other runs alongside. That is 1.6 to 2.1 times the budget, and the row
-modulator_cpu stays in signoff/pending. Analysis: with 370 MOSFETs at about
+Best figure: the circuit of section 3.15 took 1444 s at ss_hot, 1571 s at
+tt, 1890 s at ff_hot and 1930 s at ss_cold in the runs of section 4.5
+(attempt 7), with other runs alongside. The present circuit, with the drawn
+opamp as extracted by the project (section 4.9), took 1780 s at ss_hot,
+1960 s at tt, 1989 s at ss_cold and 2419 s at ff_hot, about what the
+schematic of the same opamp took (1641 to 2645 s). That is 2.0 to 2.7 times
+the budget, and the row modulator_cpu stays in signoff/pending. Analysis: with 370 MOSFETs at about
 4.6 us each, one Newton iteration costs about 1.7 ms, and a regeneration of
 either comparator and a release of any opamp stage need a few tens of accepted
 points at each edge. A segment that stops is run again whole, about 70 s at
@@ -473,8 +476,8 @@ enough to limit the release current. HPF1 releases stage 1 through 0.8 um /
 150 ns at ff_hot (1.5 um read 155 ns). HPF2 releases stage 1 through 0.5 um /
 2 um and stage 2 through 0.5 um / 1 um. Every capacitor-only node of the
 filters now loses under 2 fC a period at ff_hot (section 4.11), and HPF2's
-hold-zero readings at ff_hot are 4.4 and -1.6 mV (opamp_step, extracted
-opamp, commit 8e2ca33). The cost is settling at ss_hot, where HPF1's stage 1
+hold-zero reading is at most 3.3 mV at ff_hot and 4.7 mV at ss_hot
+(opamp_step, extracted opamp, commit 8749d2c). The cost is settling at ss_hot, where HPF1's stage 1
 went from 175.6 to 183.7 ns, on a row that was already missed.
 
 ### 3.18 The CMFB mirror diode set the common-mode spread
@@ -531,9 +534,9 @@ output mirrors with their drains held by cascodes, remain untried.
 
 ### 3.20 The sense-node reset conducts from its source side at ff_hot
 
-Seen: the leakage bench (section 4.11) reads 2.0 to 3.1 fC a period on each
-CMFB sense node and 4.1 to 5.8 fC on each middle node of the sense-reset
-stacks at ff_hot, and under 0.4 fC at tt. Cause: at turn-on the sense node
+Seen: the leakage bench (section 4.11) reads 2.1 to 2.8 fC a period on each
+CMFB sense node and 4.3 to 5.0 fC on each middle node of the sense-reset
+stacks at ff_hot, and under 0.2 fC at tt. Cause: at turn-on the sense node
 dips 0.23 to 0.33 V below ground (section 3.16, cause 1), and both thin-oxide
 switches of the stack see that as gate drive from their source side. The
 charge moves the active stage's output common mode, which opamp_cm measures,
@@ -545,7 +548,7 @@ mismatch samples):
 
 | Attempt | Sense-reset stack | Sense and stack nodes at ff_hot (fC a period) | cm_error_mv over the samples at tt |
 |---|---|---|---|
-| present | two thin-oxide switches, 0.3 um / 0.13 um | 2.0 to 5.8 | 6.9 to 35.3 |
+| present | two thin-oxide switches, 0.3 um / 0.13 um | 2.1 to 5.0 | 15.1 to 35.4 |
 | 22 | two thin-oxide switches, 0.3 um / 0.5 um | 8 to 33 | not run |
 | 23 | two thick-oxide switches, 2 um / 0.45 um | 0.53 to 1.04 | 11.1 to 50.6, 3 samples over 40 |
 | 24 | thin-oxide switch on the sense node, thick-oxide switch to ground | 3.3 to 4.5 | 7.1 to 39.2 |
@@ -1021,7 +1024,8 @@ is labelled in the layout, so the netlist keeps the schematic's net names
 where the benches probe them. The result has 49 MOSFETs, 423 parasitic
 capacitors and, net by net, the junction areas of signoff's own extraction.
 signoff/olavex_opamp.toml signs it off as the opamp's extracted netlist: LVS
-matches it to the layout and pex reads PEX_FF fF of wiring in it.
+matches it to the layout (61 devices) and pex reads 926.9 fF of wiring in it
+(commit 8749d2c).
 The sense capacitors are drawn at the schematic's 11.55 um, because the CMFB
 mirror of section 3.18 was centred on the extracted opamp.
 
@@ -1115,22 +1119,22 @@ its gate is below 5 % of vdd, period by period over seven steady periods. It
 prints each node's lowest voltage and the worst period's charge. A device that
 is not found, or whose terminals and gate are not the nets listed for it,
 stops the deck. `make leakage` runs it at ff_hot and tt on the extracted opamp.
-The table gives the present circuit (commit 56249ef). HPF2 has two instances,
+The table gives the present circuit (commit 8749d2c). HPF2 has two instances,
 the load of HPF1 (xal) and the network of its own (xb2), and the worst of the
 two is given. The opamp's nodes are the worst of its three instances.
 
 | Node | ff_hot lowest (V) | ff_hot charge (fC) | tt lowest (V) | tt charge (fC) |
 |---|---|---|---|---|
-| HPF1 xp, xn | -0.047 | 1.24 | -0.073 | 0.04 |
-| HPF1 ap, an | -0.364 | 63.6 | -0.409 | 27.6 |
-| HPF2 xp, xn | -0.032 | 0.44 | -0.107 | 0.01 |
-| HPF2 cap, can | -0.026 | 0.07 | -0.102 | 0.01 |
-| sense1, sense2 | -0.298 | 0.87 | -0.277 | 0.01 |
-| stack1, stack2 | -0.161 | 1.04 | -0.110 | 0.01 |
+| HPF1 xp, xn | -0.044 | 1.21 | -0.083 | 0.04 |
+| HPF1 ap, an | -0.363 | 63.8 | -0.408 | 28.2 |
+| HPF2 xp, xn | -0.048 | 0.46 | -0.120 | 0.02 |
+| HPF2 cap, can | -0.042 | 0.07 | -0.116 | 0.01 |
+| sense1, sense2 | -0.295 | 2.79 | -0.275 | 0.11 |
+| stack1, stack2 | -0.240 | 4.98 | -0.213 | 0.20 |
 
-Before the fixes of sections 3.17 and 3.20 (commit 01bc533) the same bench
-read 451 and 633 fC on HPF1's virtual grounds and 2.2 to 5.2 fC on HPF2's at
-ff_hot, and up to 5.8 fC on the stack nodes. ap and an are not capacitor-only
+Before the fix of section 3.17 (commit 01bc533) the same bench read 451 and
+633 fC on HPF1's virtual grounds and 2.2 to 5.2 fC on HPF2's at ff_hot. The
+sense and stack nodes lose more than 2 fC at ff_hot (section 3.20). ap and an are not capacitor-only
 nodes. They are driven through the 2.65 kohm input resistors, and the charge
 passes in the first few ns of the sampling phase, when bp is pulled to ground.
 The input then restores them with a time constant of 11.7 ns, about 16 time
