@@ -69,10 +69,9 @@ that of the current tree.
      - in reset both stages are off and released, every state plate is
        grounded, release through two flops on clk
      - benches/reset.sp at ss_cold and ff_hot (make reset)
-     - built; on olavex with the first opamp every case converts at tt,
-       ss_cold and ff_hot with the same first bits and a residue under
-       0.26 mV (design notes, section 4.4); not repeated on the opamp of
-       section 3.16 (signoff/pending)
+     - built; on olavex with the extracted opamp (commit 9bdeb1b) every
+       case converts at tt, ss_cold and ff_hot with the same first bits and
+       a residue under 0.13 mV (design notes, section 4.4)
    * - R7
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major
@@ -206,10 +205,10 @@ the current tree.
        path B first
      - benches/reset.sp (make reset); the clkgen rows clkgen_rst_lead,
        clkgen_first_sample_a and clkgen_release_in_reset
-     - built; with the first opamp all three release cases convert at tt,
-       ss_cold and ff_hot with the same first bits, with a residue under
-       0.26 mV (design notes, section 4.4), not yet repeated on the opamp of
-       section 3.16; the clkgen reset rows met at every corner
+     - built; with the extracted opamp (commit 9bdeb1b) all three release
+       cases convert at tt, ss_cold and ff_hot with the same first bits, with
+       a residue under 0.13 mV (design notes, section 4.4); the clkgen reset
+       rows met at every corner
 
 4 Third round: the circuit at its corners
 =========================================

@@ -677,6 +677,33 @@ residues of 0.30 to 0.32 V in three of six cases, because path B's first bit,
 a decision on equal inputs, differed between the runs with and without the
 burst.
 
+The same deck was run again on the present circuit (commit 9bdeb1b: the
+opamp of sections 3.16 to 3.19 as extracted by the project, the release
+switches of section 3.17 in the filter cells), with the same three commands,
+three runs side by side with one whole-modulator run of four threads. Each
+bench's cells file reads "olavex_opamp, extracted by the project".
+
+| Corner, case | First bits A, B (clean / burst) | Largest residue of the burst | Toggles of A, B in 20 us | Largest filter output after release | Supply current in reset / running |
+|---|---|---|---|---|---|
+| tt, latest release | 0, 0 / 0, 0 | 0.0021 mV | 17, 16 | 0.29 V | 179 uA / 854 uA |
+| tt, one period earlier | 0, 0 / 0, 0 | 0.0011 mV | 20, 16 | 0.32 V | 179 uA / 854 uA |
+| tt, pb first | 0, 0 / 0, 0 | 0.0026 mV | 16, 17 | 0.29 V | 179 uA / 854 uA |
+| ss_cold, latest release | 0, 0 / 0, 0 | 0.0021 mV | 19, 20 | 0.34 V | 179 uA / 833 uA |
+| ss_cold, one period earlier | 0, 0 / 0, 0 | 0.0004 mV | 18, 20 | 0.34 V | 179 uA / 833 uA |
+| ss_cold, pb first | 0, 0 / 0, 0 | 0.0023 mV | 20, 19 | 0.34 V | 179 uA / 833 uA |
+| ff_hot, latest release | 0, 0 / 0, 0 | 0.12 mV (burst run at a quarter of reltol) | 17, 20 | 0.33 V | 181 uA / 891 uA |
+| ff_hot, one period earlier | 0, 0 / 0, 0 | 0.0004 mV | 20, 18 | 0.37 V | 181 uA / 891 uA |
+| ff_hot, pb first | 0, 0 / 0, 0 | 0.12 mV (burst run at a quarter of reltol) | 20, 17 | 0.33 V | 181 uA / 891 uA |
+
+Every case converted and started from the cleared latch's low bit, with and
+without the burst. Where both runs finished at the same reltol the residue is
+under 0.003 mV. At ff_hot ngspice stopped the burst runs of two cases twice
+("timestep too small", node vdd, at 25 us), and the deck finished them at a
+quarter of the reltol, so their 0.12 mV is again the tolerance's difference,
+against 0.4 V of one DAC step; signoff's log reports the first stop of each
+(seven lines). The running supply current is higher than in the table above
+because the opamp of section 3.16 draws more.
+
 ### 4.5 Whole modulator (bench modulator of signoff/olavex.toml)
 
 benches/modulator.py drives olavex with bench phases at the phase contract's
