@@ -51,17 +51,19 @@ that of the current tree.
      - tau at most 15 ns, rppd of at least 350 um^2
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
        sigma 9.45 ps, tau 12.2 ns at tt; tran_sndr_mismatch
-     - built; tran_sndr_mismatch met on the first opamp (62.1, 65.8 and
-       68.1 dB), after the
-       first filter's transfer switches stopped adding a path mismatch
-       (design notes, section 3.15); on the opamp of section 3.16 only
-       CI's run gives the figures
+     - built; input skew met (sigma 9.45 ps); tran_sndr_mismatch unmet on
+       the present circuit (62.1, 57.9 and 63.0 dB, commit 8c82b11,
+       extracted), where the image comes from the two paths' first-resonator
+       poles, not from the input branches (design notes, section 3.21)
    * - R5
      - the error budget lacked quantization and image terms
      - major
      - Cin 4.2 pF, Cdac1 1.68 pF, budget recomputed to 63.4 dB
      - tran_sndr_mismatch; model_sndr_mismatch with the model
-     - sizes built; tran_sndr_mismatch met, model_sndr_mismatch pending
+     - sizes built; the capacitors and resistors alone give an image of
+       -76.5 to -77.3 dBc over three seeds (design notes, section 3.21);
+       tran_sndr_mismatch unmet through the opamp's gain spread,
+       model_sndr_mismatch pending
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
        live outputs
@@ -159,10 +161,10 @@ the current tree.
        what the phase sources deliver into the phase ports
      - the modulator bench in signoff/olavex.toml, every corner and three
        mismatch samples; the clkgen bench rows
-     - built; power met at tt (1.080 mW with the phase ports); tran_sndr met
-       at tt, ss_cold and ss_hot (72.4, 78.7 and 72.1 dB) and unmet at ff_hot
-       (51.0 dB); tran_sndr_mismatch from CI's run only (design notes,
-       section 3.16)
+     - built; with the extracted opamp (commit 8c82b11) power met at tt
+       (1.097 mW with the phase ports) and tran_sndr met at every corner
+       (72.2, 77.4, 72.5 and 70.3 dB); tran_sndr_mismatch unmet in sample 2
+       (57.9 dB, design notes, section 3.21)
    * - P2
      - the plan's own run times (19 to 26 minutes a run at tt) miss the
        15-minute budget before the slowest corner and the other runs
@@ -240,7 +242,11 @@ that covers it. The status is that of the current tree.
        limit the release current (design notes, section 3.17)
      - opamp_step prints hold_zero_hpf1_mv and hold_zero_hpf2_mv at every
        corner; the modulator bench prints image_dbc; make leakage
-     - D1_STATUS
+     - met at ff_hot: tran_sndr 70.3 dB with the image at -85.9 dBc, and
+       72.2, 77.4 and 72.5 dB at tt, ss_cold and ss_hot (commit 8c82b11,
+       extracted); HPF2's hold-zero error at most 3.3 mV at ff_hot and
+       4.7 mV at ss_hot (opamp_step, commit 8749d2c); every filter node
+       under 2 fC a period at ff_hot (make leakage)
    * - D2
      - every bench simulated the opamp's schematic, while signoff's own
        extraction (165 MOSFETs) would double the modulator's run time

@@ -83,7 +83,9 @@ notes, section 4.7).
 | bias start-up (us) | <= 20 | schematic | 0 | 2.8 | 0 | 0 | met |
 | whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | extracted | 72.2 | 77.4 | 72.5 | 70.3 | met |
 | same, image bins (dBc) | | extracted | -86.8 | -91.5 | -83.8 | -85.9 | |
-MISMATCH_ROWS| power at tt, phase ports included (mW) | <= 1.2 | extracted | 1.097 | | | | met |
+| same, 3 mismatch samples at tt (dB) | >= 62 | extracted | 62.1, 57.9, 63.0 | | | | unmet in sample 2 |
+| same, image bins of the 3 samples (dBc) | | extracted | -63.0, -58.0, -65.0 | | | | |
+| power at tt, phase ports included (mW) | <= 1.2 | extracted | 1.097 | | | | met |
 | model against transistors (dB) | <= 0.5 | | | | | | not built |
 | CPU time of one whole run (s), project row | <= 900 | extracted | 1960 | 1989 | 1780 | 2419 | unmet |
 | dout transitions beyond one a period, project row | 0 | extracted | 0 | 0 | 0 | 0 | met |
@@ -107,6 +109,13 @@ phase ports at tt. The clock generator draws a further 86 uW at tt from its
 own supply. The block benches were also run at three corner crossings outside
 CI (make crossings), where the extracted opamp misses its gain at ff with a
 1.08 V supply (54.74 dB, design notes, section 4.10).
+
+The mismatch samples miss because the two paths' first resonators lose
+slightly different parts of their state: the loss follows the opamp's gain,
+which spreads by about 1 dB over mismatch, and a difference of 1e-3 in the
+first resonator's pole gives an image near -61 dBc (design notes, section
+3.21). doc/spectrum_tt.png is the spectrum of the tt run of commit 8c82b11
+(extracted), drawn by benches/plot_spectrum.py from that run's dout.txt.
 
 ### 3.1 Drawn opamp
 

@@ -564,6 +564,103 @@ at ff_hot (11.0 to 24.8 mV, met), and it stands in signoff/pending as
 sense_reset_leak, because it exceeds the 2 fC a period that the filter nodes
 meet.
 
+### 3.21 The first resonator's pole differs between the paths over mismatch
+
+Seen: with the extracted opamp and the filters of section 3.17 (commit
+8c82b11), the three mismatch samples at tt read 62.08, 57.87 and 63.04 dB,
+with the image at -63.0, -58.0 and -65.0 dBc, while the nominal run read
+72.18 dB with the image at -86.8 dBc (section 4.5). tran_sndr_mismatch misses
+in sample 2. The budget of the Olavex architecture puts the capacitor-ratio
+image at -72 dBc at 1 sigma, and a probe of the kit's models (outside the
+project) gave 0.017 % for a 4.2 pF cap_cmim and about 0.06 % for the input
+rppd, so a -58 dBc image was about 5 sigma of the passives.
+
+Attempt 25 (diagnostic): the output release switches of both filters back at
+0.5 um / 0.13 um, as before section 3.17. The device count does not change,
+so the samples draw the same numbers. The samples read 62.04, 58.14 and
+66.30 dB with the image at -62.2, -58.3 and -68.6 dBc (nominal 70.55 dB,
+-86.4 dBc). The release is not the cause.
+
+Split (diagnostic): the same modulator bench with the kit's mismatch on the
+transistors alone, and on the resistors and capacitors alone, three seeds
+each (modulator.py run by hand with the header that `signoff sim` writes for
+a sample, the other libraries at typical, one thread a run, six side by side). The draws are not those of the sign-off's samples, because the
+skipped libraries draw no numbers.
+
+| Mismatch on | seed 1 | seed 2 | seed 3 |
+|---|---|---|---|
+| transistors, SNDR (dB) | 66.47 | 61.34 | 64.07 |
+| same, image (dBc) | -66.7 | -61.5 | -65.7 |
+| resistors and capacitors, SNDR (dB) | 70.41 | 72.39 | 71.45 |
+| same, image (dBc) | -77.3 | -76.5 | -77.2 |
+
+Cause: a least-squares fit of each path's recorded HPF1 state (the bench's
+states.txt) to v1[n] = -r v1[n-1] + a x[n] - b y[n] + c, with r free (a probe
+script outside the project), leaves 0.02 mV of residue where r = 1 left
+0.42 mV. The pole r is 0.9932 in every run, because the opamp's finite gain
+loses about 0.7 % of the state in the copy out and the copy back. With the
+transistors' mismatch the two paths' poles differ by 0.52, 0.92 and 0.42
+thousandths, with the passives' by 0.011 to 0.015 thousandths, while the
+ratio a/b differs by at most 0.37 thousandths in either. The difference
+equations of benches/ideal_loop.py, copied into the same probe with one
+coefficient of path A changed by 1e-3, give the image at -60.9 dBc for the
+first resonator's pole, -97 dBc for the second's and -66.6 dBc for the input
+gain: the tone lies 2.5 kHz from the notch, where a small loss in the first
+resonator turns its large state into an error in phase with the input. The
+loss follows the opamp's gain, and opamp_dc over the 10 mismatch samples at
+tt reads HPF1's gain from 54.74 to 58.14 dB (sigma 0.98 dB, present circuit,
+commit ca3658e), so the poles of the two paths differ by about 0.1 % of 0.7 %.
+The first-stage load is a diode with a cross-coupled pair at 0.94 of it, so
+its net conductance is 6 % of the diode's. The kit's threshold sigma for one
+4 um / 1 um device is about 2 mV, which moves its current by 4 to 6 %, most
+of that margin.
+
+Attempt 26: the load's four devices at four times their area (8 um / 2 um
+and 7.52 um / 2 um, two fingers each), drawn and extracted. opamp_dc over the
+same 10 samples read HPF1's gain from 55.85 to 56.76 dB (sigma 0.34 dB), but
+HPF2's stage 1 up to 74.5 dB in one sample, where the pair's positive feedback
+nears the diode's conductance at 4 uA. opamp_settle rose to 179.2 ns at tt
+(144.4 ns before) and opamp_cm_mismatch read 51.6 mV (2 of 10 samples over
+40 mV). The modulator read 70.55 dB at tt and 67.44, 55.49 and 62.88 dB over
+the samples, with the image at -72.1, -55.7 and -64.4 dBc, and the fit put
+sample 2's poles 1.63 thousandths apart. The output NMOS, which mirror the
+longer diode, carry less current (power 0.971 mW against 1.097 mW), and a
+stage that no longer settles within its phase adds a settling loss to the
+state, which mismatch moves as well.
+
+Attempt 27: the load at 2.25 times its area (6 um / 1.5 um and 5.64 um /
+1.5 um). opamp_dc: HPF1's gain 55.32 to 56.74 dB (sigma 0.38 dB), HPF2's
+55.29 to 58.58 dB (sigma 1.11 dB); opamp_cm_mismatch 13.0 to 37.8 mV, met;
+but opamp_settle 178.3 ns at tt, and the idle power of one opamp fell from
+261.7 to 218.9 uW (opamp_idle, tt). The modulator read 74.26 dB at tt (image
+-85.8 dBc) and 66.58, 67.45 and 63.31 dB over the samples, with the image at
+-68.4, -69.1 and -65.1 dBc, so all three meet 62 dB; the fitted poles differ
+by 0.71, 0.43 and 0.65 thousandths. Settling at tt is then missed by 28 ns.
+
+Attempt 28: attempt 27 with the output NMOS at 30 um (six 5 um fingers), to
+give back the output current: idle power 259.8 uW, opamp_settle 147.8 ns and
+opamp_gain 55.72 dB at tt, HPF1's gain 55.45 to 56.71 dB over the samples
+(sigma 0.44 dB). The output common mode then sat 11 mV low in the idle bench,
+and opamp_cm_mismatch read 14.1 to 55.0 mV, 4 of 10 samples over 40 mV.
+The modulator read 75.13 dB at tt (image -93.0 dBc, power 1.076 mW) and
+62.37, 60.22 and 57.06 dB over the samples, with the image at -63.2, -60.5
+and -57.3 dBc; the fitted poles differ by 0.92, 0.76 and 1.15 thousandths.
+
+Result: no attempt meets the three samples while keeping every opamp row
+that the present opamp meets, so the present circuit stays, and
+tran_sndr_mismatch stands in signoff/pending with 57.87 dB in sample 2.
+Attempt 28 shows that the load's area alone does not set the poles'
+difference: with the output current given back, the samples fell to the
+present circuit's level. The difference follows the opamp's mismatch through
+its gain, its settling and its common mode together, and three samples cannot
+rank attempts whose images lie a few dB apart. What the image scales with is
+the loss itself, 0.7 % of the state a period at about 56 dB of gain: each
+10 dB more gain would lower the image by about 10 dB by this estimate, the work that
+opamp_gain asks for as well (section 3.19). The opamp and modulator runs of
+attempts 25 to 28 are `signoff sim` of signoff/olavex.toml (opamp_idle of
+signoff/olavex_opamp.toml) on the extracted opamp at tt, each attempt drawn
+and extracted by `make layout` in a copy of the tree.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -742,14 +839,29 @@ Each line is the circuit after the fix named in it.
 | same, peak of HPF1 / HPF2 (V) | 0.35 / 0.27 | 0.35 / 0.27 | 0.36 / 0.26 | 0.33 / 0.28 | 0.35 / 0.27 | 0.39 / 0.33 | 0.34 / 0.27 |
 | same, segments run again | 3 | 5 | 2 | 10 | 2 | 3 | 1 |
 | same, CPU time (s) | 1571 | 1930 | 1444 | 1890 | 1470 | 1589 | 1461 |
+| extracted opamp, HPF1 release 1 um (commit 01bc533, section 3.17), SNDR (dB) | 64.0 | 70.7 | 71.4 | not run | not run | not run | not run |
+| filter release switches and CMFB mirror, extracted opamp (commit 8c82b11), SNDR (dB) | 72.18 | 77.43 | 72.49 | 70.34 | 62.08 | 57.87 | 63.04 |
+| same, image bins (dBc) | -86.8 | -91.5 | -83.8 | -85.9 | -63.0 | -58.0 | -65.0 |
+| same, CPU time (s) | 1960 | 1989 | 1780 | 2419 | 1966 | 2176 | 2270 |
+| attempt 25, release switches at 0.5 um / 0.13 um, extracted (section 3.21), SNDR (dB) | 70.55 | not run | not run | not run | 62.04 | 58.14 | 66.30 |
+| same, image bins (dBc) | -86.4 | | | | -62.2 | -58.3 | -68.6 |
+| attempt 26, first-stage load at four times its area, extracted (section 3.21), SNDR (dB) | 70.55 | not run | not run | not run | 67.44 | 55.49 | 62.88 |
+| same, image bins (dBc) | -81.0 | | | | -72.1 | -55.7 | -64.4 |
+| same, CPU time (s) | 1790 | | | | 1686 | 1700 | 2126 |
+| attempt 27, first-stage load at 2.25 times its area, extracted (section 3.21), SNDR (dB) | 74.26 | not run | not run | not run | 66.58 | 67.45 | 63.31 |
+| same, image bins (dBc) | -85.8 | | | | -68.4 | -69.1 | -65.1 |
+| same, CPU time (s) | 1718 | | | | 1807 | 1944 | 1795 |
+| attempt 28, attempt 27 with 30 um output NMOS, extracted (section 3.21), SNDR (dB) | 75.13 | not run | not run | not run | 62.37 | 60.22 | 57.06 |
+| same, image bins (dBc) | -93.0 | | | | -63.2 | -60.5 | -57.3 |
+| same, CPU time (s) | 1606 | | | | 1525 | 1683 | 1589 |
 
-The first three circuits ran with a 40 ns step limit, the last two with 10 ns.
+The first three circuits ran with a 40 ns step limit, the later ones with 10 ns.
 The armed-comparator runs were seven side by side with the two reference runs
-of section 4.6 alongside (nine on eight cores); of the last circuit, tt and the
+of section 4.6 alongside (nine on eight cores); of the HPF1-switches circuit, tt and the
 samples ran four side by side with the reference runs, and ss_cold, ss_hot and
 ff_hot three side by side with the reset runs of section 4.4.
 
-The last circuit is the present one. Power is met (0.820 mW at tt against
+On the HPF1-switches circuit (schematic), power is met (0.820 mW at tt against
 1.2 mW), dout never changed more than once a clock period, no filter output
 came near the 0.5 V swing, and the three mismatch samples meet 62 dB (62.1,
 65.8 and 68.1 dB), sample 1 by only 0.13 dB. SNDR misses at ss_hot (58.5 dB),
@@ -768,6 +880,16 @@ below at ss_hot, which points at the opamp's gain and settling at the slow
 corners; at ff_hot the largest error bins are 499 and 503 at 66 and 65 dB below
 the tone (Hann window, bins relative to the tone's three bins, from each run's
 dout.txt).
+
+The rows from commit 01bc533 on simulate the drawn opamp through the project's
+merged extraction (section 4.9); the earlier rows are schematic. The runs of
+commit 8c82b11 were seven side by side, those of attempts 26 and 27 eight
+side by side, and those of attempt 28 four side by side. The circuit of commit 8c82b11 is the
+present one. It meets tran_sndr at every corner (70.34 dB at ff_hot, where
+the schematic of section 3.16 had read 51.0 dB) and power at tt (1.097 mW, of
+which 0.066 mW into the phase ports), and misses tran_sndr_mismatch in
+sample 2 (57.87 dB), whose image section 3.21 traces to the two paths'
+first-resonator poles. Attempts 26 to 28 are not in the present circuit.
 
 ### 4.6 Accuracy of the bench's settings (make accuracy)
 
@@ -1120,7 +1242,9 @@ none printed an error.
 
 Two rows miss. At ff_low the gain reads 54.77 dB in HPF1's stage 1, and at
 ss_cold, a corner of the sign-off, the settling reads 172.5 ns (section 3.16).
-The ff_low case stands in signoff/pending. The CMFB margins in the table come
+The ff_low case stands in signoff/pending. Run again with the extracted
+opamp (commit 8749d2c, `signoff sim` of benches/crossings.toml at
+ff_low), it reads 54.74 dB. The CMFB margins in the table come
 from opamp_loop with the sense divider read from the transient (section 4.8).
 With the earlier fixed divider ff_low had read 44.26 deg, a miss.
 
