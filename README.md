@@ -61,7 +61,8 @@ signoff/olavex.toml simulates the extracted opamp. The figures come from design
 runs of commit 8749d2c's circuit with `signoff sim signoff/olavex.toml`, which
 uses the models, cells and settings of `signoff run`. A row that is not met is
 listed in signoff/pending with its reason. The last clean-clone run of CI
-(.ci/run) took CI_WALL of wall time on 8 cores.
+(.ci/run), on commit 7f91145, took 2207 s of wall time on 8 cores, with 48
+project tests passing and both configurations SIGNOFF OPEN.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -116,6 +117,16 @@ which spreads by about 1 dB over mismatch, and a difference of 1e-3 in the
 first resonator's pole gives an image near -61 dBc (design notes, section
 3.21). doc/spectrum_tt.png is the spectrum of the tt run of commit 8c82b11
 (extracted), drawn by benches/plot_spectrum.py from that run's dout.txt.
+
+That CI run simulated the same cells and layout (its extracted devices take
+the schematic's names) and read tran_sndr 77.3, 74.4, 70.6
+and 74.5 dB at tt, ss_cold, ss_hot and ff_hot, the mismatch samples 62.8,
+57.8 and 64.7 dB (image -63.1, -58.0 and -65.2 dBc) and power 1.097 mW at tt
+(extracted). Its figures differ from the design runs' by up to 5 dB. A single run
+scatters that far: the ideal loop's own SNDR spans 7.3 dB over runs that
+differ by a 1e-4 dB change of level (design notes, section 4.5), and the
+bench's settings stand up to 2.9 dB from reltol 1e-4 (section 4.6). Sample
+2 misses in both.
 
 ### 3.1 Drawn opamp
 
