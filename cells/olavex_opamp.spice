@@ -75,6 +75,7 @@ xmf1    foot1   en1     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.7
 * sense reset
 * stacked, because the sense node dips about VDD/5 below ground at turn-on and
 * a single switch would conduct from its source side and lose the stored charge;
+* the stack still loses 2 to 5 fC a period at ff_hot (design notes, section 3.20);
 * the output release switches are sized by each filter for its own capacitors
 xmr1s   sense1  rel1    stack1  vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr1t   stack1  rel1    vss     vss  sg13_lv_nmos w=0.3u   l=0.13u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -292,8 +292,9 @@ that covers it. The status is that of the current tree.
        resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
        charge they lose not measured
      - major
-     - measure the charge a period; long release switches (D1) and a
-       thick-oxide sense reset (design notes, section 3.20)
+     - measure the charge a period; long release switches (D1); a
+       thick-oxide sense reset was tried and taken back (design notes,
+       section 3.20)
      - benches/leakage.sp (make leakage) at ff_hot and tt
      - measured; every filter node under 2 fC a period at ff_hot (1.21 fC
        worst); the sense and stack nodes lose 2.1 to 5.0 fC, a

@@ -112,21 +112,20 @@ CI (make crossings), where the extracted opamp misses its gain at ff with a
 1.08 V supply (54.74 dB, design notes, section 4.10).
 
 The mismatch samples miss because the two paths' first resonators lose
-slightly different parts of their state: the loss follows the opamp's gain,
-which spreads by about 1 dB over mismatch, and a difference of 1e-3 in the
-first resonator's pole gives an image near -61 dBc (design notes, section
-3.21). doc/spectrum_tt.png is the spectrum of the tt run of commit 8c82b11
+slightly different parts of their state: the loss, 0.7 % a period, is set by
+the opamp's finite gain, the opamp's mismatch moves it, and a difference of
+1e-3 in the first resonator's pole gives an image near -61 dBc (design notes,
+section 3.21). doc/spectrum_tt.png is the spectrum of the tt run of commit 8c82b11
 (extracted), drawn by benches/plot_spectrum.py from that run's dout.txt.
 
 That CI run simulated the same cells and layout (its extracted devices take
 the schematic's names) and read tran_sndr 77.3, 74.4, 70.6
 and 74.5 dB at tt, ss_cold, ss_hot and ff_hot, the mismatch samples 62.8,
 57.8 and 64.7 dB (image -63.1, -58.0 and -65.2 dBc) and power 1.097 mW at tt
-(extracted). Its figures differ from the design runs' by up to 5 dB. A single run
-scatters that far: the ideal loop's own SNDR spans 7.3 dB over runs that
-differ by a 1e-4 dB change of level (design notes, section 4.5), and the
-bench's settings stand up to 2.9 dB from reltol 1e-4 (section 4.6). Sample
-2 misses in both.
+(extracted). Its figures differ from the design runs' by up to 5 dB; a single run
+scatters that far, as the ideal loop's own SNDR spans 7.3 dB over runs that
+differ by a 1e-4 dB change of level (design notes, section 4.5). Sample 2
+misses in both.
 
 ### 3.1 Drawn opamp
 

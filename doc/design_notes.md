@@ -421,7 +421,8 @@ drawn and simulated is attempt 8. HPF2's
 copy error at ff_hot, present since the first cut, is the likeliest cause of
 the low SNDR at ff_hot and has not been traced further.
 
-The present opamp is attempt 8. With the read instant of section 4.8 it reads
+The opamp at the end of this section is attempt 8 (sections 3.17 and 3.18
+changed it since). With the read instant of section 4.8 it reads
 the figures below (`signoff sim` of the three opamp benches on the schematic,
 commit 6941a52's cell, the CMFB margin with the sense divider read from the
 transient).
@@ -740,8 +741,8 @@ without the burst and once with it, and the four filter outputs are compared at
 their first active phase after the release. The cases are rst falling 3 ns
 before pa rises (the contract's latest release), rst falling one period earlier
 with pb's slot left empty, and pb running first, as after a missed or extra
-clock edge. The runs below are `make reset` on the present circuit (section
-3.15): `signoff sim benches/design_runs.toml reset --corner tt`, then ss_cold
+clock edge. The runs below are `make reset` on the circuit of section
+3.15: `signoff sim benches/design_runs.toml reset --corner tt`, then ss_cold
 with vddd at 1.32 V and ff_hot with vddd at 1.08 V (`--at vddd=1.32` and
 `--at vddd=1.08`), schematic. A run that ngspice stops is repeated inside the
 deck at half and then a quarter of reltol; signoff reports the stop of the
@@ -1198,7 +1199,7 @@ The run was `make crossings`, which calls `signoff sim benches/crossings.toml`
 with the benches opamp_step, opamp_dc, opamp_loop, comp, bias_startup, clkgen
 and input_branch at each corner, nominal only (`--samples 0`). The first run was made with the 0.8 um release
 switches of attempt 11 (section 3.16). The three opamp benches were run again
-on the present opamp (0.5 um release), one `signoff sim` of each at each
+on the opamp of attempt 8 (0.5 um release), one `signoff sim` of each at each
 crossing, and the opamp rows of the table are from those runs; ss_cold's are
 from the runs of section 3.16. The other blocks did not change between the
 two. The modulator
@@ -1250,7 +1251,7 @@ With the earlier fixed divider ff_low had read 44.26 deg, a miss.
 
 In the first run, at both fast crossings opamp_step warned that final values
 were off their targets (7 of the 24 readings at ff_low, 12 at ff_wcs; 3 and 9
-on the present opamp). HPF2 is off from its
+on attempt 8). HPF2 is off from its
 second period on. At ff_wcs its stage 1 read 0.112 and -0.089 V where 0 V was
 set, -0.595 V for 0.5 V and 0.514 V for 0.9 V, and its stage 2 read 0.364 V
 for 0.9 V. HPF1 at ff_wcs read 0.70 to 0.88 V on its 0.9 V steps. The ss
