@@ -60,9 +60,10 @@ junction areas and estimated wire loads throughout. Every bench of
 signoff/olavex.toml simulates the extracted opamp. The figures come from design
 runs of commit 8749d2c's circuit with `signoff sim signoff/olavex.toml`, which
 uses the models, cells and settings of `signoff run`. A row that is not met is
-listed in signoff/pending with its reason. The last clean-clone run of CI
-(.ci/run), on commit 7f91145, took 2207 s of wall time on 8 cores, with 48
-project tests passing and both configurations SIGNOFF OPEN.
+listed in signoff/pending with its reason. Clean-clone runs of CI (.ci/run)
+took 2207 s on commit 7f91145 and 2551 s on commit 814eff3 (wall time, 8
+cores), each with 48 project tests passing and both configurations SIGNOFF
+OPEN.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -118,14 +119,16 @@ the opamp's finite gain, the opamp's mismatch moves it, and a difference of
 section 3.21). doc/spectrum_tt.png is the spectrum of the tt run of commit 8c82b11
 (extracted), drawn by benches/plot_spectrum.py from that run's dout.txt.
 
-That CI run simulated the same cells and layout (its extracted devices take
+The CI run of commit 7f91145 simulated the same cells and layout (its extracted devices take
 the schematic's names) and read tran_sndr 77.3, 74.4, 70.6
 and 74.5 dB at tt, ss_cold, ss_hot and ff_hot, the mismatch samples 62.8,
 57.8 and 64.7 dB (image -63.1, -58.0 and -65.2 dBc) and power 1.097 mW at tt
 (extracted). Its figures differ from the design runs' by up to 5 dB; a single run
 scatters that far, as the ideal loop's own SNDR spans 7.3 dB over runs that
 differ by a 1e-4 dB change of level (design notes, section 4.5). Sample 2
-misses in both.
+misses in both. The run of commit 814eff3, whose only circuit-file change
+is a comment, read 72.7, 73.3, 71.3 and 71.4 dB and the samples 62.6, 57.9
+and 62.5 dB.
 
 ### 3.1 Drawn opamp
 
