@@ -28,7 +28,8 @@ START_UP   = 40               # samples dropped ahead of the record
 RECORD     = 2000
 LATENCY    = 2                # edges from release to the first bit on dout
 TONE       = 1.2525e6
-AMPLITUDE  = 0.2              # peak differential, -6 dBFS of 0.4 V
+FULL_SCALE = 0.4              # peak differential
+AMPLITUDE  = 0.2              # -6 dBFS
 SAMPLE_AT  = 100e-9           # dout is read mid-period
 STATE_AT   = -2e-9            # filter outputs are read 2 ns before an edge
 
@@ -150,7 +151,7 @@ def clock_sources(vddd, shift):
 
 
 def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, step=STEP, start=None,
-         companion=False):
+         companion=False, amplitude=AMPLITUDE):
     """One segment of the bench, from 'shift' for 'length' seconds.
 
     A segment after the first starts from the node voltages that the one
@@ -185,9 +186,9 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
         "rvrefn vrefn_s vrefn 50",
         "",
         "* IF input, 100 ohm per side",
-        f"vinp   inp_s  0      sin({vdd / 2} {AMPLITUDE / 2} {TONE} 0 0 {phase:.12g})",
+        f"vinp   inp_s  0      sin({vdd / 2} {amplitude / 2} {TONE} 0 0 {phase:.12g})",
         "rinp   inp_s  vinp   100",
-        f"vinn   inn_s  0      sin({vdd / 2} {-AMPLITUDE / 2} {TONE} 0 0 {phase:.12g})",
+        f"vinn   inn_s  0      sin({vdd / 2} {-amplitude / 2} {TONE} 0 0 {phase:.12g})",
         "rinn   inn_s  vinn   100",
         "",
         "* phases through the clock generator's driver resistance" if not companion else "* the companion clock generator",
@@ -279,7 +280,11 @@ def main(argv=None):
     parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion"], default="bench",
                         help="bench phases at the bench's settings (default), the same at reltol 1e-4, "
                              "or phases from the companion clock generator")
-    mode = parser.parse_args(argv).mode
+    parser.add_argument("--level", type=float, default=None,
+                        help="tone level in dBFS of the 0.4 V full scale (default: the bench's -6 dBFS)")
+    args = parser.parse_args(argv)
+    mode = args.mode
+    amplitude = AMPLITUDE if args.level is None else FULL_SCALE * 10 ** (args.level / 20)
     settings = {"reference": REFERENCE_RETRY, "companion": COMPANION_RETRY}.get(mode, RETRY)
     segment = COMPANION_SEGMENT if mode == "companion" else SEGMENT
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -302,7 +307,7 @@ def main(argv=None):
         for options, step in settings:
             log = run_segment(folder / f"segment{index:02d}",
                               deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step, start,
-                                   companion=mode == "companion"))
+                                   companion=mode == "companion", amplitude=amplitude))
             if log is not None:
                 break
             retries += 1
