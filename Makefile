@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build layout layout-png signoff pending unit test sim accuracy sim-system reset input-branch leakage crossings clean
+.PHONY: all build layout layout-png signoff pending unit test sim accuracy sim-system model overload reset input-branch leakage crossings levels datasheet-plots clean
 
 all: build
 
@@ -96,6 +96,14 @@ accuracy: build
 sim-system: build
 	signoff sim benches/design_runs.toml modulator_companion --corner tt
 
+# block fit and the real-number model at one corner
+model: build
+	signoff sim signoff/olavex.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# overload burst on transistors at the headroom corner
+overload: build
+	signoff sim benches/design_runs.toml overload --corner ss_cold --out build/overload
+
 # ss_cold and ff_hot with vddd 0.24 V away from vdd
 # signoff reports a stopped first attempt even where the deck's own repeat at
 # a tighter reltol finished, so every corner runs and the status comes last.
@@ -125,6 +133,46 @@ crossings: build
 	    --out build/crossings/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# The whole modulator at four tone levels, for the datasheet's SNDR curve
+LEVEL_BENCHES := modulator_level_m20 modulator_level_m12 modulator_level_m6 modulator_level_m3
+
+levels: build
+	signoff sim benches/design_runs.toml $(LEVEL_BENCHES) --corner tt --samples 0 -j 4 --out build/levels
+
+# Datasheet plots from the level runs (make levels), the opamp step at tt and
+# the model bench's sweep. LEVEL_CURVE=--ideal-loop draws the ideal loop's
+# difference equations in place of the model.
+LEVEL_RUNS  := build/levels/spec
+STEP_RUN    := build/datasheet/step/spec/opamp_step/tt
+MODEL_SWEEP ?= build/signoff/olavex/spec/model/tt/sweep.txt
+LEVEL_CURVE ?= --sweep $(MODEL_SWEEP)
+
+$(STEP_RUN)/step_outputs.txt: benches/opamp_step.sp benches/opamp_networks.inc build/netlists.ok $(LAYOUT)
+	signoff sim signoff/olavex.toml opamp_step --corner tt --samples 0 --out build/datasheet/step
+
+datasheet-plots: $(STEP_RUN)/step_outputs.txt
+	$(PYTHON) benches/plot_spectrum.py $(LEVEL_RUNS)/modulator_level_m6/tt/dout.txt doc/datasheet_spectrum.png --skip 40
+	$(PYTHON) benches/plot_levels.py doc/datasheet_levels.png $(LEVEL_CURVE) \
+	  --point=-20:$(LEVEL_RUNS)/modulator_level_m20/tt/figures.txt \
+	  --point=-12:$(LEVEL_RUNS)/modulator_level_m12/tt/figures.txt \
+	  --point=-6:$(LEVEL_RUNS)/modulator_level_m6/tt/figures.txt \
+	  --point=-3:$(LEVEL_RUNS)/modulator_level_m3/tt/figures.txt
+	$(PYTHON) benches/plot_step.py $(STEP_RUN)/step_outputs.txt doc/datasheet_step.png
+
+# ------------------------------------------------------------------------------
+# Decimator: Icarus testbench, reset test and OpenROAD flow
+# ------------------------------------------------------------------------------
+.PHONY: decimator decimator-reset flow
+
+decimator:
+	signoff sim signoff/olavex.toml decimator_bench --corner tt --out build/decimator/bench
+
+decimator-reset:
+	signoff sim signoff/olavex.toml decimator_reset --corner tt --out build/decimator/reset
+
+flow:
+	signoff sim signoff/olavex.toml decimator_flow --corner tt --out build/decimator/flow
 
 clean:
 	rm -rf build

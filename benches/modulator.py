@@ -31,6 +31,8 @@ TONE       = 1.2525e6
 FULL_SCALE = 0.4              # peak differential
 AMPLITUDE  = 0.2              # -6 dBFS
 SAMPLE_AT  = 100e-9           # dout is read mid-period
+BURST      = 100e-6           # overload burst ahead of the tone (--burst)
+BURST_LEVEL = 2.0             # times full scale
 STATE_AT   = -2e-9            # filter outputs are read 2 ns before an edge
 
 # Phase contract at its worst: 3 ns non-overlap, early phases 1 ns ahead,
@@ -150,8 +152,25 @@ def clock_sources(vddd, shift):
     ]
 
 
+def burst_end():
+    """End of the overload burst: the tone's zero crossing nearest 100 us after edge 0."""
+    return round(2 * TONE * (RELEASE + BURST)) / (2 * TONE)
+
+
+def input_sources(vdd, amplitude, shift, burst):
+    """The tone on each side, with the overload burst ahead of it when asked."""
+    phase = (360.0 * TONE * shift) % 360.0
+    if not burst:
+        return [f"vinp   inp_s  0      sin({vdd / 2} {amplitude / 2} {TONE} 0 0 {phase:.12g})",
+                f"vinn   inn_s  0      sin({vdd / 2} {-amplitude / 2} {TONE} 0 0 {phase:.12g})"]
+    level = (f"((time + {shift:.12g}) < {burst_end():.12g} ? {BURST_LEVEL * FULL_SCALE / 2:.12g} : {amplitude / 2:.12g})"
+             f" * sin({2 * np.pi * TONE:.12g} * (time + {shift:.12g}))")
+    return [f"binp   inp_s  0      v = {vdd / 2} + {level}",
+            f"binn   inn_s  0      v = {vdd / 2} - {level}"]
+
+
 def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, step=STEP, start=None,
-         companion=False, amplitude=AMPLITUDE):
+         companion=False, amplitude=AMPLITUDE, burst=False):
     """One segment of the bench, from 'shift' for 'length' seconds.
 
     A segment after the first starts from the node voltages that the one
@@ -161,7 +180,6 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
     if 0 < shift <= RELEASE + RAMP:
         raise ValueError("a later segment must start after the release")
     sources = clock_sources(vddd, shift) if companion else phase_sources(vdd, shift)
-    phase = (360.0 * TONE * shift) % 360.0
     measure_from = max(record_from - shift, 0.0)
     phase_power = " + ".join(
         f"(abs(i(v{port})) - i(v{port}))" for port in PORTS)
@@ -186,9 +204,8 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
         "rvrefn vrefn_s vrefn 50",
         "",
         "* IF input, 100 ohm per side",
-        f"vinp   inp_s  0      sin({vdd / 2} {amplitude / 2} {TONE} 0 0 {phase:.12g})",
+        *input_sources(vdd, amplitude, shift, burst),
         "rinp   inp_s  vinp   100",
-        f"vinn   inn_s  0      sin({vdd / 2} {-amplitude / 2} {TONE} 0 0 {phase:.12g})",
         "rinn   inn_s  vinn   100",
         "",
         "* phases through the clock generator's driver resistance" if not companion else "* the companion clock generator",
@@ -275,6 +292,45 @@ def run_segment(folder, text):
     return None if stopped else log
 
 
+def overload_figures(bits, states):
+    """Recovery after the burst, in the terms of model/measure.py.
+
+    The states are the transistors' own, sign as recorded, bounded by the
+    ideal loop's peaks at the bench tone (0.398 V for HPF1, 0.316 V for HPF2)
+    with the measure's margin.
+    """
+    sys.path.insert(0, str(ROOT / "model"))
+    import measure
+    first = LATENCY
+    end = int(round((burst_end() - RELEASE) / PERIOD)) - first
+    columns = np.column_stack([states[c] for c in (2, 3, 4, 5)])
+    bounds = [measure.STATE_MARGIN * peak for peak in (0.398, 0.316, 0.398, 0.316)]
+    recovery = measure.recovery_samples(bits.astype(int), columns, bounds, end)
+    stuck = measure.stuck_path(bits.astype(int), end)
+    return [
+        f"overload_recovery_us = {recovery * PERIOD * 1e6:.2f}" if recovery is not None else "overload_recovered = 0",
+        f"overload_stuck_path = {'none' if stuck is None else 'AB'[stuck]}",
+        f"overload_hpf1_peak_after_v = {peak([columns[end + 200:, 0], columns[end + 200:, 2]]):.4f}",
+        f"overload_hpf2_peak_after_v = {peak([columns[end + 200:, 1], columns[end + 200:, 3]]):.4f}",
+    ]
+
+
+def model_agreement(folder, level):
+    """The model from this corner's own fit on this run's stimulus: its
+    fundamental against the transistors' (model_agreement)."""
+    import model as model_bench
+    try:
+        fit = model_bench.characterise.characterise(folder / "fit")
+        figures = model_bench.agreement(folder, fit, level)
+    except (model_bench.characterise.FitError, model_bench.BenchError, spectrum.RecordError) as error:
+        sys.exit(f"model comparison: {error}")
+    return [
+        f"fund_error_db = {figures['fund_error_db']:.3f}",
+        f"model_fund_dbfs = {figures['model_fund_dbfs']:.3f}",
+        f"model_sndr_db = {figures['model_sndr_db']:.3f}",
+    ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-modulator transient")
     parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion"], default="bench",
@@ -282,6 +338,8 @@ def main(argv=None):
                              "or phases from the companion clock generator")
     parser.add_argument("--level", type=float, default=None,
                         help="tone level in dBFS of the 0.4 V full scale (default: the bench's -6 dBFS)")
+    parser.add_argument("--burst", action="store_true",
+                        help="100 us at twice full scale ahead of the tone; prints the overload recovery")
     args = parser.parse_args(argv)
     mode = args.mode
     amplitude = AMPLITUDE if args.level is None else FULL_SCALE * 10 ** (args.level / 20)
@@ -307,7 +365,7 @@ def main(argv=None):
         for options, step in settings:
             log = run_segment(folder / f"segment{index:02d}",
                               deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step, start,
-                                   companion=mode == "companion", amplitude=amplitude))
+                                   companion=mode == "companion", amplitude=amplitude, burst=args.burst))
             if log is not None:
                 break
             retries += 1
@@ -355,8 +413,18 @@ def main(argv=None):
         f"segment_retries = {retries}",
         f"cpu_s = {cpu:.1f}",
     ]
+    if args.burst:
+        lines += overload_figures(bits, states)
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    print("\n".join(lines), flush=True)
+
+    # The model's own fit comes after the transistor figures are on record,
+    # so that a fit that stops still leaves them in the log.
+    if mode == "bench" and not args.burst:
+        more = model_agreement(folder, -6.0 if args.level is None else args.level)
+        with open(folder / "figures.txt", "a") as record:
+            record.write("\n".join(more) + "\n")
+        print("\n".join(more))
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ compose xcp   values (-0.32) (-0.32) 0.32 0.32 (-0.272) 0.272 0.15 0.15
 save a1p a1n a2p a2n b1p b1n b2p b2n vdd
 tran 0.2n 4000n 0 0.5n
 let vdd = v(vdd)[0]
+wrdata step_outputs.txt a1p-a1n a2p-a2n b1p-b1n b2p-b2n
 
 *-------------------------------------------------------------------------------
 * Read points

@@ -27,7 +27,9 @@ that of the current tree.
      - modulator bench prints hpf1_peak_v and hpf2_peak_v; opamp_step prints
        settle_0p9_ns (141.7 ns at tt)
      - built; the modulator bench runs in CI at every corner and prints
-       both peaks (design notes, section 4.5)
+       both peaks (design notes, section 4.5); the model bench prints the
+       largest v1 and v2 at -6 and -4 dBFS (0.417 V and 0.338 V at -4 dBFS,
+       tt, model)
    * - R2
      - a 2000-sample record with a rectangular window reads 34 to 77 dB
        depending on the start phase
@@ -42,8 +44,9 @@ that of the current tree.
      - the DAC enters HPF1 with a minus sign and HPF2 with a plus sign
      - an idealised run of the switched filters (70.5 dB) and the first
        transistor runs show the loop toggling; the planted fault on the second
-       DAC waits for the model bench
-     - built; fault pending
+       DAC (tests/faults/dac2_sign.patch) with the model bench
+     - built; the fault stops the model bench's fit instead of giving a
+       negative fitted weight, so it stays open (design notes, section 3.24)
    * - R4
      - a difference of input time constant between the paths is a sampling
        skew (150 to 210 ps at 20 ns and 1 um rppd)
@@ -62,8 +65,9 @@ that of the current tree.
      - tran_sndr_mismatch; model_sndr_mismatch with the model
      - sizes built; the capacitors and resistors alone give an image of
        -76.5 to -77.3 dBc over three seeds (design notes, section 3.21);
-       tran_sndr_mismatch unmet through the opamp's gain spread,
-       model_sndr_mismatch pending
+       tran_sndr_mismatch unmet through the opamp's gain spread;
+       model_sndr_mismatch unmet, its fit stopping in 4 of 5 samples
+       (design notes, section 3.24)
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
        live outputs
@@ -78,8 +82,11 @@ that of the current tree.
      - overload detection by equal-bit runs cannot work in a bandpass loop
      - major
      - claim dropped; the model clips and recovers like the loop
-     - model overload run
-     - pending with the model
+     - make overload on transistors at ss_cold; the model bench's
+       overload_recovery_us
+     - built; transistors at ss_cold recover 5.4 us after the burst with no
+       path holding one decision, the model 5.8 us at tt (design notes,
+       section 4.13)
    * - R8
      - an operating point parks capacitor-only nodes at 0 V
      - major
@@ -197,7 +204,9 @@ the current tree.
        0.24 V apart both ways
      - the clkgen bench rows of signoff/olavex.toml
      - built; every line met at every corner with the supplies apart,
-       random skew sigma 8.3 ps (design notes, section 4.2)
+       random skew sigma 8.3 ps (design notes, section 4.2); the model's
+       fitted path delays do not include the clock generator's skew yet
+       (design notes, section 3.24)
    * - P5
      - reset and release were tested nowhere after the change
      - major

@@ -1,0 +1,2 @@
+* The cells of bench bias_startup
+* olavex_bias

@@ -1,0 +1,2 @@
+* The cells of bench clkgen
+* olavex_bias

@@ -1,0 +1,3 @@
+* The cells of bench opamp_step
+* olavex_opamp, extracted by the project
+* olavex_opamp

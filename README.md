@@ -52,6 +52,11 @@ against.
 
 ## 3 Results
 
+doc/datasheet.md is the IP's datasheet. It holds every row of the
+specification with its figures per corner, generated from a CI run, the
+model and the decimator, and the known limits. The sections below keep the
+design runs behind those figures.
+
 The table gives every transistor row of the specification, and the project's own
 rows, with their figures per corner. The Netlist column says what was
 simulated: "extracted" is the drawn opamp as extracted by the project
@@ -177,7 +182,8 @@ The loop itself was checked with its difference equations alone
 ## 4 Use
 
 Every command needs `signoff`, the project's sign-off tool, on the PATH,
-together with ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
+together with ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with its stock
+flow under `$FLOW_HOME`, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -191,6 +197,12 @@ together with ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make layout` | draws the opamp with Magic into build/layout/olavex_opamp.gds, and writes its LVS netlist and its merged extraction |
 | `make layout-png` | doc/olavex_opamp_layout.png from that GDS, with KLayout |
 | `make crossings` | the block benches at the corner crossings (benches/crossings.toml) |
+| `make model` | the block characterisation and the real-number model at one corner (benches/model.py) |
+| `make overload` | the whole modulator at ss_cold with 100 us at twice full scale ahead of the tone |
+| `make levels` | the whole modulator at -20, -12, -6 and -3 dBFS at tt |
+| `make datasheet-plots` | the datasheet's spectrum, SNDR-against-level and opamp-step pictures |
+| `make decimator`, `make decimator-reset` | the decimator's self-checking testbench and its reset test in Icarus |
+| `make flow` | the decimator through the stock OpenROAD flow, with its setup and hold slack and route violations |
 
 `signoff` prints a verdict on its last line. Only `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -205,6 +217,9 @@ The project keeps one block a file.
 | cells/ | one hand-written SPICE subcircuit a block |
 | benches/ | ngspice decks, the modulator bench, the spectrum and accuracy measurements |
 | layout/ | the Magic scripts that draw and extract the opamp, the writer of its merged netlist and the script of its PNG |
+| model/ | olavex_model.sv, the block characterisation that fits its parameters, and the overload and two-tone measurements |
+| rtl/, tb/ | the decimator olavex_decimator and its testbenches |
+| flow/ | the decimator's configuration of the stock OpenROAD flow, its SDC and the script that runs and times it |
 | signoff/ | olavex.toml, the locked olavex.limits.toml, olavex_opamp.toml and the pending list |
 | tests/ | tests of the measurement code and their inputs, and the planted faults |
-| doc/ | design notes, design review table and plots |
+| doc/ | datasheet, design notes, design review table and plots |

@@ -662,6 +662,56 @@ attempts 25 to 28 are `signoff sim` of signoff/olavex.toml (opamp_idle of
 signoff/olavex_opamp.toml) on the extracted opamp at tt, each attempt drawn
 and extracted by `make layout` in a copy of the tree.
 
+### 3.22 Hold repair of the decimator's flow ran out of buffers
+
+Seen: with the clock uncertainty of the SDC applied to hold as well as setup,
+the stock flow's hold repair after clock-tree synthesis inserted 605 buffers
+and stopped with RSZ-0060 (buffer limit reached).
+Cause: the uncertainty was added to every hold check of a design whose
+registers sit one short net apart, so nearly every path needed a buffer.
+Fix: the uncertainty covers setup only, and the flow's HOLD_SLACK_MARGIN of
+0.15 ns covers the 5 % derate of the hold check. The clean run inserts one
+hold buffer (section 4.14).
+
+### 3.23 OpenSTA here times no corner by name
+
+Seen: `report_worst_slack -corner` is refused by the installed OpenROAD.
+Fix: flow/run.py times the routed database once a Liberty corner, each in its
+own session with the derate applied, and takes the worst of the two.
+
+### 3.24 The model's fit at the slow corners and over mismatch
+
+Seen: the model bench (`signoff sim signoff/olavex.toml model`, working tree
+on top of commit 6bdf980, fit on the extracted opamp) read a peak SNDR of
+65.02 dB at tt and 63.99 dB at ff_hot, but 59.99 dB at ss_cold and 57.37 dB
+at ss_hot, where the transistors read 70 dB or more and an image near
+-86 dBc. The nominal paths' fitted first-resonator poles differ there by 0.5
+and 1.3 thousandths (0.99304 and 0.99257 at ss_cold, 0.99176 and 0.99042 at
+ss_hot), which in the model is a path mismatch of the kind in section 3.21.
+Over five mismatch samples at tt the fit stopped in four, because the
+comparator's bits followed the sign of the recorded second-filter state in
+only 67 to 72 % of samples against the 80 % that the fit asks for. The fifth
+read 61.79 dB with poles 0.99352 and 0.99418.
+Cause, not shown: each path is fitted from 60 samples of a 25 us closed-loop
+run of both paths, with the settling term, the offsets and the pole in one
+least-squares solution. A pole difference of that size between two identical
+nominal paths is more likely the fit's spread than the circuit's. The
+comparator check reads the state 2 ns before the edge, and the instant at
+which the level shifter takes it was not compared with that.
+Not fixed in this round. The fit also leaves out what the model is meant to
+carry: it has no settling run (a step-squared term of the fit stands in), the
+comparator offset comes from the loop's own decisions, the input delays hold
+no clock-generator skew, the swing limit is assumed at 1.0 V differential, and
+the noise is kT/C of Cin and Cdac1 with the opamp taken at ten times that
+power, the ratio of the error budget, in place of a .noise run. The fitted
+input weight is negative in the recorded sign convention, with a delay of
+-16 ns that takes in the input branch's time constant.
+The planted slip on the second DAC (tests/faults/dac2_sign.patch) makes each
+path's loop diverge in the fit's own run, so the fit stops with 4 samples in
+range instead of returning a negative DAC weight. A fit of HPF2 with its DAC
+on its own driven lines, and an HPF1 pattern that leaves no component at the
+path's resonance, would return that weight and is the next step.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -1292,3 +1342,68 @@ passes in the first few ns of the sampling phase, when bp is pulled to ground.
 The input then restores them with a time constant of 11.7 ns, about 16 time
 constants before the early phase samples, so the sampled charge keeps well
 under 1e-6 fC of it. That figure is calculated, not simulated.
+
+### 4.12 Tone level sweep on transistors (make levels)
+
+`make levels` runs the whole-modulator bench at four tone levels at tt, on
+commit 6bdf980 (the circuit of commit c1ce33e, extracted opamp), one thread a
+run, four runs side by side. The datasheet plots them against the model's
+sweep.
+
+| Level (dBFS) | SNDR (dB) | Fundamental (dBFS) | Image (dBc) | Power (mW) | CPU time (s) |
+|---|---|---|---|---|---|
+| -20 | 57.67 | -20.49 | -83.6 | 1.0965 | 1626 |
+| -12 | 66.83 | -12.49 | -87.8 | 1.0965 | 1642 |
+| -6  | 73.66 | -6.49  | -88.9 | 1.0968 | 1712 |
+| -3  | 74.72 | -3.50  | -84.0 | 1.0969 | 1748 |
+
+At -20 dBFS the transistors read 5.5 dB below the ideal loop's 63.2 dB for
+the same record. One 2000-sample record cannot separate the circuit from the
+record's own scatter (about 2 dB sigma), so the cause is not shown. The -6
+and -3 dBFS runs each ran one segment again.
+
+### 4.13 Overload on transistors (make overload)
+
+`make overload` runs the whole-modulator bench at ss_cold with 100 us of the
+tone at twice full scale ahead of the -6 dBFS tone (working tree on top of
+commit 6bdf980, extracted opamp, one thread). During the burst HPF1 and HPF2
+reached 1.06 V differential, at their swing limit. The bench counts the loop
+as recovered from the first sample after which every filter state stays
+within its bound and neither path holds one decision for 40 samples
+(model/measure.py). That came 5.4 us after the burst, and the largest outputs
+over the rest of the record were 0.35 V (HPF1) and 0.24 V (HPF2). Neither
+path ended holding one decision (the state of section 3.11): the bench's
+overload_stuck_path read none. CPU time 1627 s.
+
+### 4.14 Decimator (benches decimator_bench, decimator_reset and decimator_flow)
+
+The testbench (tb/olavex_decimator_tb.sv, Icarus) feeds the model's
+bitstream of the -6 dBFS tone, with the model at its default parameters, into
+olavex_decimator and compares every output word with a direct-form sum of the
+mixed bits against the CIC's 190-tap impulse response, modulo 2^20, and the
+time of every strobe. It checks 78 words before a reset in the middle of a
+word and 300 words after it, then 60 words of a forced 1, 1, 0, 0 pattern,
+which wraps the integrators within about 200 bits, and 60 words of random
+bits from a fixed seed. It read failures = 0 over 498 words. The reset test
+drives rst_n unknown, then asserts it at power-up, in the middle of a run
+and 0.5 ns after a falling edge of clk, with dout unknown during reset. It
+read unknown_outputs = 0 over 18 strobes; a copy with one word register left
+out of reset read 11120. The planted comb slip (tests/faults) read 491
+failures.
+
+The stock OpenROAD flow (flow/run.py, one thread) places and routes the
+decimator on sg13g2_stdcell at 25 % utilisation and times the routed
+database with OpenSTA at the slow and fast Liberty corners with a 5 % derate.
+
+| Figure | Value |
+|---|---|
+| setup slack, worst corner (fast) | 79.63 ns |
+| hold slack, worst corner (fast) | 0.176 ns |
+| detailed-route violations | 0 |
+| cells, fill excluded | 3048 |
+| core area | 167738 um^2 |
+| wall time of the flow | 306 s |
+
+These are `signoff sim` runs at tt of the working tree on top of commit
+6bdf980. At 40 % utilisation the flow took 385 s, so 25 % was kept for
+CI's time.
