@@ -66,9 +66,10 @@ signoff/olavex.toml simulates the extracted opamp. The figures come from design
 runs of commit 8749d2c's circuit with `signoff sim signoff/olavex.toml`, which
 uses the models, cells and settings of `signoff run`. A row that is not met is
 listed in signoff/pending with its reason. Clean-clone runs of CI (.ci/run)
-took 2207 s on commit 7f91145 and 2551 s on commit 814eff3 (wall time, 8
-cores), each with 48 project tests passing and both configurations SIGNOFF
-OPEN.
+took 2207 s on commit 7f91145 and 2551 s on commit 814eff3, and 2749 s on
+commit d387456 with the model, the decimator and its flow (wall time, 8
+cores). The last passed its 137 project tests with both configurations
+SIGNOFF OPEN.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -133,7 +134,18 @@ scatters that far, as the ideal loop's own SNDR spans 7.3 dB over runs that
 differ by a 1e-4 dB change of level (design notes, section 4.5). Sample 2
 misses in both. The run of commit 814eff3, whose only circuit-file change
 is a comment, read 72.7, 73.3, 71.3 and 71.4 dB and the samples 62.6, 57.9
-and 62.5 dB.
+and 62.5 dB. The run of commit d387456, with the same circuit, read
+72.9, 76.9, 71.3 and 69.5 dB, power 1.097 mW, and the samples 62.5, 57.8
+and 64.4 dB; there the samples stopped in the model comparison that follows
+the transistor run, so signoff took no value from them (signoff/pending).
+
+The model rows, the decimator and its flow are in the datasheet. In the run of
+commit d387456 the model met model_agreement at every corner (0.013 to
+0.041 dB), model_im3 (-74.3 dBc at worst) and the stretch row model_dr, and
+missed model_sndr at ss_cold, ss_hot and ff_hot (57.4 dB at worst, 65.0 dB at
+tt) through its fit (design notes, section 3.24). The decimator met
+logic_bench, logic_reset, flow_setup (79.6 ns), flow_hold (0.176 ns) and
+flow_route (no violation).
 
 ### 3.1 Drawn opamp
 

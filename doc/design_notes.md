@@ -685,7 +685,9 @@ Seen: the model bench (`signoff sim signoff/olavex.toml model`, working tree
 on top of commit 6bdf980, fit on the extracted opamp) read a peak SNDR of
 65.02 dB at tt and 63.99 dB at ff_hot, but 59.99 dB at ss_cold and 57.37 dB
 at ss_hot, where the transistors read 70 dB or more and an image near
--86 dBc. The nominal paths' fitted first-resonator poles differ there by 0.5
+-86 dBc. CI's run of commit d387456 read the same figures at tt, ss_cold and
+ss_hot, but 60.18 dB at ff_hot, so the fit at ff_hot does not repeat from run
+to run on the same source, as the whole-modulator runs do not (section 4.5). The nominal paths' fitted first-resonator poles differ there by 0.5
 and 1.3 thousandths (0.99304 and 0.99257 at ss_cold, 0.99176 and 0.99042 at
 ss_hot), which in the model is a path mismatch of the kind in section 3.21.
 Over five mismatch samples at tt the fit stopped in four, because the
