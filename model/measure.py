@@ -1,7 +1,13 @@
 # ==============================================================================
 # measure.py : overload recovery and two-tone figures of a bitstream
 # ==============================================================================
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from spectrum import power_spectrum  # noqa: E402
 
 SAMPLE_RATE_HZ = 5.0e6
 BAND_LOW_HZ    = 1.235e6
@@ -94,14 +100,6 @@ def stuck_path(bits, start):
 # ------------------------------------------------------------------------------
 # Two-tone third-order products
 # ------------------------------------------------------------------------------
-def hann_power(values):
-    values = np.asarray(values, dtype=float)
-    count = len(values)
-    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft(values * window)
-    return 2.0 * np.abs(spectrum) ** 2 / (count * np.sum(window ** 2))
-
-
 def tone_bin(frequency_hz, count):
     position = frequency_hz * count / SAMPLE_RATE_HZ
     if abs(position - round(position)) > 1e-9:
@@ -117,7 +115,7 @@ def im3_dbc(values, low_hz, high_hz):
     if values.size < 64:
         raise MeasureError("two-tone record too short")
     count = len(values)
-    power = hann_power(values)
+    power = power_spectrum(values)
 
     def line(frequency_hz):
         centre = tone_bin(frequency_hz, count)

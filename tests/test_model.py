@@ -143,7 +143,7 @@ def test_model_matches_ideal_loop(tmp_path):
 @needs_icarus
 def test_model_notch_at_fs4(tmp_path):
     bits, _ = model_bench.run_model(tmp_path, "idle", IDEAL, 4040, 0.0)
-    power = measure.hann_power(bits[40:])
+    power = measure.power_spectrum(bits[40:])
     quarter = len(power) // 2
     assert np.mean(power[quarter - 4:quarter + 5]) < 1e-3 * np.mean(power[quarter // 4:quarter // 2])
 
