@@ -421,7 +421,7 @@ def main(argv=None):
     # The model's own fit comes after the transistor figures are on record,
     # so that a fit that stops still leaves them in the log.
     if mode == "bench" and not args.burst:
-        more = model_agreement(folder, -6.0 if args.level is None else args.level)
+        more = model_agreement(folder, 20 * np.log10(amplitude / FULL_SCALE))
         with open(folder / "figures.txt", "a") as record:
             record.write("\n".join(more) + "\n")
         print("\n".join(more))
