@@ -27,7 +27,7 @@ TWO_RECORD = 5000
 RELEASE    = 1.0e-6           # the transistor bench's edge 0, for the tone's phase
 
 # levels in dBFS: coarse below, 1 to 2 dB near the peak
-LEVELS = [-90, -80, -70, -60, -50, -40, -30, -24, -20, -16, -14, -12, -10, -8, -7, -6, -5, -4, -3, -2, -1, 0]
+LEVELS = [-110, -100, -90, -80, -70, -60, -50, -40, -30, -24, -20, -16, -14, -12, -10, -8, -7, -6, -5, -4, -3, -2, -1, 0]
 
 TOP = """`timescale 1ps / 1fs
 module model_top;
@@ -208,6 +208,9 @@ def printed(fit, figures):
     for key, value in sorted(figures["parameters"].items()):
         scale, unit = (1e12, "_ps") if key.startswith("DELAY") else (1.0, "")
         lines.append(f"fit_{key.lower()}{unit} = {value * scale:.6g}")
+    lines.append(f"fit_clock_skew_ps = {fit['skew'] * 1e12:.3g}")
+    lines.append(f"fit_comp_agreement_a = {fit['a']['comp_agreement']:.3f}")
+    lines.append(f"fit_comp_agreement_b = {fit['b']['comp_agreement']:.3f}")
     lines.append(f"fit_residual1_a_v = {fit['a']['residual1_v']:.3g}")
     lines.append(f"fit_residual2_a_v = {fit['a']['residual2_v']:.3g}")
     lines.append(f"fit_residual1_b_v = {fit['b']['residual1_v']:.3g}")
@@ -249,7 +252,7 @@ def main(argv=None):
                 for level, sndr in figures["rows"]:
                     handle.write(f"{level:.1f} {sndr:.3f}\n")
             lines = printed(fit, figures)
-    except (characterise.FitError, BenchError, measure.MeasureError, spectrum.RecordError) as error:
+    except (*characterise.BLOCK_ERRORS, BenchError, measure.MeasureError, spectrum.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")

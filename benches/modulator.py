@@ -322,7 +322,7 @@ def model_agreement(folder, level):
     try:
         fit = model_bench.characterise.characterise(folder / "fit")
         figures = model_bench.agreement(folder, fit, level)
-    except (model_bench.characterise.FitError, model_bench.BenchError, spectrum.RecordError) as error:
+    except (*model_bench.characterise.BLOCK_ERRORS, model_bench.BenchError, spectrum.RecordError) as error:
         sys.exit(f"model comparison: {error}")
     return [
         f"fund_error_db = {figures['fund_error_db']:.3f}",

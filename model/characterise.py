@@ -3,7 +3,6 @@
 # ==============================================================================
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import blocks      # noqa: E402
 import ideal_loop  # noqa: E402
 import modulator   # noqa: E402
 
@@ -24,23 +25,24 @@ BOLTZMANN   = 1.380649e-23
 # ------------------------------------------------------------------------------
 # Filter run
 # ------------------------------------------------------------------------------
-FIT_EDGES     = 120            # 60 samples a path, 25 us
-FIT_AMPLITUDE = 0.25           # -4 dBFS, the expected peak-SNDR input
+FIT_EDGES     = 240            # 120 samples a path, 49 us
+FIT_SKIP      = 4              # samples of each path left out after reset
+FIT_AMPLITUDE = 0.1            # -12 dBFS, which keeps both open-loop states under 0.4 V
 FIT_TONE      = 1.0e6          # away from the poles, so the states stay bounded
-FIT_SEED      = 7
+FIT_SEED      = 8              # DAC2 pattern
 STATE_AT      = -2e-9          # states read 2 ns before an edge
 DECISION_AT   = -5e-9          # comparator bit read before the path's next edge
 FIT_GUARD_V   = 0.45           # samples past this are left out of the fit
+AGREEMENT     = 0.9            # bits that must follow the state past the threshold
+
+# Swing at which the opamp's gain starts to fall and where it reaches its
+# end-of-swing figure, differential; olavex_model takes both from here
+GAIN_KNEE_V = 0.25
+GAIN_END_V  = 0.5
 
 # Input branch, Cin and Cdac1 of the circuit (cells/olavex_hpf1.spice)
 CIN   = 4.2e-12
 CDAC1 = 1.68e-12
-# The opamp's in-band noise is taken as ten times the capacitors' kT/C, the
-# ratio of the error budget, because no .noise run of the clocked opamp exists.
-OPAMP_NOISE_RATIO = 10.0
-
-# Clip of a state: each output from 0.1 V above ground to 0.1 V below vdd
-RAIL_MARGIN = 0.1
 
 PARENTS = ["olavex_hpf1", "olavex_hpf2"]
 
@@ -49,26 +51,60 @@ class FitError(RuntimeError):
     """A block run or a fit that gave no parameters."""
 
 
-def dac_pattern(bits, path, vdd, high):
-    """PWL of dp (high=False) or dn of one path: the low side during the
-    path's own phase, both high elsewhere, as olavex_comp drives them."""
-    points = [(0.0, vdd)]
+BLOCK_ERRORS = (FitError, blocks.BlockError)
+
+# The comparator's DAC gating (cells/olavex_comp.spice) with the armed input
+# on rstb, and a load of the DAC inverters that the comparator drives in the
+# circuit, for the comparator whose lines the bench takes over.
+DRIVER = """\
+.subckt fit_dac_driver en bit bitb armed dp dn vdd vss
+xdp1p  dp   en    vdd  vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdp2p  dp   bit   vdd  vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdp3p  dp   armed vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdp1n  dp   en    dps  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdp2n  dps  bit   dpa  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdp3n  dpa  armed vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdn1p  dn   en    vdd  vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdn2p  dn   bitb  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdn3p  dn   armed vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn1n  dn   en    dns  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdn2n  dns  bitb  dna  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xdn3n  dna  armed vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+.ends
+
+.subckt fit_dac_load dp dn vdd vss
+xlpp   lp   dp    vdd  vdd  sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u
+xlpn   lp   dp    vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p  ad=0.51p  ps=4.68u pd=4.68u
+xlnp   ln   dn    vdd  vdd  sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u
+xlnn   ln   dn    vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p  ad=0.51p  ps=4.68u pd=4.68u
+xwp    dp   vss   cparasitic c=15f
+xwn    dn   vss   cparasitic c=15f
+xwlp   lp   vss   cparasitic c=10f
+xwln   ln   vss   cparasitic c=10f
+.ends
+"""
+
+
+def bit_source(bits, path, vdd):
+    """PWL of one path's bit line: each sample's bit is set in the middle of
+    the other path's phase before it, while the gating holds the DAC lines
+    neutral."""
     ramp = 1e-9
-    for k in range(path, len(bits), 2):
-        bit = bits[k]
-        low = (bit > 0) if not high else (bit < 0)
-        if not low:
+    level = vdd if bits[path] > 0 else 0.0
+    points = [(0.0, level)]
+    for k in range(path + 2, len(bits), 2):
+        new = vdd if bits[k] > 0 else 0.0
+        if new == level:
             continue
-        start = RELEASE + k * PERIOD + 1e-9
-        stop = RELEASE + (k + 1) * PERIOD + 4e-9
-        points += [(start, vdd), (start + ramp, 0.0), (stop, 0.0), (stop + ramp, vdd)]
+        at = RELEASE + k * PERIOD - PERIOD / 2
+        points += [(at, level), (at + ramp, new)]
+        level = new
     return "pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in points) + ")"
 
 
-def fit_pattern(count, seed=FIT_SEED):
-    """Bits applied in each sample: random, each path's bits in equal pairs,
-    so that the pattern has no power at the resonators' poles and the
-    open-loop states stay within the swing."""
+def fit_pattern(count, seed):
+    """Random bits, each path's bits in equal pairs, so that the pattern has
+    no power at the resonators' poles."""
     rng = np.random.default_rng(seed)
     pairs = rng.choice([-1.0, 1.0], size=(2, (count + 3) // 4))
     applied = np.empty(count)
@@ -78,10 +114,24 @@ def fit_pattern(count, seed=FIT_SEED):
     return applied
 
 
-def filter_deck(vdd, header, netlist, applied, amplitude=FIT_AMPLITUDE, options=modulator.FAST):
-    """Both paths' filters, level shifters and comparators on bench phases,
-    with each path's DAC driven by the pattern."""
-    length = RELEASE + (len(applied) + 1) * PERIOD
+def loop_pattern(count, amplitude=FIT_AMPLITUDE, frequency=FIT_TONE):
+    """Bits of the ideal loop on the fit's input, as its DACs apply them: the
+    decision two samples back, the cleared latch's low bit first.
+
+    HPF1 driven by these bits keeps near the ideal loop's first state, which
+    has no power at the poles, so HPF2 stays bounded whatever its own DAC does.
+    """
+    edges = RELEASE + np.arange(count) * PERIOD
+    decisions = ideal_loop.run(amplitude * np.sin(2 * np.pi * frequency * edges))
+    return np.concatenate([[-1.0, -1.0], decisions[:-2]])
+
+
+def filter_deck(vdd, header, netlist, applied1, applied2, amplitude=FIT_AMPLITUDE, options=modulator.FAST):
+    """Both paths' filters, level shifters and comparators on bench phases.
+    Each filter's DAC is driven open loop by its own pattern, so the fit sees
+    the two DAC weights apart, and a DAC of the wrong sign cannot run the
+    states away."""
+    length = RELEASE + (len(applied1) + 1) * PERIOD
     saves = " ".join(f"v({n})" for p in "ab" for n in (f"{p}1p", f"{p}1n", f"{p}2p", f"{p}2n", f"y{p}"))
     lines = [
         "* olavex filter characterisation, paths A and B",
@@ -90,6 +140,7 @@ def filter_deck(vdd, header, netlist, applied, amplitude=FIT_AMPLITUDE, options=
         f".include {netlist}",
         *(f".include {ROOT}/cells/{name}.spice" for name in PARENTS),
         "",
+        DRIVER,
         "* supplies and references",
         f"vvdd   vdd_s  0      {vdd}",
         "rvdd   vdd_s  vdd    0.2",
@@ -117,14 +168,26 @@ def filter_deck(vdd, header, netlist, applied, amplitude=FIT_AMPLITUDE, options=
             ("a", ("pa", "pab", "pae", "pb", "pbb", "pbe", "rb", "ra")),
             ("b", ("pb", "pbb", "pbe", "pa", "pab", "pae", "ra", "rb"))):
         index = 0 if path == "a" else 1
+        lines += [f"* path {path.upper()}, each DAC on its own pattern"]
+        for stage, applied in (("1", applied1), ("2", applied2)):
+            bits = bit_source(applied, index, vdd)
+            inverse = bit_source(-np.asarray(applied), index, vdd)
+            lines += [
+                f"vbit{stage}{path}  bit{stage}{path}_s  0 {bits}",
+                f"rbit{stage}{path}  bit{stage}{path}_s  bit{stage}{path}  2k",
+                f"vbitb{stage}{path} bitb{stage}{path}_s 0 {inverse}",
+                f"rbitb{stage}{path} bitb{stage}{path}_s bitb{stage}{path} 2k",
+                f"xdrv{stage}{path}  {p2b} bit{stage}{path} bitb{stage}{path} rstb d{stage}{path}p d{stage}{path}n "
+                f"vdd 0 fit_dac_driver",
+            ]
         lines += [
-            f"* path {path.upper()}, its own comparator on its DACs",
-            f"xh1{path} vinp vinn vrefp vrefn {p1} {p1b} {p1e} {p2} {p2b} {p2e} {rel1} {rel2} rst d{path}p d{path}n "
+            f"xh1{path} vinp vinn vrefp vrefn {p1} {p1b} {p1e} {p2} {p2b} {p2e} {rel1} {rel2} rst d1{path}p d1{path}n "
             f"ib1{path} {path}1p {path}1n c{path}p c{path}n vdd 0 olavex_hpf1",
-            f"xh2{path} c{path}p c{path}n vrefp vrefn {p1} {p1b} {p2} {p2b} {p2e} {rel1} {rel2} rst d{path}p d{path}n "
+            f"xh2{path} c{path}p c{path}n vrefp vrefn {p1} {p1b} {p2} {p2b} {p2e} {rel1} {rel2} rst d2{path}p d2{path}n "
             f"ib2{path} {path}2p {path}2n e{path}p e{path}n vdd 0 olavex_hpf2",
             f"xls{path} {path}2p {path}2n l{path}p l{path}n {p2e} {p2} vdd 0 olavex_lshift",
-            f"xcm{path} l{path}p l{path}n {rel2} rst {p2b} {p1b} y{path} y{path}b d{path}p d{path}n vdd 0 olavex_comp",
+            f"xcm{path} l{path}p l{path}n {rel2} rst {p2b} {p1b} y{path} y{path}b q{path}p q{path}n vdd 0 olavex_comp",
+            f"xld{path} q{path}p q{path}n vdd 0 fit_dac_load",
             "",
         ]
     lines += [
@@ -142,18 +205,6 @@ def filter_deck(vdd, header, netlist, applied, amplitude=FIT_AMPLITUDE, options=
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, name, text):
-    """Run one deck in its folder; the log is returned, a failed run raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "Timestep too small" in log or re.search(r"^Error", log, re.M):
-        raise FitError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
-    return log
-
-
 # ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
@@ -162,30 +213,60 @@ def sample_times(count, path, offset):
     return RELEASE + np.arange(path, count, 2) * PERIOD + offset
 
 
-def fit_path(s1, s2, applied, times, decisions, amplitude, frequency=FIT_TONE):
+def comparator_threshold(v2, decisions):
+    """Threshold on v2 that the bits follow best, and the share they follow.
+    Ties take the middle of the best interval."""
+    v2, decisions = np.asarray(v2, dtype=float), np.asarray(decisions, dtype=float)
+    order = np.argsort(v2)
+    ranked, high = v2[order], decisions[order] > 0
+    # threshold below ranked[i]: bits below it low, from it on high
+    below_low = np.concatenate([[0], np.cumsum(~high)])
+    above_high = np.concatenate([np.cumsum(high[::-1])[::-1], [0]])
+    agree = (below_low + above_high) / len(v2)
+    best = np.flatnonzero(agree == np.max(agree))
+    edges = np.concatenate([[ranked[0] - 1e-3], 0.5 * (ranked[1:] + ranked[:-1]), [ranked[-1] + 1e-3]])
+    return float(np.mean(edges[best])), float(np.max(agree))
+
+
+def gain_loss(state, gain):
+    """Factor on a resonator's loss at a state's swing, as olavex_model takes
+    it from the opamp's gain (mid-swing and end-of-swing dB)."""
+    middle, end = gain
+    magnitude = np.abs(state)
+    gain_db = np.where(magnitude <= GAIN_KNEE_V, middle,
+                       middle + (end - middle) * (magnitude - GAIN_KNEE_V) / (GAIN_END_V - GAIN_KNEE_V))
+    return 10.0 ** ((middle - gain_db) / 20.0)
+
+
+def fit_path(s1, s2, applied1, applied2, times, decisions, amplitude, frequency=FIT_TONE, gain1=(0.0, 0.0),
+             gain2=(0.0, 0.0)):
     """Least-squares fit of one path's difference equations on its states.
 
     s1, s2: the path's HPF1 and HPF2 outputs as recorded (any sign), one value
-    a sample. applied: the bit (+1/-1) on the path's DAC in each sample.
-    times: each sample's edge. decisions: the comparator's bit (+1/-1) on
-    each s2. Returns the model's parameters in its own sign convention.
+    a sample. applied1, applied2: the bit (+1/-1) on each filter's DAC in each
+    sample. times: each sample's edge. decisions: the comparator's bit
+    (+1/-1) on each s2. Returns the model's parameters in its own sign
+    convention.
     """
-    s1, s2, applied, times, decisions = (np.asarray(v, dtype=float) for v in (s1, s2, applied, times, decisions))
+    values = [np.asarray(v, dtype=float) for v in (s1, s2, applied1, applied2, times, decisions)]
+    s1, s2, applied1, applied2, times, decisions = values
     count = len(s1)
-    for name, values in (("s2", s2), ("applied", applied), ("times", times), ("decisions", decisions)):
-        if len(values) != count:
-            raise FitError(f"{name}: {len(values)} samples against {count}")
+    for name, value in zip(("s2", "applied1", "applied2", "times", "decisions"), values[1:]):
+        if len(value) != count:
+            raise FitError(f"{name}: {len(value)} samples against {count}")
     if count < 20:
         raise FitError(f"{count} samples are too few to fit")
-    if not all(np.all(np.isfinite(v)) for v in (s1, s2, applied, times, decisions)):
+    if not all(np.all(np.isfinite(v)) for v in values):
         raise FitError("a fit input is not finite")
-    if not set(np.unique(applied)) <= {-1.0, 1.0} or not set(np.unique(decisions)) <= {-1.0, 1.0}:
-        raise FitError("bits must be +1 or -1")
+    for bits in (applied1, applied2, decisions):
+        if not set(np.unique(bits)) <= {-1.0, 1.0}:
+            raise FitError("bits must be +1 or -1")
 
     previous1 = np.concatenate([[0.0], s1[:-1]])
     previous2 = np.concatenate([[0.0], s2[:-1]])
     inside = (np.abs(s1) < FIT_GUARD_V) & (np.abs(previous1) < FIT_GUARD_V) \
         & (np.abs(s2) < FIT_GUARD_V) & (np.abs(previous2) < FIT_GUARD_V)
+    inside[0] = False
     if np.sum(inside) < 20:
         raise FitError(f"{np.sum(inside)} samples within {FIT_GUARD_V} V, too few to fit")
 
@@ -197,12 +278,11 @@ def fit_path(s1, s2, applied, times, decisions, amplitude, frequency=FIT_TONE):
         residual = target[inside] - matrix @ solution
         return solution, float(np.sqrt(np.mean(residual ** 2)))
 
-    # HPF1
+    # HPF1, its loss against the ideal resonator
     omega = 2 * np.pi * frequency
-    step1 = s1 - previous1
-    (keep1, sine, cosine, dac1, offset1, settle1), residual1 = solve(
-        [previous1, amplitude * np.sin(omega * times), amplitude * np.cos(omega * times), applied,
-         np.ones(count), step1 * np.abs(step1)], s1)
+    (loss1, sine, cosine, dac1, offset1), residual1 = solve(
+        [gain_loss(previous1, gain1) * previous1, amplitude * np.sin(omega * times),
+         amplitude * np.cos(omega * times), applied1, np.ones(count)], s1 + previous1)
     weight = np.hypot(sine, cosine)
     delay = np.arctan2(cosine, sine) / omega
     sign1 = 1.0
@@ -213,46 +293,45 @@ def fit_path(s1, s2, applied, times, decisions, amplitude, frequency=FIT_TONE):
         raise FitError(f"input delay {delay * 1e9:.1f} ns out of range")
 
     # HPF2
-    step2 = s2 - previous2
-    (keep2, from_v1, dac2, offset2, settle2), residual2 = solve(
-        [previous2, previous1, applied, np.ones(count), step2 * np.abs(step2)], s2)
+    (loss2, from_v1, dac2, offset2), residual2 = solve(
+        [gain_loss(previous2, gain2) * previous2, previous1, applied2, np.ones(count)], s2 + previous2)
 
     # comparator: the sign of s2 that gives a high bit, and its threshold
-    agree = np.mean(np.sign(s2) == decisions)
-    sign2 = 1.0 if agree >= 0.5 else -1.0
-    if max(agree, 1 - agree) < 0.8:
-        raise FitError(f"comparator bits follow the state in {max(agree, 1 - agree):.0%} of samples only")
-    v2 = sign2 * s2
-    high, low = v2[decisions > 0], v2[decisions < 0]
-    if len(high) == 0 or len(low) == 0:
-        raise FitError("the comparator took one decision only")
-    threshold = 0.5 * (np.min(high) + np.max(low)) if np.min(high) > np.max(low) else \
-        0.5 * (np.min(high[high < np.max(low)]) + np.max(low[low > np.min(high)]))
+    threshold, agree = comparator_threshold(s2, decisions)
+    sign2 = 1.0
+    flipped, agree_flipped = comparator_threshold(-s2, decisions)
+    if agree_flipped > agree:
+        threshold, agree, sign2 = flipped, agree_flipped, -1.0
+    if agree < AGREEMENT:
+        raise FitError(f"comparator bits follow the state in {agree:.0%} of samples, against {AGREEMENT:.0%}")
 
     return {
         "in": sign1 * weight,
         "dac1": sign1 * dac1 / DAC_LEVEL,
-        "pole1": -keep1,
+        "pole1": 1.0 - loss1,
         "offset1": sign1 * offset1,
-        "settle1": -settle1,
         "v1": sign2 * sign1 * from_v1,
         "dac2": sign2 * dac2 / DAC_LEVEL,
-        "pole2": -keep2,
+        "pole2": 1.0 - loss2,
         "offset2": sign2 * offset2,
-        "settle2": -settle2,
-        "comp_offset": float(threshold),
+        "comp_offset": threshold,
+        "comp_agreement": agree,
         "delay": float(delay),
         "residual1_v": residual1,
         "residual2_v": residual2,
     }
 
 
-def noise_estimate(temperature_c):
-    """Input-referred noise a sample (V rms, differential): kT/C of Cin and
-    Cdac1 on both sides, plus the opamp at the budget's ratio."""
+def noise_estimate(temperature_c, held_variance, input_weight):
+    """Input-referred noise a sample (V rms, differential), an estimate:
+    kT/C of Cin and Cdac1 on both sides as they sample, and the .noise
+    estimate of the charge that HPF1's integrating phase leaves on Cf1,
+    referred back through the input weight."""
+    if held_variance <= 0 or input_weight == 0:
+        raise FitError(f"noise: held variance {held_variance:g} V^2 or input weight {input_weight:g}")
     kt = BOLTZMANN * (temperature_c + 273.15)
     capacitors = 2 * kt * (1 / CIN + CDAC1 / CIN ** 2)
-    return float(np.sqrt(capacitors * (1 + OPAMP_NOISE_RATIO)))
+    return float(np.sqrt(capacitors + held_variance / input_weight ** 2))
 
 
 def gain_over_swing(log):
@@ -269,14 +348,6 @@ def gain_over_swing(log):
             mids += [found[1], found[2]]
         result[network] = (float(np.mean(mids)), float(min(ends)))
     return result
-
-
-def opamp_dc_deck(header, netlist):
-    """benches/opamp_dc.sp behind the corner's header and netlist."""
-    body = (ROOT / "benches" / "opamp_dc.sp").read_text().splitlines()[1:]
-    text = "\n".join(body).replace("benches/opamp_networks.inc", str(ROOT / "benches" / "opamp_networks.inc"))
-    return "\n".join(["* olavex opamp gain over the swing", f".include {header}", f".include {netlist}",
-                      ".control", "set num_threads=1", ".endc", text]) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -306,6 +377,18 @@ def read_filter(path, count):
     return result
 
 
+def fit_filter(path, applied1, applied2, gains):
+    """Both paths' fits from the filter run's record."""
+    fits = []
+    for index, record in enumerate(read_filter(path, len(applied1))):
+        own = slice(FIT_SKIP, None)
+        times = sample_times(len(applied1), index, 0.0)[own]
+        fits.append(fit_path(record["s1"][own], record["s2"][own], applied1[index::2][own],
+                             applied2[index::2][own], times, record["decisions"][own], FIT_AMPLITUDE,
+                             gain1=gains["hpf1"], gain2=gains["hpf2"]))
+    return fits
+
+
 def characterise(folder, temperature_c=None):
     """Run the block decks at the signoff corner and return the model's
     parameters, both paths and the opamp's."""
@@ -315,29 +398,33 @@ def characterise(folder, temperature_c=None):
     if temperature_c is None:
         temperature_c = temperature_of(header)
 
-    applied = np.zeros(FIT_EDGES)
+    opamp_dc = blocks.deck("olavex opamp gain over the swing", header, netlist, blocks.bench_text("opamp_dc.sp"))
+    gains = gain_over_swing(blocks.run_ngspice(folder, "opamp_dc", opamp_dc))
+
+    applied1, applied2 = loop_pattern(FIT_EDGES), fit_pattern(FIT_EDGES, FIT_SEED)
     # the whole-modulator bench's settings and its tighter retries
     for attempt, (options, _) in enumerate(modulator.RETRY):
         try:
-            run_ngspice(folder, "filter", filter_deck(vdd, header, netlist, applied, options=options))
+            blocks.run_ngspice(folder, "filter", filter_deck(vdd, header, netlist, applied1, applied2, options=options),
+                               ["filter.txt"])
             break
-        except FitError:
+        except blocks.BlockError:
             if attempt == len(modulator.RETRY) - 1:
                 raise
-    paths = read_filter(folder / "filter.txt", FIT_EDGES)
-    fits = []
-    # Each path closes its own second-order loop, which keeps the states in
-    # range; the bit on the DACs in a sample is the path's decision before it,
-    # the cleared latch's low bit first.
-    for index, record in enumerate(paths):
-        times = sample_times(FIT_EDGES, index, 0.0)
-        own = np.concatenate([[-1.0], record["decisions"][:-1]])
-        fits.append(fit_path(record["s1"], record["s2"], own, times, record["decisions"], FIT_AMPLITUDE))
+    fits = fit_filter(folder / "filter.txt", applied1, applied2, gains)
 
-    gains = gain_over_swing(run_ngspice(folder, "opamp_dc", opamp_dc_deck(header, netlist)))
-    swing = 2 * (vdd / 2 - RAIL_MARGIN)
-    return {"a": fits[0], "b": fits[1], "gain1": gains["hpf1"], "gain2": gains["hpf2"],
-            "swing": swing, "noise": noise_estimate(temperature_c), "temperature": temperature_c}
+    settling = blocks.settling(folder / "settling", header, netlist)
+    for fit in fits:
+        fit.update(settle1=settling["hpf1"]["error_per_v2"], settle2=settling["hpf2"]["error_per_v2"])
+    # the filter run has bench phases, so the clock generator's skew is added
+    skew = blocks.clock_skew(folder / "clkgen", header, netlist, vdd)["skew_s"]
+    fits[1]["delay"] += skew
+    noise = blocks.opamp_noise(folder / "noise", header, netlist, vdd, temperature_c)
+    input_weight = 0.5 * (abs(fits[0]["in"]) + abs(fits[1]["in"]))
+    swing = blocks.swing_limit(folder / "swing", header, netlist, vdd)["swing_v"]
+    return {"a": fits[0], "b": fits[1], "gain1": gains["hpf1"], "gain2": gains["hpf2"], "swing": swing,
+            "skew": skew, "noise": noise_estimate(temperature_c, noise["held_variance_v2"], input_weight),
+            "temperature": temperature_c}
 
 
 def temperature_of(header):
@@ -363,6 +450,7 @@ def parameters(fit):
     values.update({
         "GAIN1_MID_DB": fit["gain1"][0], "GAIN1_END_DB": fit["gain1"][1],
         "GAIN2_MID_DB": fit["gain2"][0], "GAIN2_END_DB": fit["gain2"][1],
+        "GAIN_KNEE_V": GAIN_KNEE_V, "GAIN_END_V": GAIN_END_V,
         "SWING1_V": fit["swing"], "SWING2_V": fit["swing"], "NOISE_V": fit["noise"],
     })
     return values

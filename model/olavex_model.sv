@@ -4,51 +4,52 @@
 `timescale 1ps / 1fs
 
 module olavex_model #(
-  // The defaults are the ideal loop's coefficients, with no loss, offset or
-  // noise. The model bench overrides them with each corner's and sample's fit
-  // (model/characterise.py).
+  // The defaults are the fit at tt with the extracted opamp (model bench at
+  // tt, model/characterise.py), rounded, with both delays moved so that the
+  // earlier path samples at its edge. The model bench overrides them with
+  // each corner's and sample's own fit.
   // ---------------------------------------------------------------- path A
-  parameter real IN_A          =  0.375,   // x into HPF1
-  parameter real DAC1_A        = -0.375,   // y into HPF1
-  parameter real POLE1_A       =  1.0,     // HPF1 state kept a period
-  parameter real OFFSET1_A     =  0.0,     // V a period, HPF1 opamp
-  parameter real SETTLE1_A     =  0.0,     // 1/V, HPF1 error per step squared
-  parameter real V1_A          =  0.533,   // v1 into HPF2
-  parameter real DAC2_A        =  0.4,     // y into HPF2
-  parameter real POLE2_A       =  1.0,
-  parameter real OFFSET2_A     =  0.0,
-  parameter real SETTLE2_A     =  0.0,
-  parameter real COMP_OFFSET_A =  0.0,     // V, referred to v2
-  parameter real DELAY_A       =  0.0,     // s, sampling instant after the edge
+  parameter real IN_A          = -0.35762,   // x into HPF1
+  parameter real DAC1_A        = -0.37514,   // y into HPF1
+  parameter real POLE1_A       =  0.99337,   // HPF1 state kept a period
+  parameter real OFFSET1_A     =  86.6e-6,   // V a period, HPF1 opamp
+  parameter real SETTLE1_A     =  28.6e-6,   // 1/V, HPF1 error per step squared
+  parameter real V1_A          =  0.53197,   // v1 into HPF2
+  parameter real DAC2_A        =  0.39985,   // y into HPF2
+  parameter real POLE2_A       =  0.99164,
+  parameter real OFFSET2_A     = -304.0e-6,
+  parameter real SETTLE2_A     = -24.0e-6,
+  parameter real COMP_OFFSET_A =  7.8e-3,    // V, referred to v2
+  parameter real DELAY_A       =  65.0e-12,  // s, sampling instant after the edge
   // ---------------------------------------------------------------- path B
-  parameter real IN_B          =  0.375,
-  parameter real DAC1_B        = -0.375,
-  parameter real POLE1_B       =  1.0,
-  parameter real OFFSET1_B     =  0.0,
-  parameter real SETTLE1_B     =  0.0,
-  parameter real V1_B          =  0.533,
-  parameter real DAC2_B        =  0.4,
-  parameter real POLE2_B       =  1.0,
-  parameter real OFFSET2_B     =  0.0,
-  parameter real SETTLE2_B     =  0.0,
-  parameter real COMP_OFFSET_B =  0.0,
+  parameter real IN_B          = -0.35762,
+  parameter real DAC1_B        = -0.37521,
+  parameter real POLE1_B       =  0.99379,
+  parameter real OFFSET1_B     =  89.1e-6,
+  parameter real SETTLE1_B     =  28.6e-6,
+  parameter real V1_B          =  0.53199,
+  parameter real DAC2_B        =  0.39984,
+  parameter real POLE2_B       =  0.99171,
+  parameter real OFFSET2_B     = -335.0e-6,
+  parameter real SETTLE2_B     = -24.0e-6,
+  parameter real COMP_OFFSET_B =  12.2e-3,
   parameter real DELAY_B       =  0.0,
   // ---------------------------------------------------------------- opamp
   // The pole's loss scales with 1/gain: the gain holds GAIN_MID_DB up to
   // GAIN_KNEE_V of differential swing and moves linearly in dB to GAIN_END_DB
   // at GAIN_END_V.
-  parameter real GAIN1_MID_DB  = 56.0,
-  parameter real GAIN1_END_DB  = 56.0,
-  parameter real GAIN2_MID_DB  = 56.0,
-  parameter real GAIN2_END_DB  = 56.0,
-  parameter real GAIN_KNEE_V   = 0.25,
-  parameter real GAIN_END_V    = 0.5,
-  parameter real SWING1_V      = 1.0e9,    // clip of |v1|, differential
-  parameter real SWING2_V      = 1.0e9,    // clip of |v2|
+  parameter real GAIN1_MID_DB  =  57.03,
+  parameter real GAIN1_END_DB  =  56.37,
+  parameter real GAIN2_MID_DB  =  56.60,
+  parameter real GAIN2_END_DB  =  56.18,
+  parameter real GAIN_KNEE_V   =  0.25,
+  parameter real GAIN_END_V    =  0.5,
+  parameter real SWING1_V      =  0.986,     // clip of |v1|, differential
+  parameter real SWING2_V      =  0.986,     // clip of |v2|
   // ---------------------------------------------------------------- noise
-  // Input-referred noise a sample, an estimate: the fit gives kT/C of Cin and
-  // Cdac1 with the opamp at ten times that power, not a .noise run
-  parameter real NOISE_V       = 0.0,
+  // Input-referred noise a sample, an estimate from .noise and kT/C: kT/C of
+  // Cin and Cdac1, and HPF1's integrating phase at its DC operating point
+  parameter real NOISE_V       =  647.0e-6,
   parameter integer SEED       = 1
 ) (
   input  logic clk,

@@ -16,68 +16,137 @@ import ideal_loop    # noqa: E402
 import measure       # noqa: E402
 import model as model_bench  # noqa: E402
 
+# the ideal loop's coefficients, with no loss, offset, settling, clip or noise
 IDEAL = {"IN_A": 0.375, "IN_B": 0.375, "DAC1_A": -0.375, "DAC1_B": -0.375, "V1_A": 0.533, "V1_B": 0.533,
-         "DAC2_A": 0.4, "DAC2_B": 0.4, "POLE1_A": 1.0, "POLE1_B": 1.0, "POLE2_A": 1.0, "POLE2_B": 1.0}
+         "DAC2_A": 0.4, "DAC2_B": 0.4, "POLE1_A": 1.0, "POLE1_B": 1.0, "POLE2_A": 1.0, "POLE2_B": 1.0,
+         **{f"{name}_{path}": 0.0 for name in ("OFFSET1", "OFFSET2", "SETTLE1", "SETTLE2", "COMP_OFFSET", "DELAY")
+            for path in "AB"},
+         "SWING1_V": 1.0e9, "SWING2_V": 1.0e9, "NOISE_V": 0.0}
 
 
 # ------------------------------------------------------------------------------
 # Fit on synthetic states
 # ------------------------------------------------------------------------------
-def synthetic(count=60, pole1=0.993, weight=0.36, dac1=-0.375, v1=0.53, dac2=0.4, delay=12e-9, flip=-1.0):
-    """One path closed on its own comparator, states recorded with sign flip."""
+def synthetic(count=116, pole1=0.993, weight=0.36, dac1=-0.375, v1=0.53, dac2=0.4, delay=12e-9, flip1=-1.0,
+              flip2=1.0, comp_offset=0.012):
+    """Path A with both DACs on the bench's patterns, states recorded with
+    sign flips, and a comparator with an offset on v2."""
     omega = 2 * np.pi * characterise.FIT_TONE
     times = characterise.RELEASE + 2 * np.arange(count) * characterise.PERIOD
     x = characterise.FIT_AMPLITUDE * np.sin(omega * (times + delay))
-    s1, s2, applied, decisions = (np.zeros(count) for _ in range(4))
+    applied1 = characterise.loop_pattern(2 * count)[0::2]
+    applied2 = characterise.fit_pattern(2 * count, characterise.FIT_SEED)[0::2]
+    s1, s2, decisions = (np.zeros(count) for _ in range(3))
     state1 = state2 = 0.0
-    bit = -1.0
     for n in range(count):
-        applied[n] = bit
         old = state1
-        state1 = -pole1 * state1 + weight * x[n] + dac1 * 0.4 * bit
-        state2 = -0.99 * state2 + v1 * old + dac2 * 0.4 * bit
-        bit = 1.0 if state2 > 0 else -1.0
-        s1[n], s2[n], decisions[n] = flip * state1, state2, bit
-    return s1, s2, applied, times, decisions
+        state1 = -pole1 * state1 + weight * x[n] + dac1 * 0.4 * applied1[n]
+        state2 = -0.99 * state2 + v1 * old + dac2 * 0.4 * applied2[n]
+        s1[n], s2[n] = flip1 * state1, flip2 * state2
+        decisions[n] = 1.0 if state2 > comp_offset else -1.0
+    return s1, s2, applied1, applied2, times, decisions
 
 
-@pytest.mark.parametrize("flip", [1.0, -1.0])
-def test_fit_known_answer(flip):
-    s1, s2, applied, times, decisions = synthetic(flip=flip)
-    fit = characterise.fit_path(s1, s2, applied, times, decisions, characterise.FIT_AMPLITUDE)
+@pytest.mark.parametrize("flip1, flip2", [(1.0, 1.0), (-1.0, 1.0), (1.0, -1.0)])
+def test_fit_known_answer(flip1, flip2):
+    s1, s2, applied1, applied2, times, decisions = synthetic(flip1=flip1, flip2=flip2)
+    fit = characterise.fit_path(s1, s2, applied1, applied2, times, decisions, characterise.FIT_AMPLITUDE)
     assert fit["pole1"] == pytest.approx(0.993, abs=1e-6)
     assert fit["pole2"] == pytest.approx(0.99, abs=1e-6)
     assert fit["dac1"] == pytest.approx(-0.375, abs=1e-6)
     assert fit["v1"] == pytest.approx(0.53, abs=1e-6)
     assert fit["dac2"] == pytest.approx(0.4, abs=1e-6)
     assert abs(fit["in"]) == pytest.approx(0.36, abs=1e-6)
+    assert fit["comp_offset"] == pytest.approx(0.012, abs=0.01)
+    assert fit["comp_agreement"] == 1.0
     # the delay is known up to half a period of the fit tone with the sign of in
     half = 0.5 / characterise.FIT_TONE
     assert min(abs(fit["delay"] - 12e-9), abs(abs(fit["delay"] - 12e-9) - half)) < 1e-12
 
 
 def test_fit_catches_swapped_dac2():
-    s1, s2, applied, times, decisions = synthetic(dac2=-0.4, count=30)
-    s1, s2 = np.clip(s1, -0.44, 0.44), np.clip(s2, -0.44, 0.44)
-    try:
-        fit = characterise.fit_path(s1, s2, applied, times, decisions, characterise.FIT_AMPLITUDE)
-    except characterise.FitError:
-        return
-    assert fit["dac2"] < 0
+    s1, s2, applied1, applied2, times, decisions = synthetic(dac2=-0.4)
+    fit = characterise.fit_path(s1, s2, applied1, applied2, times, decisions, characterise.FIT_AMPLITUDE)
+    assert fit["dac2"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_fit_rejects_random_decisions():
+    s1, s2, applied1, applied2, times, _ = synthetic()
+    decisions = np.random.default_rng(3).choice([-1.0, 1.0], size=len(s1))
+    with pytest.raises(characterise.FitError, match="comparator"):
+        characterise.fit_path(s1, s2, applied1, applied2, times, decisions, characterise.FIT_AMPLITUDE)
 
 
 @pytest.mark.parametrize("broken", ["short", "nan", "bits"])
 def test_fit_rejects_bad_input(broken):
-    s1, s2, applied, times, decisions = synthetic()
+    s1, s2, applied1, applied2, times, decisions = synthetic()
     if broken == "short":
         s2 = s2[:-1]
     elif broken == "nan":
         s1 = s1.copy()
         s1[3] = np.nan
     else:
-        applied = applied * 0.5
+        applied2 = applied2 * 0.5
     with pytest.raises(characterise.FitError):
-        characterise.fit_path(s1, s2, applied, times, decisions, characterise.FIT_AMPLITUDE)
+        characterise.fit_path(s1, s2, applied1, applied2, times, decisions, characterise.FIT_AMPLITUDE)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_comparator_threshold_known_answer(sign):
+    v2 = np.array([-0.3, -0.1, -0.02, 0.01, 0.03, 0.2, 0.4])
+    decisions = np.where(v2 > 0.02, 1.0, -1.0)
+    threshold, agree = characterise.comparator_threshold(sign * v2, sign * decisions)
+    assert agree == 1.0
+    assert threshold == pytest.approx(sign * 0.02, abs=1e-9)
+
+
+def test_comparator_threshold_counts_misses():
+    v2 = np.array([-0.2, -0.1, 0.1, 0.2])
+    threshold, agree = characterise.comparator_threshold(v2, np.array([-1.0, 1.0, -1.0, 1.0]))
+    assert agree == pytest.approx(0.75)
+
+
+def test_fit_pattern_has_no_power_at_the_poles():
+    applied = characterise.fit_pattern(240, 7)
+    assert not np.array_equal(applied[0::2], applied[1::2])
+    for path in (0, 1):
+        own = applied[path::2]
+        assert abs(np.sum(own * (-1.0) ** np.arange(len(own)))) == 0.0
+        assert set(np.unique(own)) == {-1.0, 1.0}
+
+
+def test_loop_pattern_is_the_ideal_loop_two_samples_late():
+    applied = characterise.loop_pattern(200)
+    edges = characterise.RELEASE + np.arange(200) * characterise.PERIOD
+    decisions = ideal_loop.run(characterise.FIT_AMPLITUDE * np.sin(2 * np.pi * characterise.FIT_TONE * edges))
+    assert list(applied[:2]) == [-1.0, -1.0]
+    assert np.array_equal(applied[2:], decisions[:-2])
+    assert not np.array_equal(applied[3:], decisions[:-3])
+
+
+def test_noise_estimate_known_answer():
+    # kT/C of Cin and Cdac1 at 27 C is 2.76e-9 V^2; 1e-7 V^2 held on Cf1
+    # through a weight of 0.5 adds 4e-7 V^2
+    assert characterise.noise_estimate(26.85, 1e-7, 0.5) == pytest.approx(np.sqrt(2.7594e-9 + 4e-7), rel=1e-3)
+    assert characterise.noise_estimate(26.85, 1e-7, -0.5) == characterise.noise_estimate(26.85, 1e-7, 0.5)
+
+
+@pytest.mark.parametrize("held, weight", [(0.0, 0.5), (-1e-7, 0.5), (1e-7, 0.0)])
+def test_noise_estimate_rejects_bad_input(held, weight):
+    with pytest.raises(characterise.FitError):
+        characterise.noise_estimate(27.0, held, weight)
+
+
+def test_bit_source_changes_between_phases():
+    bits = np.array([1.0, -1.0, -1.0, -1.0, 1.0, 1.0])
+    text = characterise.bit_source(bits, 0, 1.2)
+    values = [float(v) for v in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 1.2
+    # path A's sample 2 goes low in the middle of path B's phase before it
+    change = characterise.RELEASE + 2 * characterise.PERIOD - characterise.PERIOD / 2
+    assert times[1] == pytest.approx(change)
+    assert levels[2] == 0.0 and levels[-1] == 1.2
 
 
 def test_read_filter_missing(tmp_path):
