@@ -45,8 +45,11 @@ that of the current tree.
      - an idealised run of the switched filters (70.5 dB) and the first
        transistor runs show the loop toggling; the planted fault on the second
        DAC (tests/faults/dac2_sign.patch) with the model bench
-     - built; the fault stops the model bench's fit instead of giving a
-       negative fitted weight, so it stays open (design notes, section 3.24)
+     - built; the fit drives HPF2's DAC on lines of its own and returns a
+       weight of -0.39986 under the fault, and the model then fails
+       model_im3 (-25.2 dBc at tt), but the fit's settling run stops on the
+       patched HPF2 network first, so the fault is not caught yet (design
+       notes, section 3.24)
    * - R4
      - a difference of input time constant between the paths is a sampling
        skew (150 to 210 ps at 20 ns and 1 um rppd)
@@ -66,8 +69,8 @@ that of the current tree.
      - sizes built; the capacitors and resistors alone give an image of
        -76.5 to -77.3 dBc over three seeds (design notes, section 3.21);
        tran_sndr_mismatch unmet through the opamp's gain spread;
-       model_sndr_mismatch unmet, its fit stopping in 4 of 5 samples
-       (design notes, section 3.24)
+       model_sndr_mismatch unmet (54.53 dB in the worst of 5 samples, the
+       same path mismatch; design notes, section 3.24)
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
        live outputs
@@ -205,8 +208,8 @@ the current tree.
      - the clkgen bench rows of signoff/olavex.toml
      - built; every line met at every corner with the supplies apart,
        random skew sigma 8.3 ps (design notes, section 4.2); the model's
-       fitted path delays do not include the clock generator's skew yet
-       (design notes, section 3.24)
+       path delays carry the clock generator's skew at each corner and
+       sample (0.25 to 1.85 ps at the corners; design notes, section 3.24)
    * - P5
      - reset and release were tested nowhere after the change
      - major

@@ -68,8 +68,13 @@ uses the models, cells and settings of `signoff run`. A row that is not met is
 listed in signoff/pending with its reason. Clean-clone runs of CI (.ci/run)
 took 2207 s on commit 7f91145 and 2551 s on commit 814eff3, and 2749 s on
 commit d387456 with the model, the decimator and its flow (wall time, 8
-cores). The last passed its 137 project tests with both configurations
-SIGNOFF OPEN.
+cores), which passed its 137 project tests with both configurations SIGNOFF
+OPEN. The run of commit f037cf2, with the open-loop fit and the model's block
+runs, took about 4700 s to the end of sign-off and failed: olavex ended
+SIGNOFF FAIL on the planted fault in the second DAC only, which that commit
+had taken off the pending list and which is back on it, and olavex_opamp
+ended SIGNOFF OPEN. Its 192 project tests, which CI did not reach after the
+failure, passed in the same clone.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -94,7 +99,7 @@ notes, section 4.7).
 | same, 3 mismatch samples at tt (dB) | >= 62 | extracted | 62.1, 57.9, 63.0 | | | | unmet in sample 2 |
 | same, image bins of the 3 samples (dBc) | | extracted | -63.0, -58.0, -65.0 | | | | |
 | power at tt, phase ports included (mW) | <= 1.2 | extracted | 1.097 | | | | met |
-| model against transistors (dB) | <= 0.5 | | | | | | not built |
+| model against transistors, fundamental (dB) | <= 0.5 | model and extracted | 0.036 | 0.032 | 0.063 | 0.061 | met |
 | CPU time of one whole run (s), project row | <= 900 | extracted | 1960 | 1989 | 1780 | 2419 | unmet |
 | dout transitions beyond one a period, project row | 0 | extracted | 0 | 0 | 0 | 0 | met |
 | comparator decision, +-7.5 mV at the shifter, rise / fall (ns), project rows | <= 3 | schematic | 1.05 / 1.25 | 1.88 / 2.15 | 1.73 / 2.08 | 0.66 / 0.84 | met |
@@ -137,13 +142,17 @@ is a comment, read 72.7, 73.3, 71.3 and 71.4 dB and the samples 62.6, 57.9
 and 62.5 dB. The run of commit d387456, with the same circuit, read
 72.9, 76.9, 71.3 and 69.5 dB, power 1.097 mW, and the samples 62.5, 57.8
 and 64.4 dB; there the samples stopped in the model comparison that follows
-the transistor run, so signoff took no value from them (signoff/pending).
+the transistor run, so signoff took no value from them. The run of commit
+f037cf2, with the same circuit and the open-loop fit, read 78.0, 73.5, 69.4
+and 73.2 dB, power 1.097 mW, and the samples 62.5, 57.8 and 64.7 dB, each
+with its model comparison.
 
 The model rows, the decimator and its flow are in the datasheet. In the run of
-commit d387456 the model met model_agreement at every corner (0.013 to
-0.041 dB), model_im3 (-74.3 dBc at worst) and the stretch row model_dr, and
-missed model_sndr at ss_cold, ss_hot and ff_hot (57.4 dB at worst, 65.0 dB at
-tt) through its fit (design notes, section 3.24). The decimator met
+commit f037cf2 the model met model_agreement at every corner (0.032 to
+0.063 dB), model_im3 (-66.8 dBc at worst) and the stretch row model_dr, met model_sndr at tt,
+ss_cold and ff_hot (66.5, 70.6 and 63.7 dB), and missed it at ss_hot
+(58.0 dB), where the fit gives the two nominal paths first-resonator poles
+0.9 thousandths apart (design notes, section 3.24). The decimator met
 logic_bench, logic_reset, flow_setup (79.6 ns), flow_hold (0.176 ns) and
 flow_route (no violation).
 

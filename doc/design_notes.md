@@ -681,38 +681,113 @@ own session with the derate applied, and takes the worst of the two.
 
 ### 3.24 The model's fit at the slow corners and over mismatch
 
-Seen: the model bench (`signoff sim signoff/olavex.toml model`, working tree
-on top of commit 6bdf980, fit on the extracted opamp) read a peak SNDR of
-65.02 dB at tt and 63.99 dB at ff_hot, but 59.99 dB at ss_cold and 57.37 dB
-at ss_hot, where the transistors read 70 dB or more and an image near
--86 dBc. CI's run of commit d387456 read the same figures at tt, ss_cold and
-ss_hot, but 60.18 dB at ff_hot, so the fit at ff_hot does not repeat from run
-to run on the same source, as the whole-modulator runs do not (section 4.5). The nominal paths' fitted first-resonator poles differ there by 0.5
-and 1.3 thousandths (0.99304 and 0.99257 at ss_cold, 0.99176 and 0.99042 at
-ss_hot), which in the model is a path mismatch of the kind in section 3.21.
-Over five mismatch samples at tt the fit stopped in four, because the
-comparator's bits followed the sign of the recorded second-filter state in
-only 67 to 72 % of samples against the 80 % that the fit asks for. The fifth
-read 61.79 dB with poles 0.99352 and 0.99418.
-Cause, not shown: each path is fitted from 60 samples of a 25 us closed-loop
-run of both paths, with the settling term, the offsets and the pole in one
-least-squares solution. A pole difference of that size between two identical
-nominal paths is more likely the fit's spread than the circuit's. The
-comparator check reads the state 2 ns before the edge, and the instant at
-which the level shifter takes it was not compared with that.
-Not fixed in this round. The fit also leaves out what the model is meant to
-carry: it has no settling run (a step-squared term of the fit stands in), the
-comparator offset comes from the loop's own decisions, the input delays hold
-no clock-generator skew, the swing limit is assumed at 1.0 V differential, and
-the noise is kT/C of Cin and Cdac1 with the opamp taken at ten times that
-power, the ratio of the error budget, in place of a .noise run. The fitted
-input weight is negative in the recorded sign convention, with a delay of
--16 ns that takes in the input branch's time constant.
-The planted slip on the second DAC (tests/faults/dac2_sign.patch) makes each
-path's loop diverge in the fit's own run, so the fit stops with 4 samples in
-range instead of returning a negative DAC weight. A fit of HPF2 with its DAC
-on its own driven lines, and an HPF1 pattern that leaves no component at the
-path's resonance, would return that weight and is the next step.
+Seen: the first fit closed each path's loop on its own comparator and
+fitted 60 samples a path. In CI at commit d387456 the model bench read a peak
+SNDR of 65.02, 59.99, 57.37 and 60.18 dB at tt, ss_cold, ss_hot and ff_hot.
+Over mismatch the fit stopped in 4 of 5 samples, because the comparator's
+bits followed the sign of the second-filter state in only 67 to 72 % of
+samples. The planted slip on the second DAC made each path's loop diverge in
+the fit's own run, so the bench stopped instead of returning a weight.
+
+Fix: the fit now drives each filter's DAC open loop on lines of its own,
+through a copy of the comparator's DAC gating with its armed input on rstb.
+The comparator stays in the deck on a load of the DAC inverters that it
+drives in the circuit, and its bits are read against the second state. HPF1
+takes the ideal loop's bits for the fit tone (1 MHz, -12 dBFS), which keep
+its state near the ideal loop's first state and so free of power at the
+path's pole. HPF2 takes random bits in equal pairs, which have none either.
+Both states stay under 0.4 V whatever the sign of either DAC, and the two
+DAC weights are fitted apart. The comparator's threshold is the one that the
+bits follow best, and at least 90 % of them must follow it. Each path has 120
+samples (49 us). The settling term, the clock generator's skew, the noise and
+the swing limit come from their own block runs (model/blocks.py: opamp_step,
+the clkgen bench, a .noise run of HPF1's integrating phase at its DC
+operating point, and an overdriven HPF1).
+
+With that fit the slip on the second DAC gives weights of -0.39986 in both
+paths at tt, and the model reads 30.7 dB SNDR and -25.2 dBc IM3 (model bench
+at tt on a patched copy of the working tree on top of commit 0f036b7). The
+fault is now judged on model_im3, which every corner meets on the clean
+circuit, since model_sndr misses at ss_hot. It is still not caught. The fit
+was run on the patched copy before the block runs were added. With them, CI
+at commit f037cf2 stopped the copy's model bench in the settling run at tt,
+ss_cold and ss_hot, because opamp_step's HPF2 network holds the patched cell
+and no longer makes the steps that the run fits ("the steps are too small to
+fit"). A stopped bench is no catch. The settling run should take its HPF2
+figure from a network that the DAC's wiring does not enter, or the bench
+should run the model before it, and the fault stays on the pending list
+until then.
+
+The next table gives the model bench's figures with this fit (design runs,
+`signoff sim signoff/olavex.toml model`, working tree on top of commit
+0f036b7, extracted opamp). The noise is an estimate from .noise and kT/C.
+
+| Corner | Peak SNDR | IM3 | HPF1 pole A / B | Noise a sample, input | Swing limit | Clock skew |
+|---|---|---|---|---|---|---|
+| tt | 66.38 dB | -75.27 dBc | 0.99337 / 0.99379 | 647 uV | 0.986 V | 0.41 ps |
+| ss_cold | 70.59 dB | -75.97 dBc | 0.99260 / 0.99273 | 554 uV | 0.899 V | 1.30 ps |
+| ss_hot | 58.02 dB | -67.30 dBc | 0.99304 / 0.99212 | 663 uV | 0.830 V | 1.85 ps |
+| ff_hot | 66.60 dB | -74.48 dBc | 0.99322 / 0.99367 | 785 uV | 1.065 V | 0.25 ps |
+
+The noise estimate exceeds the error budget. At tt, 647 uV a sample at the
+input puts about 5.0 nV^2 into the band against the 2.0 nV^2 that the Olavex
+architecture, section 5, budgets for HPF1's opamp. The .noise run gives the
+opamp 94 % of HPF1's sampled noise, mostly its level shifters and CMFB
+sinks. With the earlier estimate (kT/C with the opamp at ten times that
+power) the same fit read 69.43 dB at tt, so the noise costs about 3 dB
+there. ngspice has no periodic noise analysis, so this is an estimate and
+not a measured figure.
+
+model_sndr at ss_hot, with the attempts in order:
+
+| Attempt | Fit | Peak SNDR at ss_hot | HPF1 pole A / B |
+|---|---|---|---|
+| 1 | closed loop, 60 samples a path (CI of commit d387456) | 57.37 dB | 0.99176 / 0.99042 |
+| 2 | open loop as above, no block runs | 58.24 dB | 0.99302 / 0.99212 |
+| 3 | as 2, both paths on the same sequence (path B's input a period late, sources of their own) | 57.05 dB | 0.99323 / 0.99198 |
+| 4 | as 2, with the block runs (the present fit) | 58.02 dB | 0.99304 / 0.99212 |
+
+In attempt 2 each half of the record gives each path's pole within 0.3
+thousandths of the whole, so the difference is not the fit's spread. Terms
+for settling (step times its magnitude) or for the gain over the swing left
+the 83 uV residual unchanged. In attempt 3 the difference stayed with the
+path, not with the pattern. Its separate input sources raised the input
+weight by 3.7 % (0.3576 to 0.3710), because each path no longer shared a
+100 ohm source with the other, so that attempt was taken back.
+Cause, as far as it was found: at ss_hot the filter outputs still move at the
+instant that the fit reads them. Reading 3 ns earlier moves both fitted
+poles by 0.8 to 0.9 thousandths, and the settling run reads errors of 0.3 to
+1.6 mV at the read for steps of 0.5 to 1.8 V, against under 0.26 mV at tt
+(opamp_settle misses at ss_hot). The whole transistor modulator at ss_hot
+shows an image near -86 dBc, so its paths match better than the fit says.
+The fit's state is a voltage read 2 ns before the edge, and at ss_hot that is
+not exactly the charge that the next phase takes. The row stays pending with
+58.02 dB at ss_hot; tt, ss_cold and ff_hot meet it.
+
+Over mismatch (model bench at tt with 5 samples, same working tree) the fit
+ran in every sample. The samples read 62.42, 54.53, 56.14 and 59.94 dB. The
+fifth stopped in the dynamic-range figure, because its SNDR stayed above
+0 dB down to -90 dBFS. Its parameters, run again with the sweep extended to
+-110 dBFS, read a peak of 51.63 dB. The fitted HPF1 poles of the two paths
+lie 0.4 to 2.4 thousandths apart. This is the mismatch of section 3.21, which
+the transistor runs show too (tran_sndr_mismatch sample 2 at 57.83 dB). The
+four attempts on the circuit recorded there apply to this row as well.
+
+CI at commit f037cf2 read a peak SNDR of 66.51, 70.59, 58.02 and 63.71 dB
+at tt, ss_cold, ss_hot and ff_hot, model_im3 -66.78 dBc at worst (ss_hot),
+and fund_error_db 0.032 to 0.063 dB, with the comparison made in every
+mismatch sample of the modulator bench as well. The model's mismatch samples
+read 62.45, 54.56, 60.14 and 51.63 dB in samples 1, 2, 4 and 5.
+
+Found, not mended: at low levels the mismatch samples hold a tone at fs/4,
+which falls in the bin next to the 1.2525 MHz tone and so among the signal
+bins. It keeps the SNDR near 0 dB far below the noise, at tt too (about
+-1 dB from -110 to -90 dBFS in CI), and the dynamic-range figure counts the
+tone as signal, so model_dr (83.28 dB at tt) is taken from that floor. In CI sample 3 read 0.5 dB at
+-110 dBFS, the bottom of the sweep, so its bench stopped without a 0 dB
+point and gave model_sndr_mismatch no value. The bench should give its other
+figures when the dynamic range cannot be found, and the tone at fs/4 should
+count against the SNDR at low levels.
 
 ## 4 Runs
 
