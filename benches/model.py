@@ -22,7 +22,12 @@ FULL_SCALE = 0.4
 TONE       = 1.2525e6
 TWO_TONES  = (1.248e6, 1.252e6)
 START_UP   = 40
-RECORD     = 2000
+RECORD     = 2000           # the transistor bench's record, for the agreement
+# The level sweep's record: the tone falls in bin 2004 and fs/4 in bin 2000,
+# clear of the signal bins 2003 to 2005, so that a tone at fs/4 (the
+# paths' offsets) counts as error. In 2000 samples fs/4 is bin 500, inside
+# the signal bins 500 to 502, and at the lowest levels it read as signal.
+SWEEP_RECORD = 8000
 TWO_RECORD = 5000
 RELEASE    = 1.0e-6           # the transistor bench's edge 0, for the tone's phase
 
@@ -139,7 +144,8 @@ def zero_crossing(levels, sndrs):
 def sweep(folder, parameters):
     rows, peaks = [], {}
     for level in LEVELS:
-        bits, states = run_model(folder, f"level{level:+d}", parameters, START_UP + RECORD, amplitude_of(level))
+        bits, states = run_model(folder, f"level{level:+d}", parameters, START_UP + SWEEP_RECORD,
+                                  amplitude_of(level))
         try:
             figures = spectrum.band_figures(bits[START_UP:])
             sndr = figures["sndr_db"]
@@ -175,7 +181,10 @@ def model_figures(folder, fit):
     sndrs = [sndr for _, sndr in rows]
     best = int(np.argmax(sndrs))
     peak_level = levels[best]
-    dr = -zero_crossing(levels, sndrs)
+    try:
+        dr, dr_missing = -zero_crossing(levels, sndrs), None
+    except BenchError as error:
+        dr, dr_missing = None, str(error)
 
     # two tones, each 6 dB below the peak-SNDR input
     amplitude = amplitude_of(peak_level - 6.0)
@@ -186,7 +195,7 @@ def model_figures(folder, fit):
     recovery, stuck = overload(runs, parameters, peaks[-6])
     return {
         "rows": rows, "peaks": peaks, "sndr_peak_db": sndrs[best], "peak_level_dbfs": peak_level,
-        "dr_db": dr, "im3_dbc": im3, "recovery": recovery, "stuck": stuck, "parameters": parameters,
+        "dr_db": dr, "dr_missing": dr_missing, "im3_dbc": im3, "recovery": recovery, "stuck": stuck, "parameters": parameters,
     }
 
 
@@ -194,9 +203,12 @@ def printed(fit, figures):
     lines = [
         f"sndr_peak_db = {figures['sndr_peak_db']:.3f}",
         f"peak_level_dbfs = {figures['peak_level_dbfs']:.1f}",
-        f"dr_db = {figures['dr_db']:.2f}",
         f"im3_dbc = {figures['im3_dbc']:.2f}",
     ]
+    # with no 0 dB point the other figures still print; dr_db is left out,
+    # so that its row reads no value
+    if figures["dr_db"] is not None:
+        lines.insert(2, f"dr_db = {figures['dr_db']:.2f}")
     for level in (-6, -4):
         v1, v2 = figures["peaks"][level]
         lines += [f"v1_peak_{-level}dbfs_v = {v1:.4f}", f"v2_peak_{-level}dbfs_v = {v2:.4f}"]
@@ -252,6 +264,8 @@ def main(argv=None):
                 for level, sndr in figures["rows"]:
                     handle.write(f"{level:.1f} {sndr:.3f}\n")
             lines = printed(fit, figures)
+            if figures["dr_missing"]:
+                print(f"model: dr_db not measured: {figures['dr_missing']}", file=sys.stderr)
     except (*characterise.BLOCK_ERRORS, BenchError, measure.MeasureError, spectrum.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

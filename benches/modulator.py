@@ -146,7 +146,7 @@ def clock_sources(vddd, shift):
     return [
         f"vclk   clk_s  0      {pulse(0, vddd, 0.0, PERIOD / 2, PERIOD, shift - RELEASE)}",
         "rclk   clk_s  clk    50",
-        f"vrstn  rstn_s 0      " + (f"pwl(0 0 {rise - 0.5e-9:.12g} 0 {rise + 0.5e-9:.12g} {vddd})" if not shift else f"{vddd}"),
+        "vrstn  rstn_s 0      " + (f"pwl(0 0 {rise - 0.5e-9:.12g} 0 {rise + 0.5e-9:.12g} {vddd})" if not shift else f"{vddd}"),
         "rrstn  rstn_s rst_n  1k",
         "xclk   clk rst_n " + " ".join(PORTS) + " vdd vddd 0 olavex_clkgen",
     ]

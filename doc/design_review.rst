@@ -47,9 +47,9 @@ that of the current tree.
        DAC (tests/faults/dac2_sign.patch) with the model bench
      - built; the fit drives HPF2's DAC on lines of its own and returns a
        weight of -0.39986 under the fault, and the model then fails
-       model_im3 (-25.2 dBc at tt), but the fit's settling run stops on the
-       patched HPF2 network first, so the fault is not caught yet (design
-       notes, section 3.24)
+       model_im3 (-25.01 dBc at tt, -19.83 dBc at ss_hot, model bench on a
+       patched copy; design notes, section 3.24); signoff's faults check in
+       CI judges the entry
    * - R4
      - a difference of input time constant between the paths is a sampling
        skew (150 to 210 ps at 20 ns and 1 um rppd)

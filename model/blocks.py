@@ -218,19 +218,31 @@ def step_points(time, outputs):
     return points
 
 
+# A fit needs this many phases whose step, and as many whose final value,
+# is this large. A count, not a sum of the column's squares: a threshold on
+# sum(step**4) rejected the second network of a copy whose steps were all
+# near 0.18 V, where the quadratic coefficient was still found to 2e-5 /V.
+FIT_LARGEST_V = 0.1
+FIT_LEAST     = 4
+
+
 def step_coefficients(points):
     """Least-squares coefficients of the error against the step: c of
     c step |step| (1/V), k of k step, and g of g times the final value, each
-    with its rms residual (V)."""
+    with its rms residual (V). Fewer than four steps, or four final
+    values, of 0.1 V or more leave nothing to fit and raise."""
     points = np.asarray([point[:4] for point in points], dtype=float)
     if points.ndim != 2 or points.shape[0] < 4 or not np.all(np.isfinite(points)):
         raise BlockError("too few or non-finite settling points")
     step, error, final = points[:, 0], points[:, 1], points[:, 3]
+    for name, values in (("steps", step), ("final values", final)):
+        large = int(np.sum(np.abs(values) >= FIT_LARGEST_V))
+        if large < FIT_LEAST:
+            raise BlockError(f"{large} {name} of {FIT_LARGEST_V} V or more, "
+                             f"at least {FIT_LEAST} are needed to fit")
     result = {}
     for name, column in (("per_v2", step * np.abs(step)), ("per_v", step), ("per_level", final)):
         norm = np.sum(column ** 2)
-        if norm < 0.1:
-            raise BlockError("the steps are too small to fit")
         coefficient = float(np.sum(column * error) / norm)
         result[f"error_{name}"] = coefficient
         result[f"residual_{name}_v"] = float(np.sqrt(np.mean((error - coefficient * column) ** 2)))

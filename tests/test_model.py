@@ -194,12 +194,58 @@ def test_recovery_rejects_bad_input():
 
 
 # ------------------------------------------------------------------------------
+# Dynamic range and printed figures
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("reverse", [False, True])
+def test_zero_crossing_known_answer(reverse):
+    levels = [-100.0, -90.0, -80.0, -70.0, -6.0]
+    sndrs = [-15.0, -5.0, 5.0, 15.0, 70.0]
+    if reverse:
+        levels, sndrs = levels[::-1], sndrs[::-1]
+    # 0 dB halfway from -90 to -80 dBFS
+    assert model_bench.zero_crossing(levels, sndrs) == pytest.approx(-85.0, abs=1e-9)
+    # the lowest crossing counts, not a later dip
+    assert model_bench.zero_crossing([-90, -80, -70, -60], [-10, 10, -1, 20]) == pytest.approx(-85.0)
+
+
+@pytest.mark.parametrize("levels, sndrs, match", [
+    ([-110, -100, -90], [3.0, 10.0, 20.0], "no 0 dB point"),
+    ([-110, -100, -90], [-30.0, -20.0, -10.0], "below 0 dB"),
+])
+def test_zero_crossing_rejects(levels, sndrs, match):
+    with pytest.raises(model_bench.BenchError, match=match):
+        model_bench.zero_crossing(levels, sndrs)
+
+
+def test_printed_leaves_out_a_missing_dr():
+    fit = {"skew": 1e-12, "a": {"comp_agreement": 1.0, "residual1_v": 0.0, "residual2_v": 0.0},
+           "b": {"comp_agreement": 1.0, "residual1_v": 0.0, "residual2_v": 0.0}}
+    figures = {"sndr_peak_db": 65.0, "peak_level_dbfs": -4.0, "dr_db": None, "im3_dbc": -70.0,
+               "peaks": {-6: (0.3, 0.2), -4: (0.35, 0.25)}, "recovery": 10, "stuck": None,
+               "parameters": {"DELAY_A": 1e-9}}
+    lines = model_bench.printed(fit, figures)
+    assert "sndr_peak_db = 65.000" in lines and "im3_dbc = -70.00" in lines
+    assert not any(line.startswith("dr_db") for line in lines)
+    lines = model_bench.printed(fit, dict(figures, dr_db=80.123))
+    assert lines[2] == "dr_db = 80.12"
+
+
+def test_sweep_record_puts_fs4_outside_the_signal():
+    count = model_bench.SWEEP_RECORD
+    tone_bin = model_bench.TONE * count / 5e6
+    assert tone_bin == int(tone_bin)
+    # the Hann window spreads each tone over three bins
+    assert tone_bin - 1 - (count // 4 + 1) >= 1
+
+
+# ------------------------------------------------------------------------------
 # The model in Icarus
 # ------------------------------------------------------------------------------
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
+def test_icarus_installed():
+    # the model's tests below run in Icarus; without it they fail, never skip
+    assert shutil.which("iverilog") and shutil.which("vvp")
 
 
-@needs_icarus
 def test_model_matches_ideal_loop(tmp_path):
     amplitude = 0.2
     bits, states = model_bench.run_model(tmp_path, "ideal", IDEAL, 2200, amplitude)
@@ -209,7 +255,6 @@ def test_model_matches_ideal_loop(tmp_path):
     assert np.max(np.abs(states)) < 0.5
 
 
-@needs_icarus
 def test_model_notch_at_fs4(tmp_path):
     bits, _ = model_bench.run_model(tmp_path, "idle", IDEAL, 4040, 0.0)
     power = measure.power_spectrum(bits[40:])
@@ -217,7 +262,6 @@ def test_model_notch_at_fs4(tmp_path):
     assert np.mean(power[quarter - 4:quarter + 5]) < 1e-3 * np.mean(power[quarter // 4:quarter // 2])
 
 
-@needs_icarus
 def test_model_swapped_dac2_diverges(tmp_path):
     swapped = dict(IDEAL, DAC2_A=-0.4, DAC2_B=-0.4)
     _, states = model_bench.run_model(tmp_path, "swapped", swapped, 400, 0.2)

@@ -109,8 +109,25 @@ def test_step_coefficients_known_answer():
     assert fit["residual_per_v_v"] < fit["residual_per_v2_v"]
 
 
+def test_step_coefficients_small_steps():
+    # steps near 0.18 V, as the second network gives when its DAC enters with
+    # the first DAC's sign: still fitted, to the known coefficient
+    steps = np.array([0.18, -0.18, -0.18, 0.18, 0.13, -0.39, 0.2, -0.2])
+    finals = np.cumsum(steps)
+    fit = blocks.step_coefficients([(s, -5e-5 * s * abs(s), 0.0, f) for s, f in zip(steps, finals)])
+    assert fit["error_per_v2"] == pytest.approx(-5e-5, rel=1e-9)
+    # three large steps of eight are too few, in either order
+    for order in (1, -1):
+        few = [(s, 1e-5 * s, 0.0, 0.5) for s in [0.5, 0.5, 0.5, 0.05, 0.05, 0.05, 0.05, 0.05][::order]]
+        with pytest.raises(blocks.BlockError, match="3 steps"):
+            blocks.step_coefficients(few)
+    # large steps that end near zero each time leave no level to fit
+    with pytest.raises(blocks.BlockError, match="final values"):
+        blocks.step_coefficients([(0.5, 1e-5, 0.0, 0.01)] * 8)
+
+
 @pytest.mark.parametrize("points", [[], [(0.5, 1e-5, 0, 0.5)] * 3, [(0.01, 1e-6, 0, 0.01)] * 8,
-                                    [(0.5, np.nan, 0, 0.5)] * 8])
+                                    [(0.5, np.nan, 0, 0.5)] * 8, [(0.099, 1e-6, 0, 0.5)] * 8])
 def test_step_coefficients_reject(points):
     with pytest.raises(blocks.BlockError):
         blocks.step_coefficients(points)

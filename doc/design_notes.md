@@ -707,16 +707,30 @@ operating point, and an overdriven HPF1).
 With that fit the slip on the second DAC gives weights of -0.39986 in both
 paths at tt, and the model reads 30.7 dB SNDR and -25.2 dBc IM3 (model bench
 at tt on a patched copy of the working tree on top of commit 0f036b7). The
-fault is now judged on model_im3, which every corner meets on the clean
-circuit, since model_sndr misses at ss_hot. It is still not caught. The fit
-was run on the patched copy before the block runs were added. With them, CI
-at commit f037cf2 stopped the copy's model bench in the settling run at tt,
-ss_cold and ss_hot, because opamp_step's HPF2 network holds the patched cell
-and no longer makes the steps that the run fits ("the steps are too small to
-fit"). A stopped bench is no catch. The settling run should take its HPF2
-figure from a network that the DAC's wiring does not enter, or the bench
-should run the model before it, and the fault stays on the pending list
-until then.
+fault is judged on model_im3, which every corner meets on the clean
+circuit, since model_sndr misses at ss_hot. With the block runs added, CI at
+commit f037cf2 stopped the copy's model bench in the settling run at tt,
+ss_cold and ss_hot ("the steps are too small to fit"): opamp_step's HPF2
+network holds the patched cell, whose DAC now subtracts from the copied input,
+so its steps were 0.13 to 0.39 V instead of 0.5 to 1.8 V. The run refused a
+fit when the sum of the quadratic column's squares (step to the fourth power)
+fell under 0.1 V^4; these steps gave 0.060 V^4, yet the least-squares
+coefficient came out as -5e-5 /V with a standard error of 2e-5 /V, an error
+of 12 uV at a 0.5 V step. The floor was in the wrong units for its purpose,
+which is to refuse a network that makes no steps at all. It is now a count:
+at least four phases whose step is 0.1 V or more, and four whose final value
+is (model/blocks.py, step_coefficients, with tests of both). With it the
+copy's model bench ran through and caught the slip on its fitted weights
+(`signoff sim signoff/olavex.toml model --samples 0` on a patched copy of
+commit 8133cb5 with this change, 2000-sample sweep):
+
+| Corner | DAC2 weight A / B | Peak SNDR | IM3 |
+|---|---|---|---|
+| tt | -0.39986 / -0.39986 | 33.29 dB | -25.01 dBc |
+| ss_hot | -0.39902 / -0.39922 | 32.47 dB | -19.83 dBc |
+
+against +0.39985 at tt and +0.39911 at ss_hot on the clean circuit, with
+model_im3 at -76.25 and -66.97 dBc there (same runs on the clean tree).
 
 The next table gives the model bench's figures with this fit (design runs,
 `signoff sim signoff/olavex.toml model`, working tree on top of commit
@@ -779,15 +793,34 @@ and fund_error_db 0.032 to 0.063 dB, with the comparison made in every
 mismatch sample of the modulator bench as well. The model's mismatch samples
 read 62.45, 54.56, 60.14 and 51.63 dB in samples 1, 2, 4 and 5.
 
-Found, not mended: at low levels the mismatch samples hold a tone at fs/4,
-which falls in the bin next to the 1.2525 MHz tone and so among the signal
-bins. It keeps the SNDR near 0 dB far below the noise, at tt too (about
--1 dB from -110 to -90 dBFS in CI), and the dynamic-range figure counts the
-tone as signal, so model_dr (83.28 dB at tt) is taken from that floor. In CI sample 3 read 0.5 dB at
--110 dBFS, the bottom of the sweep, so its bench stopped without a 0 dB
-point and gave model_sndr_mismatch no value. The bench should give its other
-figures when the dynamic range cannot be found, and the tone at fs/4 should
-count against the SNDR at low levels.
+At low levels the samples hold a tone at fs/4, which in a 2000-sample
+record falls in bin 500, one of the signal bins 500 to 502 of the 1.2525 MHz
+tone. It kept the SNDR near 0 dB far below the noise, at tt too (about -1 dB
+from -110 to -90 dBFS in CI), so model_dr (83.28 dB at tt in CI of commit
+f037cf2) was taken from the tone, not from the noise, and in CI sample 3 read
+0.5 dB at -110 dBFS, the bottom of the sweep, so its bench stopped without a
+0 dB point and gave model_sndr_mismatch no value. Fix: the level sweep now
+runs 8000 samples a level, which put the tone in bin 2004 and fs/4 in bin
+2000, outside the signal bins, and the bench prints its other figures when
+it finds no 0 dB point, leaving dr_db out so that its row reads no value.
+The model's runs take about 0.1 s a level in Icarus, so the longer record
+costs seconds. Run again on the same fits (2000- and 8000-sample sweeps of
+the model bench at tt and ss_hot, working tree on top of commit 8133cb5):
+
+| Corner | Record | Peak SNDR | Dynamic range |
+|---|---|---|---|
+| tt | 2000 | 66.56 dB at -1 dBFS | 83.35 dB |
+| tt | 8000 | 65.80 dB at -2 dBFS | 71.40 dB |
+| ss_hot | 2000 | 58.02 dB at -4 dBFS | 78.69 dB |
+| ss_hot | 8000 | 56.49 dB at -2 dBFS | 70.75 dB |
+
+In the 8000-sample records at tt the in-band error stays at -71.5 dBFS from
+-110 to -60 dBFS and rises to -68.3 dBFS at -2 dBFS, so the dynamic range is
+set by the noise estimate and the idle tones near 1.239 MHz, which the
+shorter record had hidden behind the fs/4 tone. Four 2000-sample quarters of
+the -60 dBFS record read the error between -70.1 and -74.9 dBFS, the spread
+of a single short record. model_dr, a stretch row, misses 72 dB by this
+measure.
 
 ## 4 Runs
 
