@@ -161,7 +161,7 @@ def sweep(folder, parameters):
 
 def overload(folder, parameters, tone_peaks):
     """Recovery after 100 us at twice full scale, then the -6 dBFS tone."""
-    end_time = round(2 * TONE * (RELEASE + measure.BURST_S)) / (2 * TONE)
+    end_time = measure.burst_end_time(TONE, RELEASE)
     burst_end = int(np.ceil((end_time - RELEASE) / (1 / 5e6)))
     count = burst_end + 1500
     bits, states = run_model(folder, "overload", parameters, count, amplitude_of(-6.0),

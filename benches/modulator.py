@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure   # noqa: E402
 import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,8 +33,6 @@ TONE       = 1.2525e6
 FULL_SCALE = 0.4              # peak differential
 AMPLITUDE  = 0.2              # -6 dBFS
 SAMPLE_AT  = 100e-9           # dout is read mid-period
-BURST      = 100e-6           # overload burst ahead of the tone (--burst)
-BURST_LEVEL = 2.0             # times full scale
 STATE_AT   = -2e-9            # filter outputs are read 2 ns before an edge
 
 # Phase contract at its worst: 3 ns non-overlap, early phases 1 ns ahead,
@@ -154,7 +154,7 @@ def clock_sources(vddd, shift):
 
 def burst_end():
     """End of the overload burst: the tone's zero crossing nearest 100 us after edge 0."""
-    return round(2 * TONE * (RELEASE + BURST)) / (2 * TONE)
+    return measure.burst_end_time(TONE, RELEASE)
 
 
 def input_sources(vdd, amplitude, shift, burst):
@@ -163,7 +163,7 @@ def input_sources(vdd, amplitude, shift, burst):
     if not burst:
         return [f"vinp   inp_s  0      sin({vdd / 2} {amplitude / 2} {TONE} 0 0 {phase:.12g})",
                 f"vinn   inn_s  0      sin({vdd / 2} {-amplitude / 2} {TONE} 0 0 {phase:.12g})"]
-    level = (f"((time + {shift:.12g}) < {burst_end():.12g} ? {BURST_LEVEL * FULL_SCALE / 2:.12g} : {amplitude / 2:.12g})"
+    level = (f"((time + {shift:.12g}) < {burst_end():.12g} ? {measure.BURST_LEVEL * FULL_SCALE / 2:.12g} : {amplitude / 2:.12g})"
              f" * sin({2 * np.pi * TONE:.12g} * (time + {shift:.12g}))")
     return [f"binp   inp_s  0      v = {vdd / 2} + {level}",
             f"binn   inn_s  0      v = {vdd / 2} - {level}"]
@@ -299,8 +299,6 @@ def overload_figures(bits, states):
     ideal loop's peaks at the bench tone (0.398 V for HPF1, 0.316 V for HPF2)
     with the measure's margin.
     """
-    sys.path.insert(0, str(ROOT / "model"))
-    import measure
     first = LATENCY
     end = int(round((burst_end() - RELEASE) / PERIOD)) - first
     columns = np.column_stack([states[c] for c in (2, 3, 4, 5)])

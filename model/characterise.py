@@ -356,11 +356,9 @@ def gain_over_swing(log):
 def read_filter(path, count):
     """Per path: states and decisions at each of its samples."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise FitError(f"{path}: {error}") from error
-    if data.shape[1] != 7 or not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: {data.shape[1]} columns or a value not finite")
+        data = blocks.read_table(path, 7)
+    except blocks.BlockError as error:
+        raise FitError(str(error)) from error
     time = data[:, 0]
     result = []
     for index, column in ((0, 1), (1, 4)):

@@ -18,6 +18,13 @@ HOLD_WINDOW    = 40           # samples in which a path must change its decision
 STATE_MARGIN   = 1.25         # allowed growth over the tone's own peak states
 
 
+def burst_end_time(tone_hz, release_s):
+    """End of the overload burst (s, from time 0 of the bench, whose edge 0
+    is at release_s): the tone's zero crossing nearest BURST_S after edge 0,
+    so that the tone starts there from zero."""
+    return round(2 * tone_hz * (release_s + BURST_S)) / (2 * tone_hz)
+
+
 class MeasureError(ValueError):
     """A record that cannot be measured."""
 

@@ -152,6 +152,12 @@ def test_bit_source_changes_between_phases():
 def test_read_filter_missing(tmp_path):
     with pytest.raises(characterise.FitError):
         characterise.read_filter(tmp_path / "none.txt", 10)
+    (tmp_path / "narrow.txt").write_text("0 1 2 3 4 5\n1e-9 1 2 3 4 5\n")
+    with pytest.raises(characterise.FitError, match="columns"):
+        characterise.read_filter(tmp_path / "narrow.txt", 10)
+    (tmp_path / "garbled.txt").write_text("0 1 2 3 4 5 6\n1e-9 1 2 x 4 5 6\n")
+    with pytest.raises(characterise.FitError):
+        characterise.read_filter(tmp_path / "garbled.txt", 10)
 
 
 # ------------------------------------------------------------------------------
@@ -173,6 +179,12 @@ def test_im3_rejects_bad_records():
         measure.im3_dbc(np.ones(4999), 1.248e6, 1.252e6)
     with pytest.raises(measure.MeasureError):
         measure.im3_dbc([np.nan] * 5000, 1.248e6, 1.252e6)
+
+
+def test_burst_end_time_known_answer():
+    # 2 x 1.2525 MHz x 101 us = 253.005 half periods: the 253rd zero crossing
+    assert measure.burst_end_time(1.2525e6, 1e-6) == pytest.approx(253 / 2.505e6, rel=1e-12)
+    assert measure.burst_end_time(1.2525e6, 0.5e-6) == pytest.approx(252 / 2.505e6, rel=1e-12)
 
 
 def test_recovery_known_answer():
