@@ -14,7 +14,9 @@ BAND_LOW_HZ    = 1.235e6
 BAND_HIGH_HZ   = 1.265e6
 BURST_S        = 100e-6
 BURST_LEVEL    = 2.0          # times full scale
-HOLD_WINDOW    = 40           # samples in which a path must change its decision
+HOLD_WINDOW    = 200          # samples (100 of a path's own) in which a path must change its
+                              # decision; the fitted model's clean tone records hold one
+                              # decision for up to 34 of a path's own samples
 STATE_MARGIN   = 1.25         # allowed growth over the tone's own peak states
 
 

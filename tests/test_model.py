@@ -188,14 +188,25 @@ def test_burst_end_time_known_answer():
 
 
 def test_recovery_known_answer():
-    count, end = 600, 100
+    count, end = 1200, 100
     bits = np.tile([1, 1, -1, -1], count // 4).astype(float)
     states = np.full((count, 4), 0.1)
     states[:end + 37, 0] = 0.9
     assert measure.recovery_samples(bits, states, [0.5] * 4, end) == 37
-    bits[end + 100:end + 200:2] = 1.0
-    assert measure.recovery_samples(bits, states, [0.5] * 4, end) >= 200 - 40
-    assert measure.stuck_path(bits, end + 100) is None
+    # a run of 34 equal decisions in one path, as a clean tone gives, is no hold
+    tone_run = bits.copy()
+    tone_run[end + 100:end + 168:2] = 1.0
+    assert measure.recovery_samples(tone_run, states, [0.5] * 4, end) == 37
+    # path A (even samples) holds 1 over its own samples 100 to 200 (bits 200 to
+    # 400): held from bit 200, so recovered one window later, at bit 400
+    held = bits.copy()
+    held[end + 100:end + 100 + measure.HOLD_WINDOW:2] = 1.0
+    assert measure.recovery_samples(held, states, [0.5] * 4, end) == 300
+    assert measure.stuck_path(held, end + 100) is None
+    # the same hold in path B (odd samples), one bit later
+    held_b = bits.copy()
+    held_b[end + 101:end + 101 + measure.HOLD_WINDOW:2] = 1.0
+    assert measure.recovery_samples(held_b, states, [0.5] * 4, end) == 301
 
 
 def test_recovery_rejects_bad_input():

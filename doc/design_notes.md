@@ -1485,6 +1485,22 @@ over the rest of the record were 0.35 V (HPF1) and 0.24 V (HPF2). Neither
 path ended holding one decision (the state of section 3.11): the bench's
 overload_stuck_path read none. CPU time 1627 s.
 
+Seen: CI at commit 2738dda printed an overload recovery of 210.8 us at tt and
+214.4 us at ss_hot from the model, against 5.0 to 6.2 us at the other corners
+and in the five mismatch samples. Every state was back within its bound some
+10 us after the burst; the late figure came from the held-decision test,
+which counted a path holding one decision for 20 of its own samples (40 bits)
+as not recovered. The model's clean tone records of the same run hold one
+decision for up to 34 of a path's own samples at levels from -20 to 0 dBFS
+(all four corners and mismatch sample 2, 8000 samples a level), so the
+window sat inside the tone's own behaviour. Fix: the window is 200 bits, 100
+of a path's own (model/measure.py, HOLD_WINDOW), with a test that a run of
+34 equal decisions is not a hold and known answers for a hold in each path.
+Measured again on that CI run's overload records, the model recovers in
+5.4 us at tt and 4.6 us at ss_hot. The transistor figure above was not run
+again; it does not change, because a hold of 200 bits contains one of 40 and
+the 5.4 us run found none after its states returned.
+
 ### 4.14 Decimator (benches decimator_bench, decimator_reset and decimator_flow)
 
 The testbench (tb/olavex_decimator_tb.sv, Icarus) feeds the model's
