@@ -48,8 +48,8 @@ that of the current tree.
      - built; the fit drives HPF2's DAC on lines of its own and returns a
        weight of -0.39986 under the fault, and the model then fails
        model_im3 (-25.01 dBc at tt, -19.83 dBc at ss_hot, model bench on a
-       patched copy; design notes, section 3.24); signoff's faults check in
-       CI judges the entry
+       patched copy; design notes, section 3.24); signoff's faults check
+       caught it in the CI run of commit 2738dda
    * - R4
      - a difference of input time constant between the paths is a sampling
        skew (150 to 210 ps at 20 ns and 1 um rppd)
@@ -58,8 +58,8 @@ that of the current tree.
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
        sigma 9.45 ps, tau 12.2 ns at tt; tran_sndr_mismatch
      - built; input skew met (sigma 9.45 ps); tran_sndr_mismatch unmet on
-       the present circuit (62.1, 57.9 and 63.0 dB, commit 8c82b11,
-       extracted), where the image comes from the two paths' first-resonator
+       the present circuit (62.1, 57.9 and 64.4 dB, CI run of commit
+       2738dda, extracted), where the image comes from the two paths' first-resonator
        poles, not from the input branches (design notes, section 3.21)
    * - R5
      - the error budget lacked quantization and image terms
@@ -69,8 +69,9 @@ that of the current tree.
      - sizes built; the capacitors and resistors alone give an image of
        -76.5 to -77.3 dBc over three seeds (design notes, section 3.21);
        tran_sndr_mismatch unmet through the opamp's gain spread;
-       model_sndr_mismatch unmet (54.53 dB in the worst of 5 samples, the
-       same path mismatch; design notes, section 3.24)
+       model_sndr_mismatch unmet (50.87 dB in the worst of 5 samples, CI
+       run of commit 2738dda, the same path mismatch; design notes, section
+       3.24)
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
        live outputs
@@ -88,8 +89,9 @@ that of the current tree.
      - make overload on transistors at ss_cold; the model bench's
        overload_recovery_us
      - built; transistors at ss_cold recover 5.4 us after the burst with no
-       path holding one decision, the model 5.8 us at tt (design notes,
-       section 4.13)
+       path holding one decision, the model 5.4 us at tt and 4.6 to 6.2 us
+       elsewhere (overload records of the CI run of commit 2738dda, measured
+       with the 200-bit hold window; design notes, section 4.13)
    * - R8
      - an operating point parks capacitor-only nodes at 0 V
      - major
@@ -182,9 +184,10 @@ the current tree.
      - no clock generator inside, coinciding phase edges, settings for speed
        shown accurate, fewer start-up samples; a time-out a run
      - the modulator bench prints cpu_s; README records CI's wall time
-     - unmet: 1780 to 2419 s a run in the design runs of the present
-       circuit with the extracted opamp, against 900 s, after seven recorded
-       attempts (design notes, section 3.8)
+     - unmet: 1616 to 2056 s a run at the corners in the CI run of commit
+       2738dda with the extracted opamp (1780 to 2419 s in the design runs),
+       against 900 s, after seven recorded attempts (design notes, section
+       3.8); CI took 4043 s of wall time
    * - P3
      - a 100-sample comparison cannot vouch for SNDR or for the slowest corner
      - major

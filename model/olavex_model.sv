@@ -49,7 +49,7 @@ module olavex_model #(
   // ---------------------------------------------------------------- noise
   // Input-referred noise a sample, an estimate from .noise and kT/C: kT/C of
   // Cin and Cdac1, and HPF1's integrating phase at its DC operating point
-  parameter real NOISE_V       =  647.0e-6,
+  parameter real NOISE_V       =  646.0e-6,
   parameter integer SEED       = 1
 ) (
   input  logic clk,

@@ -71,10 +71,10 @@ commit d387456 with the model, the decimator and its flow (wall time, 8
 cores), which passed its 137 project tests with both configurations SIGNOFF
 OPEN. The run of commit f037cf2, with the open-loop fit and the model's block
 runs, took about 4700 s to the end of sign-off and failed: olavex ended
-SIGNOFF FAIL on the planted fault in the second DAC only, which that commit
-had taken off the pending list and which is back on it, and olavex_opamp
-ended SIGNOFF OPEN. Its 192 project tests, which CI did not reach after the
-failure, passed in the same clone.
+SIGNOFF FAIL on the planted fault in the second DAC only. The run of commit
+2738dda, with the settling fit that counts its large steps, passed in
+4043 s: both configurations ended SIGNOFF OPEN, signoff caught all four
+planted faults, and the 202 project tests passed.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -145,16 +145,19 @@ and 64.4 dB; there the samples stopped in the model comparison that follows
 the transistor run, so signoff took no value from them. The run of commit
 f037cf2, with the same circuit and the open-loop fit, read 78.0, 73.5, 69.4
 and 73.2 dB, power 1.097 mW, and the samples 62.5, 57.8 and 64.7 dB, each
-with its model comparison.
+with its model comparison. The run of commit 2738dda read 71.5, 74.0, 68.1
+and 72.4 dB, power 1.097 mW, and the samples 62.1, 57.9 and 64.4 dB.
 
 The model rows, the decimator and its flow are in the datasheet. In the run of
-commit f037cf2 the model met model_agreement at every corner (0.032 to
-0.063 dB), model_im3 (-66.8 dBc at worst) and the stretch row model_dr, met model_sndr at tt,
-ss_cold and ff_hot (66.5, 70.6 and 63.7 dB), and missed it at ss_hot
-(58.0 dB), where the fit gives the two nominal paths first-resonator poles
-0.9 thousandths apart (design notes, section 3.24). The decimator met
-logic_bench, logic_reset, flow_setup (79.6 ns), flow_hold (0.176 ns) and
-flow_route (no violation).
+commit 2738dda the model met model_agreement at every corner (0.032 to
+0.063 dB) and model_im3 (-65.1 dBc at worst, ss_hot), met model_sndr at tt,
+ss_cold and ff_hot (65.8, 69.3 and 63.2 dB, 8000 samples a level), and
+missed it at ss_hot (56.6 dB), where the fit gives the two nominal paths
+first-resonator poles 0.9 thousandths apart, and in every mismatch sample
+(50.9 to 61.7 dB; design notes, section 3.24). The stretch row model_dr
+read 69.9 to 71.6 dB against 72 dB. The decimator met logic_bench,
+logic_reset, flow_setup (79.6 ns), flow_hold (0.176 ns) and flow_route (no
+violation).
 
 ### 3.1 Drawn opamp
 

@@ -822,6 +822,14 @@ the -60 dBFS record read the error between -70.1 and -74.9 dBFS, the spread
 of a single short record. model_dr, a stretch row, misses 72 dB by this
 measure.
 
+CI at commit 2738dda, with the 8000-sample sweep and the settling fit that
+counts its large steps, read a peak SNDR of 65.78, 69.34, 56.59 and
+63.25 dB at tt, ss_cold, ss_hot and ff_hot, model_im3 -65.08 dBc at worst
+(ss_hot), model_dr 69.86 to 71.57 dB, and 61.68, 53.66, 55.37, 59.04 and
+50.87 dB in the five mismatch samples, whose fitted HPF1 poles lie 0.8 to
+2.8 thousandths apart. Every sample gave every figure. The planted slip on
+the second DAC was caught in that run.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -1472,6 +1480,26 @@ the same record. One 2000-sample record cannot separate the circuit from the
 record's own scatter (about 2 dB sigma), so the cause is not shown. The -6
 and -3 dBFS runs each ran one segment again.
 
+Run again on the files of commit 0eb5e71 (same cell and layout files), the
+four runs read as below. Their transistor records are complete, but each
+run's model comparison stopped: "cells.spice: no olavex_clkgen". Cause: the
+model's fit reads the clock generator's skew from a block run since the fit
+took its block runs (section 3.24), and the level, overload and reference
+benches of benches/design_runs.toml did not list olavex_clkgen in their
+cells, while the modulator bench of signoff/olavex.toml did. Fix: those
+benches list it. The level runs were not repeated after the fix.
+
+| Level (dBFS) | SNDR (dB) | Fundamental (dBFS) | Image (dBc) | Power (mW) | CPU time (s) | Segments run again |
+|---|---|---|---|---|---|---|
+| -20 | 59.39 | -20.49 | -71.4 | 1.0965 | 1560 | 2 |
+| -12 | 68.06 | -12.49 | -92.1 | 1.0966 | 1464 | 0 |
+| -6  | 70.47 | -6.49  | -87.3 | 1.0969 | 1624 | 3 |
+| -3  | 73.21 | -3.50  | -83.7 | 1.0970 | 1621 | 2 |
+
+The two sets differ by up to 3.2 dB (at -6 dBFS), the scatter of one record
+under the bench's settings (section 4.5). The datasheet's spectrum and
+level plots are drawn from these runs.
+
 ### 4.13 Overload on transistors (make overload)
 
 `make overload` runs the whole-modulator bench at ss_cold with 100 us of the
@@ -1497,9 +1525,10 @@ window sat inside the tone's own behaviour. Fix: the window is 200 bits, 100
 of a path's own (model/measure.py, HOLD_WINDOW), with a test that a run of
 34 equal decisions is not a hold and known answers for a hold in each path.
 Measured again on that CI run's overload records, the model recovers in
-5.4 us at tt and 4.6 us at ss_hot. The transistor figure above was not run
-again; it does not change, because a hold of 200 bits contains one of 40 and
-the 5.4 us run found none after its states returned.
+5.4 us at tt and 4.6 us at ss_hot. `make overload` run again with the new
+window (working tree on top of commit 0eb5e71, extracted opamp, ss_cold)
+read a recovery of 5.4 us with no path holding one decision, outputs up to
+0.345 V (HPF1) and 0.245 V (HPF2) after the burst, and 1601 s of CPU time.
 
 ### 4.14 Decimator (benches decimator_bench, decimator_reset and decimator_flow)
 
