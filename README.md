@@ -74,7 +74,10 @@ runs, took about 4700 s to the end of sign-off and failed: olavex ended
 SIGNOFF FAIL on the planted fault in the second DAC only. The run of commit
 2738dda, with the settling fit that counts its large steps, passed in
 4043 s: both configurations ended SIGNOFF OPEN, signoff caught all four
-planted faults, and the 202 project tests passed.
+planted faults, and the 202 project tests passed. The run of commit bb83586,
+the last one with code changes (the overload measure's hold window and the
+design runs' cell lists), passed in 3940 s of wall time on 8 cores with the
+same result.
 
 In every run the IP's phases come from the bench: pulse sources at the phase
 contract's worst edges, driven through the clock generator's driver
@@ -146,7 +149,9 @@ the transistor run, so signoff took no value from them. The run of commit
 f037cf2, with the same circuit and the open-loop fit, read 78.0, 73.5, 69.4
 and 73.2 dB, power 1.097 mW, and the samples 62.5, 57.8 and 64.7 dB, each
 with its model comparison. The run of commit 2738dda read 71.5, 74.0, 68.1
-and 72.4 dB, power 1.097 mW, and the samples 62.1, 57.9 and 64.4 dB.
+and 72.4 dB, power 1.097 mW, and the samples 62.1, 57.9 and 64.4 dB; the run
+of commit bb83586, with the same circuit, read 72.7, 73.2, 73.4 and 73.4 dB
+and the samples 62.8, 57.9 and 64.3 dB.
 
 The model rows, the decimator and its flow are in the datasheet. In the run of
 commit 2738dda the model met model_agreement at every corner (0.032 to
@@ -155,7 +160,11 @@ ss_cold and ff_hot (65.8, 69.3 and 63.2 dB, 8000 samples a level), and
 missed it at ss_hot (56.6 dB), where the fit gives the two nominal paths
 first-resonator poles 0.9 thousandths apart, and in every mismatch sample
 (50.9 to 61.7 dB; design notes, section 3.24). The stretch row model_dr
-read 69.9 to 71.6 dB against 72 dB. The decimator met logic_bench,
+read 69.9 to 71.6 dB against 72 dB. The run of commit bb83586 read the
+model's peak SNDR as 65.1, 69.3, 56.6 and 64.9 dB: its block runs gave
+fitted parameters that differ from the earlier run's in the sixth digit, and
+the single records of the sweep turn that into up to 1.6 dB (design notes,
+section 3.24). The decimator met logic_bench,
 logic_reset, flow_setup (79.6 ns), flow_hold (0.176 ns) and flow_route (no
 violation).
 

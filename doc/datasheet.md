@@ -128,6 +128,8 @@ from `signoff run` of signoff/olavex.toml and signoff/olavex_opamp.toml in a
 clean clone at commit 2738dda (CI). Both configurations ended SIGNOFF OPEN:
 every binding row that missed is on the pending list (section 6), the two
 stretch rows gate nothing, and signoff caught all four planted faults. The
+clean-clone CI run of commit bb83586 ended the same way, with the model's peak
+SNDR up to 1.6 dB apart from this run's (Olavex design notes, section 3.24). The
 Source column says what was simulated. "extracted" is the drawn opamp as
 extracted by the project (capacitance only, fingers merged) with every other
 block as schematic, and "schematic" is SPICE with junction areas and estimated
@@ -385,7 +387,7 @@ section 3.24). Section 6 lists what follows from that. After a 100 us burst
 at twice full scale the model recovers in 5.4 us at tt and in 4.6 to 6.2 us
 at the other corners and in the mismatch samples (overload records of the CI
 run of commit 2738dda, measured with the hold window of design notes,
-section 4.13), and the transistors in 5.4 us at ss_cold (`make overload`),
+section 4.13, and the same figures printed by the CI run of commit bb83586), and the transistors in 5.4 us at ss_cold (`make overload`),
 with neither path left holding one decision.
 
 ### 5.2 Decimator

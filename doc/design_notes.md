@@ -830,6 +830,17 @@ counts its large steps, read a peak SNDR of 65.78, 69.34, 56.59 and
 2.8 thousandths apart. Every sample gave every figure. The planted slip on
 the second DAC was caught in that run.
 
+The next clean-clone CI run, of commit bb83586 (no change to the circuit,
+the fit or the model's equations), read 65.06, 69.34, 56.59 and 64.89 dB at
+tt, ss_cold, ss_hot and ff_hot, and 61.84, 53.69, 55.37, 59.07 and 50.87 dB
+in the samples. Its fitted parameters differ from the earlier run's in the
+sixth digit (HPF1 pole at tt 0.993368 against 0.993369, offsets by under
+0.1 %), so the block runs' transients are not bit-for-bit repeatable here
+between runs; the cause was not found. The sweep's single records turn that
+into up to 1.6 dB of peak SNDR (ff_hot, 63.25 against 64.89 dB), which is
+the margin a single model run needs at the limit. ss_cold, ss_hot and
+samples 3 and 5 repeated their peak SNDR to the last digit.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
