@@ -193,7 +193,7 @@ def test_recovery_known_answer():
     states = np.full((count, 4), 0.1)
     states[:end + 37, 0] = 0.9
     assert measure.recovery_samples(bits, states, [0.5] * 4, end) == 37
-    # a run of 34 equal decisions in one path, as a clean tone gives, is no hold
+    # a run of 35 equal decisions in path A (a clean tone gave up to 34) is no hold
     tone_run = bits.copy()
     tone_run[end + 100:end + 168:2] = 1.0
     assert measure.recovery_samples(tone_run, states, [0.5] * 4, end) == 37

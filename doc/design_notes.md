@@ -1495,10 +1495,11 @@ Run again on the files of commit 0eb5e71 (same cell and layout files), the
 four runs read as below. Their transistor records are complete, but each
 run's model comparison stopped: "cells.spice: no olavex_clkgen". Cause: the
 model's fit reads the clock generator's skew from a block run since the fit
-took its block runs (section 3.24), and the level, overload and reference
-benches of benches/design_runs.toml did not list olavex_clkgen in their
-cells, while the modulator bench of signoff/olavex.toml did. Fix: those
-benches list it. The level runs were not repeated after the fix.
+took its block runs (section 3.24), and the level benches of
+benches/design_runs.toml did not list olavex_clkgen in their cells, while
+the modulator bench of signoff/olavex.toml did. Fix: the level benches list
+it (the overload and reference runs make no model comparison and need
+none). The level runs were not repeated after the fix.
 
 | Level (dBFS) | SNDR (dB) | Fundamental (dBFS) | Image (dBc) | Power (mW) | CPU time (s) | Segments run again |
 |---|---|---|---|---|---|---|
@@ -1526,15 +1527,15 @@ overload_stuck_path read none. CPU time 1627 s.
 
 Seen: CI at commit 2738dda printed an overload recovery of 210.8 us at tt and
 214.4 us at ss_hot from the model, against 5.0 to 6.2 us at the other corners
-and in the five mismatch samples. Every state was back within its bound some
-10 us after the burst; the late figure came from the held-decision test,
+and in the five mismatch samples. Every state was back within its bound
+5.4 us (tt) and 4.6 us (ss_hot) after the burst; the late figure came from the held-decision test,
 which counted a path holding one decision for 20 of its own samples (40 bits)
 as not recovered. The model's clean tone records of the same run hold one
 decision for up to 34 of a path's own samples at levels from -20 to 0 dBFS
 (all four corners and mismatch sample 2, 8000 samples a level), so the
 window sat inside the tone's own behaviour. Fix: the window is 200 bits, 100
 of a path's own (model/measure.py, HOLD_WINDOW), with a test that a run of
-34 equal decisions is not a hold and known answers for a hold in each path.
+35 equal decisions is not a hold and known answers for a hold in each path.
 Measured again on that CI run's overload records, the model recovers in
 5.4 us at tt and 4.6 us at ss_hot. `make overload` run again with the new
 window (working tree on top of commit 0eb5e71, extracted opamp, ss_cold)
