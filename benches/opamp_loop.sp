@@ -8,11 +8,17 @@ opamp_loop: differential and common-mode loop gain in the active phase's network
 * Supplies and bias
 *-------------------------------------------------------------------------------
 vdd     vdd   0 {vdd}
-* reference currents sunk through 10 kohm, as the bias block's mirrors do
-iba     ibas  0 10u
-rba     iba   ibas 10k
-ibb     ibbs  0 4u
-rbb     ibb   ibbs 10k
+* one reference per opamp, at the current that olavex_bias gives it, sunk
+* through 10 kohm as the bias block's mirrors do; the opamp's ib port is a
+* diode, so two opamps on one source would each run at half their bias
+ib11    ib11s 0 10u
+rb11    ib11  ib11s 10k
+ib12    ib12s 0 10u
+rb12    ib12  ib12s 10k
+ib21    ib21s 0 4u
+rb21    ib21  ib21s 10k
+ib22    ib22s 0 4u
+rb22    ib22  ib22s 10k
 
 *-------------------------------------------------------------------------------
 * Phases
@@ -35,7 +41,7 @@ rrls    rlss  rls  100
 *-------------------------------------------------------------------------------
 * HPF1 network, stage 1 active
 *-------------------------------------------------------------------------------
-xop11   x11p x11n o11p o11n q11p q11n on onb off offb rel rls iba vdd 0 olavex_opamp
+xop11   x11p x11n o11p o11n q11p q11n on onb off offb rel rls ib11 vdd 0 olavex_opamp
 * output release switches of the first filter
 xro11p   o11p     rel  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xro11n   o11n     rel  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -77,7 +83,7 @@ ccs11   cs11     xop11.sense1 1e-18
 *-------------------------------------------------------------------------------
 * HPF1 network, stage 2 active
 *-------------------------------------------------------------------------------
-xop12   x12p x12n q12p q12n o12p o12n off offb on onb rls rel iba vdd 0 olavex_opamp
+xop12   x12p x12n q12p q12n o12p o12n off offb on onb rls rel ib12 vdd 0 olavex_opamp
 * output release switches of the first filter
 xrq12p   q12p     rls  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xrq12n   q12n     rls  0    0  sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -119,7 +125,7 @@ ccs12   cs12     xop12.sense2 1e-18
 *-------------------------------------------------------------------------------
 * HPF2 network, stage 1 active
 *-------------------------------------------------------------------------------
-xop21   x21p x21n o21p o21n q21p q21n on onb off offb rel rls ibb vdd 0 olavex_opamp
+xop21   x21p x21n o21p o21n q21p q21n on onb off offb rel rls ib21 vdd 0 olavex_opamp
 * output release switches of the second filter
 xro21p   o21p     rel  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xro21n   o21n     rel  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -161,7 +167,7 @@ ccs21   cs21     xop21.sense1 1e-18
 *-------------------------------------------------------------------------------
 * HPF2 network, stage 2 active
 *-------------------------------------------------------------------------------
-xop22   x22p x22n q22p q22n o22p o22n off offb on onb rls rel ibb vdd 0 olavex_opamp
+xop22   x22p x22n q22p q22n o22p o22n off offb on onb rls rel ib22 vdd 0 olavex_opamp
 * output release switches of the second filter
 xrq22p   q22p     rls  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrq22n   q22n     rls  0    0  sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
