@@ -28,8 +28,9 @@ xmbd    casc    casc    vss     vss  sg13_lv_nmos w=0.5u   l=4u     ng=1  as=0.1
 
 * common-mode feedback pair, shared by both stages
 * the released stage's sense node is held at ground, so its device is the
-* reference of the pair; wide devices in weak inversion for loop gain
-xmct    cmtail  ib      vdd     vdd  sg13_lv_pmos w=5u     l=0.5u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* reference of the pair; wide devices in weak inversion for loop gain; the
+* tail carries ib, so the active stage's mirror diode takes ib/2 at balance
+xmct    cmtail  ib      vdd     vdd  sg13_lv_pmos w=10u    l=0.5u   ng=2  as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmc1    cmfb1   sense1  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xmc2    cmfb2   sense2  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
@@ -48,7 +49,7 @@ xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.1
 * level shifter
 * the source current cancels most of the sinks, so the diode carries about
 * 4.5 uA and the output mirror sees a large relative swing (class AB); the
-* CMFB sinks (about 11 uA, 4.4 x the pair's branch) are the largest share of
+* CMFB sinks (about 11 uA, 2.2 x the pair's branch) are the largest share of
 * the node's current, which gives the CMFB its hold on the common mode
 xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -60,12 +61,14 @@ xmh1p   gate1p  casc    sink1p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36
 xmh1n   gate1n  casc    sink1n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMFB mirror
-* the diode dominates the common-mode spread over mismatch, so it has 4 x
-* its first area; it keeps 1 um fingers, because one 4 um finger put the
-* common mode 90 mV lower, and the 4.4 um sink fingers centre it at tt
-xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=4u     l=0.5u   ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
-xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
+* 2.2 x per sink, so the diode carries 5 uA (2 uA at HPF2's bias) into
+* 21 um^2 of gates, which keeps its pole well above the common-mode loop's
+* crossover in HPF2's small load; 1 um diode fingers, because one wide
+* finger put the common mode 90 mV lower, and the 4.32 um sink fingers
+* centre it at tt
+xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=8u     l=0.5u   ng=8  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
+xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
 
 * enable
 * an open footing cuts every sink, so the sources pull both gates to vdd and
@@ -115,9 +118,9 @@ xmh2p   gate2p  casc    sink2p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36
 xmh2n   gate2n  casc    sink2n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMFB mirror
-xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=4u     l=0.5u   ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
-xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=17.6u  l=0.5u   ng=4  as=5.984p ad=5.984p ps=35.88u pd=35.88u
+xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=8u     l=0.5u   ng=8  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
+xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
 
 * enable
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u

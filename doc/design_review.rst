@@ -300,8 +300,9 @@ that covers it. The status is that of the current tree.
        chosen so that the nominal common mode stays centred (design notes,
        section 3.18)
      - opamp_cm_mismatch and opamp_cm_pm
-     - met: 15.1 to 35.4 mV over the 10 samples, CMFB margin 47.5 deg
-       or more at every corner
+     - unmet at ss_hot and ff_hot, pending: worst of 10 samples 38.5, 38.0,
+       58.1 and 48.9 mV at tt, ss_cold, ss_hot and ff_hot (design notes,
+       section 3.26)
    * - D6
      - sense nodes, sense-reset stacks, HPF1's virtual grounds and its
        resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
@@ -316,3 +317,75 @@ that covers it. The status is that of the current tree.
        thick-oxide reset that held them spread the common mode past 40 mV,
        so they stay open in signoff/pending (design notes, sections 3.20
        and 4.11); ap and an are driven nodes, restored before sampling
+
+5 Fourth round: the built circuit against its misses
+====================================================
+
+With every part built, a clean-clone CI run met 14 of the 19 binding rows.
+The netlists, benches and documents were read once more and copies of the
+benches were run for causes. Each finding below gives the failing case, its
+severity, the fix and the run that covers it. The status is that of the
+current tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - opamp_loop fed two opamps from one reference, so each ran at half its
+       bias; at 4 uA HPF2's CMFB margin reads 33.7 to 45.1 deg
+     - critical
+     - one reference per opamp; CMFB tail and mirror diode doubled (design
+       notes, section 3.26)
+     - opamp_pm and opamp_cm_pm at every corner
+     - met: 51.2 deg or more (HPF2, stage 2)
+   * - E2
+     - Magic writes the merged extraction in another order each run, so CI
+       runs of one circuit differ at round-off and in mismatch draws
+     - major
+     - layout/merged_netlist.py writes a sorted netlist (design notes,
+       section 3.25)
+     - tests/test_merged_netlist.py; two make layout runs compared with cmp
+     - built
+   * - E3
+     - the first stage has 22 dB from cancelling conductances, so HPF1's
+       gain and the paths' first-resonator poles spread over mismatch
+     - critical
+     - the plan budgets the pole's loss and its spread (E3a to E3e)
+     - opamp_dc at every corner and over mismatch; tran_sndr_mismatch
+     - open: opamp_gain and tran_sndr_mismatch pending
+   * - E4
+     - the model's fit reads filter states that a 10 ns step has not
+       resolved, so its two paths' poles and delays differ at ss_hot
+     - critical
+     - the fit's filter run at a 1 ns step
+     - model_sndr at every corner and over mismatch
+     - open: model_sndr and model_sndr_mismatch pending
+   * - E5
+     - the modulator bench's 10 ns step moves the first-resonator pole, which
+       the accuracy run (reltol only) cannot see
+     - major
+     - the accuracy run also at a 1 ns step limit, with the poles compared
+     - make accuracy
+     - open: accuracy_run pending
+   * - E6
+     - README and design notes read as run logs and cite a commit that is
+       not in the history
+     - major
+     - README, design notes and review cut to what each must hold
+     - read by the next review
+     - open
+   * - E7
+     - circuits copied into Python and bench text patched by string
+     - minor
+     - one DAC gating cell, one include for the bench sources, decks that
+       take parameters
+     - read by the next review
+     - open
+

@@ -263,18 +263,18 @@ because the noise in the three signal bins then reads as signal.
 
 The settling plot is the slowest 0.5 V step of the opamp_step bench at tt
 (extracted opamp, output stage 2 of the HPF1 opamp), timed from the output
-stage's enable edge. It reaches the 0.1 % band at 144.4 ns against the 150 ns
+stage's enable edge. It reaches the 0.1 % band at 142.6 ns against the 150 ns
 limit. The run was `make datasheet-plots` (opamp_step at tt through `signoff
-sim`, working tree on top of commit 0eb5e71), and its settle_ns of
-144.364 ns is that of the sign-off run of section 4.2.
+sim`), and its settle_ns of 142.645 ns is that of the sign-off run of
+section 4.2.
 
 ![Opamp recovery and settling at tt](datasheet_step.png)
 
 The drawn opamp with its CMFB is shown below (`make layout-png`). In the
 sign-off run of section 4.2 it met the kit's DRC (density rules apply only to
 cells marked for them, and antenna rules are not run) and LVS (61 devices and
-15 ports), and its extraction holds 926.9 fF of wiring. The cell measures
-29407 um^2.
+15 ports), and its extraction holds 955.0 fF of wiring. The cell measures
+32311 um^2.
 
 ![Opamp layout](olavex_opamp_layout.png)
 

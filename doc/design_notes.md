@@ -505,8 +505,9 @@ signed where read from copies of the opamp_step deck):
 Fix: attempt 18, a diode of four 1 um / 0.5 um fingers and sinks of four
 4.4 um / 0.5 um fingers. Every sample meets 40 mV, and the two worst sit at
 +35.3 and -35.3 mV, so the centre at tt is already the best point for
-mismatch. The slower mirror costs CMFB margin, which is still met, by 2.6 deg
-at ff_hot. Settling did not change, and the idle power rose by 0.5 uW.
+mismatch. The slower mirror cost 2.6 deg of CMFB margin at ff_hot, read
+then with two opamps on one reference (section 3.26). Settling did not
+change, and the idle power rose by 0.5 uW.
 
 ### 3.19 Gain and settling at the slow corners
 
@@ -835,11 +836,64 @@ the fit or the model's equations), read 65.06, 69.34, 56.59 and 64.89 dB at
 tt, ss_cold, ss_hot and ff_hot, and 61.84, 53.69, 55.37, 59.07 and 50.87 dB
 in the samples. Its fitted parameters differ from the earlier run's in the
 sixth digit (HPF1 pole at tt 0.993368 against 0.993369, offsets by under
-0.1 %), so the block runs' transients are not bit-for-bit repeatable here
-between runs; the cause was not found. The sweep's single records turn that
+0.1 %), because each run's extraction wrote the opamp's elements in another
+order (section 3.25). The sweep's single records turn that
 into up to 1.6 dB of peak SNDR (ff_hot, 63.25 against 64.89 dB), which is
 the margin a single model run needs at the limit. ss_cold, ss_hot and
 samples 3 and 5 repeated their peak SNDR to the last digit.
+
+### 3.25 The extraction's element order changed from run to run
+
+Seen: two `make layout` runs of one layout wrote the merged extraction with
+the same devices and capacitors in another order, and clean-clone CI runs of
+one circuit read tran_sndr a few dB apart and fitted the model's parameters
+apart in the sixth digit. Cause: Magic writes the extracted elements in
+another order on each run, and ngspice's round-off and its order of mismatch
+draws follow the netlist. Fix: layout/merged_netlist.py writes the MOSFETs,
+the MIM capacitors and the wiring capacitors in a sorted order, and names
+from that order whatever the schematic does not name. Two `make layout` runs
+now write byte-identical netlists (compared with cmp), and a unit test feeds
+the same extraction in reversed order.
+
+### 3.26 HPF2's common-mode loop at its own bias
+
+Seen: opamp_loop tied two opamps to one reference source, and the opamp's ib
+port is a diode-connected PMOS, so every opamp of that bench ran at half its
+bias. With one reference per opamp (10 uA for HPF1, 4 uA for HPF2) the
+common-mode loop of HPF2's network read 39.8, 45.1, 41.7 and 33.7 deg at tt,
+ss_cold, ss_hot and ff_hot in stage 2 (46.3 to 51.4 deg in stage 1), against
+45 deg (`signoff sim` of opamp_loop, extracted opamp). Cause: a phase readout
+of the loop's nodes at ff_hot put 39 deg of lag at the CMFB mirror's diode
+node and 45 deg at the level-shifter node at the 14.4 MHz crossover. At 4 uA
+both poles sit near 15 to 18 MHz, while HPF2's small feedback capacitors keep
+the crossover as high as in HPF1. Fix: the CMFB tail carries ib in place of
+ib/2 and the mirror diode has twice the fingers, so the diode takes twice the
+current at the same density into nearly the same gate area and its pole
+doubles; the sinks keep their current at 2.2 times the diode's (four
+4.32 um fingers, which centre the common mode at tt). Each opamp draws 5 uA
+more at 10 uA of bias. The attempts, each `signoff sim` of opamp_loop,
+opamp_step and opamp_dc on the extracted opamp:
+
+| Attempt | Change | cm_pm_deg, worst stage, tt / ss_cold / ss_hot / ff_hot | cm_error_mv tt / ss_cold / ss_hot / ff_hot |
+|---|---|---|---|
+| before | 5 uA tail, four diode fingers, 17.6 um sinks | 39.8 / 45.1 / 41.7 / 33.7 | 6.9 / 3.5 / 31.1 / 17.7 |
+| 25 | tail and diode doubled, sinks kept | 56.0 / 61.3 / 57.4 / 49.9 | 11.0 / 6.4 / 37.8 / 25.6 |
+| 26 | 25 with 16.96 um sinks | 58.9 / 64.4 / 60.0 / 52.6 | 15.5 / 12.1 / 22.3 / 10.6 |
+| 27 | 26 with a 20 um / 1 um tail and a larger cascode bias, for matching | 52.9 / 61.0 / 57.1 / 46.2 | 44.4 / 37.8 / 64.5 / 58.7 |
+| 28 | 26 with the larger cascode bias alone | 57.3 / 65.7 / 60.5 / 50.4 | 11.7 / 13.8 / 23.2 / 17.4 |
+| 29 | 28 with a 48 um CMFB pair | 53.9 / 62.4 / 57.3 / 47.0 | 11.6 / 13.5 / 22.5 / 17.3 |
+| 30 | 26 with a cascode bias that tracks the mirror diode | 17.5 / -10.7 / 41.2 / 47.6 | 43.8 / 70.2 / 64.4 / 8.5 |
+| 31 | 25 with 17.28 um sinks | 57.4 / 62.9 / 58.7 / 51.2 | 9.3 / 6.2 / 30.2 / 18.2 |
+
+Attempt 27's longer tail no longer matched ib's L = 0.5 um mirror and
+carried less current. Attempt 29's wider pair cut the common mode's spread
+over mismatch by about a tenth (threshold offsets applied one device at a
+time at tt) and cost 5 deg of margin. Attempt 30's cascode bias held the sinks'
+drains at the diode's voltage, which left the level-shifter cascodes out of
+saturation at ss_cold. Attempt 31 is kept. Its sinks centre the common mode
+so that the mismatch samples at tt and ss_cold keep their margin, where
+attempt 26's narrower sinks put HPF2's stage 2 13 mV low at tt and three of
+30 samples over 40 mV.
 
 ## 4 Runs
 
