@@ -57,10 +57,10 @@ that of the current tree.
      - tau at most 15 ns, rppd of at least 350 um^2
      - benches/input_branch.sp, 10 mismatch samples (make input-branch):
        sigma 9.45 ps, tau 12.2 ns at tt; tran_sndr_mismatch
-     - built; input skew met (sigma 9.45 ps); tran_sndr_mismatch unmet on
-       the present circuit (62.1, 57.9 and 64.4 dB, CI run of commit
-       2738dda, extracted), where the image comes from the two paths' first-resonator
-       poles, not from the input branches (design notes, section 3.21)
+     - built; input skew met (sigma 9.45 ps); tran_sndr_mismatch met
+       (64.0, 62.4 and 68.4 dB, CI run of commit 8b0680e, extracted), where
+       the image comes from the two paths' first-resonator poles, not from
+       the input branches (design notes, section 3.21)
    * - R5
      - the error budget lacked quantization and image terms
      - major
@@ -68,9 +68,9 @@ that of the current tree.
      - tran_sndr_mismatch; model_sndr_mismatch with the model
      - sizes built; the capacitors and resistors alone give an image of
        -76.5 to -77.3 dBc over three seeds (design notes, section 3.21);
-       tran_sndr_mismatch unmet through the opamp's gain spread;
-       model_sndr_mismatch unmet (50.87 dB in the worst of 5 samples, CI
-       run of commit 2738dda, the same path mismatch; design notes, section
+       tran_sndr_mismatch met with 0.35 dB to spare in the worst sample;
+       model_sndr_mismatch unmet (59.53 dB in the worst of 5 samples, CI
+       run of commit 8b0680e, the same path mismatch; design notes, section
        3.24)
    * - R6
      - reset froze one path in each phase, kept charge-copy state and fought
@@ -173,10 +173,9 @@ the current tree.
        what the phase sources deliver into the phase ports
      - the modulator bench in signoff/olavex.toml, every corner and three
        mismatch samples; the clkgen bench rows
-     - built; with the extracted opamp (commit 8c82b11) power met at tt
-       (1.097 mW with the phase ports) and tran_sndr met at every corner
-       (72.2, 77.4, 72.5 and 70.3 dB); tran_sndr_mismatch unmet in sample 2
-       (57.9 dB, design notes, section 3.21)
+     - built; with the extracted opamp (CI run of commit 8b0680e) power met
+       at tt (1.120 mW with the phase ports), tran_sndr met at every corner
+       (72.9, 75.9, 68.2 and 69.3 dB) and tran_sndr_mismatch in every sample
    * - P2
      - the plan's own run times (19 to 26 minutes a run at tt) miss the
        15-minute budget before the slowest corner and the other runs
@@ -289,8 +288,8 @@ that covers it. The status is that of the current tree.
      - major
      - a faster HPF1 release; each filter's settling printed apart
      - opamp_step at ss_cold and ss_hot (settle_hpf1_ns, settle_hpf2_ns)
-     - unmet, pending: 162.3 ns at ss_cold and 183.9 ns at ss_hot in HPF1,
-       150.4 and 171.9 ns in HPF2; the fast HPF1 release (attempt 20) leaked
+     - unmet, pending: 160.5 ns at ss_cold and 183.6 ns at ss_hot in HPF1,
+       144.2 and 163.4 ns in HPF2; the fast HPF1 release (attempt 20) leaked
        the virtual grounds (D1), and the long release costs 8 ns at ss_hot
    * - D5
      - the CMFB mirror diode (1 um by 0.5 um) sets the common-mode spread,
@@ -300,9 +299,9 @@ that covers it. The status is that of the current tree.
        chosen so that the nominal common mode stays centred (design notes,
        section 3.18)
      - opamp_cm_mismatch and opamp_cm_pm
-     - unmet at ss_hot and ff_hot, pending: worst of 10 samples 38.5, 38.0,
-       58.1 and 48.9 mV at tt, ss_cold, ss_hot and ff_hot (design notes,
-       section 3.26)
+     - met at tt, the locked row's only corner (38.5 mV); unmet at ss_hot
+       and ff_hot (58.1 and 48.9 mV, signoff sim), pending as
+       opamp_cm_mismatch_corners (design notes, section 3.26)
    * - D6
      - sense nodes, sense-reset stacks, HPF1's virtual grounds and its
        resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
@@ -359,7 +358,7 @@ current tree.
      - critical
      - the plan budgets the pole's loss and its spread (E3a to E3e)
      - opamp_dc at every corner and over mismatch; tran_sndr_mismatch
-     - open: opamp_gain and tran_sndr_mismatch pending
+     - open: opamp_gain pending; tran_sndr_mismatch met, 0.35 dB to spare
    * - E4
      - the model's fit reads filter states that a 10 ns step has not
        resolved, so its two paths' poles and delays differ at ss_hot

@@ -648,9 +648,13 @@ The modulator read 75.13 dB at tt (image -93.0 dBc, power 1.076 mW) and
 62.37, 60.22 and 57.06 dB over the samples, with the image at -63.2, -60.5
 and -57.3 dBc; the fitted poles differ by 0.92, 0.76 and 1.15 thousandths.
 
-Result: no attempt meets the three samples while keeping every opamp row
-that the present opamp meets, so the present circuit stays, and
-tran_sndr_mismatch stands in signoff/pending with 57.87 dB in sample 2.
+Result: no attempt met the three samples while keeping every opamp row
+that the opamp then met, so that circuit stayed. Since then the extraction is
+written in a sorted order (section 3.25), which draws other numbers for the
+samples, and the CMFB changed (section 3.26). In the CI run of commit
+8b0680e the samples read 63.99, 62.35 and 68.42 dB with the image at -65.8,
+-63.5 and -73.2 dBc, so tran_sndr_mismatch is met, with 0.35 dB to spare in
+sample 2. The spread of the poles itself was not mended.
 Attempt 28 shows that the load's area alone does not set the poles'
 difference: with the output current given back, the samples fell to the
 present circuit's level. The difference follows the opamp's mismatch through
@@ -877,23 +881,25 @@ opamp_step and opamp_dc on the extracted opamp:
 | Attempt | Change | cm_pm_deg, worst stage, tt / ss_cold / ss_hot / ff_hot | cm_error_mv tt / ss_cold / ss_hot / ff_hot |
 |---|---|---|---|
 | before | 5 uA tail, four diode fingers, 17.6 um sinks | 39.8 / 45.1 / 41.7 / 33.7 | 6.9 / 3.5 / 31.1 / 17.7 |
-| 25 | tail and diode doubled, sinks kept | 56.0 / 61.3 / 57.4 / 49.9 | 11.0 / 6.4 / 37.8 / 25.6 |
-| 26 | 25 with 16.96 um sinks | 58.9 / 64.4 / 60.0 / 52.6 | 15.5 / 12.1 / 22.3 / 10.6 |
-| 27 | 26 with a 20 um / 1 um tail and a larger cascode bias, for matching | 52.9 / 61.0 / 57.1 / 46.2 | 44.4 / 37.8 / 64.5 / 58.7 |
-| 28 | 26 with the larger cascode bias alone | 57.3 / 65.7 / 60.5 / 50.4 | 11.7 / 13.8 / 23.2 / 17.4 |
-| 29 | 28 with a 48 um CMFB pair | 53.9 / 62.4 / 57.3 / 47.0 | 11.6 / 13.5 / 22.5 / 17.3 |
-| 30 | 26 with a cascode bias that tracks the mirror diode | 17.5 / -10.7 / 41.2 / 47.6 | 43.8 / 70.2 / 64.4 / 8.5 |
-| 31 | 25 with 17.28 um sinks | 57.4 / 62.9 / 58.7 / 51.2 | 9.3 / 6.2 / 30.2 / 18.2 |
+| 29 | tail and diode doubled, sinks kept | 56.0 / 61.3 / 57.4 / 49.9 | 11.0 / 6.4 / 37.8 / 25.6 |
+| 30 | 29 with 16.96 um sinks | 58.9 / 64.4 / 60.0 / 52.6 | 15.5 / 12.1 / 22.3 / 10.6 |
+| 31 | 30 with a 20 um / 1 um tail and a larger cascode bias, for matching | 52.9 / 61.0 / 57.1 / 46.2 | 44.4 / 37.8 / 64.5 / 58.7 |
+| 32 | 30 with the larger cascode bias alone | 57.3 / 65.7 / 60.5 / 50.4 | 11.7 / 13.8 / 23.2 / 17.4 |
+| 33 | 32 with a 48 um CMFB pair | 53.9 / 62.4 / 57.3 / 47.0 | 11.6 / 13.5 / 22.5 / 17.3 |
+| 34 | 30 with a cascode bias that tracks the mirror diode | 17.5 / -10.7 / 41.2 / 47.6 | 43.8 / 70.2 / 64.4 / 8.5 |
+| 35 | 29 with 17.28 um sinks | 57.4 / 62.9 / 58.7 / 51.2 | 9.3 / 6.2 / 30.2 / 18.2 |
 
-Attempt 27's longer tail no longer matched ib's L = 0.5 um mirror and
-carried less current. Attempt 29's wider pair cut the common mode's spread
+Attempt 31's longer tail no longer matched ib's L = 0.5 um mirror and
+carried less current. Attempt 33's wider pair cut the common mode's spread
 over mismatch by about a tenth (threshold offsets applied one device at a
-time at tt) and cost 5 deg of margin. Attempt 30's cascode bias held the sinks'
-drains at the diode's voltage, which left the level-shifter cascodes out of
-saturation at ss_cold. Attempt 31 is kept. Its sinks centre the common mode
+time at tt) and cost 5 deg of margin. Attempt 34's cascode bias held the
+sinks' drains at the diode's voltage, which left the level-shifter cascodes
+out of saturation at ss_cold. Attempt 35 is kept. Its sinks centre the common mode
 so that the mismatch samples at tt and ss_cold keep their margin, where
-attempt 26's narrower sinks put HPF2's stage 2 13 mV low at tt and three of
-30 samples over 40 mV.
+attempt 30's narrower sinks put HPF2's stage 2 13 mV low at tt and three of
+30 samples over 40 mV. In the CI run of commit 8b0680e the whole modulator
+read 72.9, 75.9, 68.2 and 69.3 dB at tt, ss_cold, ss_hot and ff_hot and
+1.120 mW at tt, and each opamp draws 267.8 uW idle at tt.
 
 ## 4 Runs
 
