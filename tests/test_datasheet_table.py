@@ -47,7 +47,8 @@ def test_case_table(capsys):
                                                 "0", "2.775", "-", "-", "not measured at ss_hot, ff_hot"]
     assert table_line(text, "tran_sndr_mismatch")[4:] == ["worst 57.86 of 3 (57.86 to 64.35)", "", "", "",
                                                           "unmet at tt"]
-    # the case holds samples at tt only, of a row judged at every corner
+    # the row names no corners, so the table expects every corner, and the
+    # case holds samples at tt only
     assert table_line(text, "opamp_cm_mismatch")[5:9] == ["-", "-", "-",
                                                           "not measured at ss_cold, ss_hot, ff_hot; samples missing at tt"]
     assert table_line(text, "clkgen_release")[1] == "0 to 1.5 ns"

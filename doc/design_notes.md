@@ -889,13 +889,15 @@ opamp_step and opamp_dc on the extracted opamp:
 | 34 | 30 with a cascode bias that tracks the mirror diode | 17.5 / -10.7 / 41.2 / 47.6 | 43.8 / 70.2 / 64.4 / 8.5 |
 | 35 | 29 with 17.28 um sinks | 57.4 / 62.9 / 58.7 / 51.2 | 9.3 / 6.2 / 30.2 / 18.2 |
 
-Attempt 31's longer tail no longer matched ib's L = 0.5 um mirror and
-carried less current. Attempt 33's wider pair cut the common mode's spread
-over mismatch by about a tenth (threshold offsets applied one device at a
-time at tt) and cost 5 deg of margin. Attempt 34's cascode bias held the
-sinks' drains at the diode's voltage, which left the level-shifter cascodes
-out of saturation at ss_cold. Attempt 35 is kept. Its sinks centre the common mode
-so that the mismatch samples at tt and ss_cold keep their margin, where
+Attempt 31's L = 1 um tail, no longer the length of ib's 0.5 um device,
+moved the common mode 40 to 60 mV up at every corner. Attempt 33's wider pair
+cut the common mode's spread over mismatch by about a tenth (threshold
+offsets applied one device at a time at tt) and cost 5 deg of margin.
+Attempt 34's cascode bias raises the sinks' drains toward the diode's 0.37 V
+at ss_cold, under level-shifter nodes that sit near 0.48 V there (read on
+attempt 30), and its common-mode loop read -10.7 deg at ss_cold. Attempt 35
+is kept. Its sinks centre the common mode so that the mismatch samples at tt
+and ss_cold keep their margin, where
 attempt 30's narrower sinks put HPF2's stage 2 13 mV low at tt and three of
 30 samples over 40 mV. In the CI run of commit 8b0680e the whole modulator
 read 72.9, 75.9, 68.2 and 69.3 dB at tt, ss_cold, ss_hot and ff_hot and
