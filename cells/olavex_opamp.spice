@@ -29,8 +29,9 @@ xmbd    casc    casc    vss     vss  sg13_lv_nmos w=0.5u   l=4u     ng=1  as=0.1
 * common-mode feedback pair, shared by both stages
 * the released stage's sense node is held at ground, so its device is the
 * reference of the pair; wide devices in weak inversion for loop gain; the
-* tail carries ib, so the active stage's mirror diode takes ib/2 at balance
-xmct    cmtail  ib      vdd     vdd  sg13_lv_pmos w=10u    l=0.5u   ng=2  as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* tail carries 1.5 ib, so the active stage's mirror diode takes 0.75 ib at
+* balance, which pays for the diode's area without lowering its pole
+xmct    cmtail  ib      vdd     vdd  sg13_lv_pmos w=15u    l=0.5u   ng=3  as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xmc1    cmfb1   sense1  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xmc2    cmfb2   sense2  cmtail  vdd  sg13_lv_pmos w=32u    l=1u     ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
@@ -61,14 +62,19 @@ xmh1p   gate1p  casc    sink1p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36
 xmh1n   gate1n  casc    sink1n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMFB mirror
-* 2.2 x per sink, so the diode carries 5 uA (2 uA at HPF2's bias) into
-* 21 um^2 of gates, which keeps its pole well above the common-mode loop's
-* crossover in HPF2's small load; 1 um diode fingers, because one wide
-* finger put the common mode 90 mV lower, and the 4.32 um sink fingers
-* centre it at tt
-xmd1    cmfb1   cmfb1   vss     vss  sg13_lv_nmos w=8u     l=0.5u   ng=8  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
-xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
+* the diode carries 7.5 uA (3 uA at HPF2's bias) into 6 um^2 of gate, whose
+* threshold offset is the largest part of the common mode's spread over
+* mismatch; the sinks, at about the diode's current density, carry 1.4 times
+* its current. The diode's cascode, at the sinks' cascode bias, holds its
+* drain near the sinks' drains, so the drain-induced threshold shift of the
+* 0.5 um channels no longer sets the ratio (without it the common mode
+* spread 140 mV across the corners); 2 um diode fingers against 4.2 um
+* sink fingers left the least spread, -8.5 to 14.8 mV nominal in both
+* filter networks at the four corners (design notes, section 3.27)
+xmd1    cmd1    cmfb1   vss     vss  sg13_lv_nmos w=12u    l=0.5u   ng=6  as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmhd1   cmfb1   casc    cmd1    vss  sg13_lv_nmos w=4.5u   l=0.5u   ng=1  as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmk1p   sink1p  cmfb1   foot1   vss  sg13_lv_nmos w=16.8u  l=0.5u   ng=4  as=5.712p ad=5.712p ps=34.28u pd=34.28u
+xmk1n   sink1n  cmfb1   foot1   vss  sg13_lv_nmos w=16.8u  l=0.5u   ng=4  as=5.712p ad=5.712p ps=34.28u pd=34.28u
 
 * enable
 * an open footing cuts every sink, so the sources pull both gates to vdd and
@@ -118,9 +124,10 @@ xmh2p   gate2p  casc    sink2p vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36
 xmh2n   gate2n  casc    sink2n vss  sg13_lv_nmos w=4u     l=0.5u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMFB mirror
-xmd2    cmfb2   cmfb2   vss     vss  sg13_lv_nmos w=8u     l=0.5u   ng=8  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
-xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=17.28u l=0.5u   ng=4  as=5.8752p ad=5.8752p ps=35.24u pd=35.24u
+xmd2    cmd2    cmfb2   vss     vss  sg13_lv_nmos w=12u    l=0.5u   ng=6  as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmhd2   cmfb2   casc    cmd2    vss  sg13_lv_nmos w=4.5u   l=0.5u   ng=1  as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmk2p   sink2p  cmfb2   foot2   vss  sg13_lv_nmos w=16.8u  l=0.5u   ng=4  as=5.712p ad=5.712p ps=34.28u pd=34.28u
+xmk2n   sink2n  cmfb2   foot2   vss  sg13_lv_nmos w=16.8u  l=0.5u   ng=4  as=5.712p ad=5.712p ps=34.28u pd=34.28u
 
 * enable
 xmf2    foot2   en2     vss     vss  sg13_lv_nmos w=8u     l=0.13u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -148,6 +155,8 @@ xwfirstn   firstn  vss  cparasitic c=10f
 xwcmtail   cmtail  vss  cparasitic c=3f
 xwcmfb1    cmfb1   vss  cparasitic c=2f
 xwcmfb2    cmfb2   vss  cparasitic c=2f
+xwcmd1     cmd1    vss  cparasitic c=1f
+xwcmd2     cmd2    vss  cparasitic c=1f
 xwgate1p   gate1p  vss  cparasitic c=5f
 xwgate1n   gate1n  vss  cparasitic c=5f
 xwgate2p   gate2p  vss  cparasitic c=5f

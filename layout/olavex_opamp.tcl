@@ -18,7 +18,7 @@ set devices {
     xmxn     nmos  3.76   1      1        firstn   firstp   vss
     xmbc     pmos  2      0.5    1        casc     ib       vdd
     xmbd     nmos  0.5    4      1        casc     casc     vss
-    xmct     pmos  10     0.5    2        cmtail   ib       vdd
+    xmct     pmos  15     0.5    3        cmtail   ib       vdd
     xmc1     pmos  32     1      8        cmfb1    sense1   cmtail
     xmc2     pmos  32     1      8        cmfb2    sense2   cmtail
 
@@ -32,11 +32,12 @@ set devices {
     xms1n    pmos  10.6   0.5    3        gate1n   ib       vdd
     xml1p    nmos  2      1      1        sink1p   firstn   foot1
     xml1n    nmos  2      1      1        sink1n   firstp   foot1
-    xmk1p    nmos  17.28  0.5    4        sink1p   cmfb1    foot1
-    xmk1n    nmos  17.28  0.5    4        sink1n   cmfb1    foot1
+    xmk1p    nmos  16.8   0.5    4        sink1p   cmfb1    foot1
+    xmk1n    nmos  16.8   0.5    4        sink1n   cmfb1    foot1
     xmh1p    nmos  4      0.5    1        gate1p   casc     sink1p
     xmh1n    nmos  4      0.5    1        gate1n   casc     sink1n
-    xmd1     nmos  8      0.5    8        cmfb1    cmfb1    vss
+    xmd1     nmos  12     0.5    6        cmd1     cmfb1    vss
+    xmhd1    nmos  4.5    0.5    1        cmfb1    casc     cmd1
     xmf1     nmos  8      0.13   2        foot1    en1      vss
     xmr1s    nmos  0.3    0.13   1        sense1   rel1     stack1
     xmr1t    nmos  0.3    0.13   1        stack1   rel1     vss
@@ -51,11 +52,12 @@ set devices {
     xms2n    pmos  10.6   0.5    3        gate2n   ib       vdd
     xml2p    nmos  2      1      1        sink2p   firstn   foot2
     xml2n    nmos  2      1      1        sink2n   firstp   foot2
-    xmk2p    nmos  17.28  0.5    4        sink2p   cmfb2    foot2
-    xmk2n    nmos  17.28  0.5    4        sink2n   cmfb2    foot2
+    xmk2p    nmos  16.8   0.5    4        sink2p   cmfb2    foot2
+    xmk2n    nmos  16.8   0.5    4        sink2n   cmfb2    foot2
     xmh2p    nmos  4      0.5    1        gate2p   casc     sink2p
     xmh2n    nmos  4      0.5    1        gate2n   casc     sink2n
-    xmd2     nmos  8      0.5    8        cmfb2    cmfb2    vss
+    xmd2     nmos  12     0.5    6        cmd2     cmfb2    vss
+    xmhd2    nmos  4.5    0.5    1        cmfb2    casc     cmd2
     xmf2     nmos  8      0.13   2        foot2    en2      vss
     xmr2s    nmos  0.3    0.13   1        sense2   rel2     stack2
     xmr2t    nmos  0.3    0.13   1        stack2   rel2     vss
@@ -87,7 +89,7 @@ set ports {inp inn o1p o1n o2p o2n en1 en1b en2 en2b rel1 rel2 ib vdd vss}
 # as ABBA ABBA, "dummy" repeats the size of the finger next to it.
 set rows {
     nmos {dummy xmf1 xmr1s xmr1t xml1p xmk1p xmh1p xmh1n xmk1n xml1n
-          xmd1 dummy dummy xmd2 xml2n xmk2n xmh2n xmh2p xmk2p xml2p xmr2t xmr2s
+          xmd1 xmhd1 dummy dummy xmhd2 xmd2 xml2n xmk2n xmh2n xmh2p xmk2p xml2p xmr2t xmr2s
           xmf2 dummy}
     nmos {dummy {cc xmn1p xmn1n} dummy dummy {cc xmn2p xmn2n} dummy}
     nmos {dummy xmdp xmxp xmxn xmdn dummy xmbd}

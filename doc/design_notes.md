@@ -903,6 +903,64 @@ attempt 30's narrower sinks put HPF2's stage 2 13 mV low at tt and three of
 read 72.9, 75.9, 68.2 and 69.3 dB at tt, ss_cold, ss_hot and ff_hot and
 1.120 mW at tt, and each opamp draws 267.8 uW idle at tt.
 
+### 3.27 The common mode over mismatch at the hot corners
+
+Seen: the 10 mismatch samples of opamp_step, drawn at each corner in turn
+(`signoff sim` with `--corner`, extracted opamp), read 38.5 mV at tt, 38.0 mV
+at ss_cold, 58.1 mV at ss_hot and 48.9 mV at ff_hot against 40 mV. CI judged
+the locked row at tt alone, because the row names no corners; the project row
+opamp_cm_mismatch_corners now draws the same samples at all four.
+
+Cause: the nominal common mode spread from -9.3 mV (HPF2, tt) to +30.2 mV
+(HPF1, ss_hot), and the samples add about 30 mV either way. A signed readout
+of the nominal common mode and of the mirror's node voltages put the spread
+in the CMFB mirror's ratio. In HPF1's network the diode's drain sat at its
+gate, 0.19 to 0.37 V over the corners, while the cascodes held the sinks'
+drains at 0.12 to 0.20 V, and at L = 0.5 um the drain-induced threshold shift
+of that difference moves a weak-inversion mirror's ratio with the corner. The
+old design's 1 um diode fingers against 4.32 um sink fingers had offset most
+of it: with matched fingers the spread grew to 140 mV, and a cascode that
+brings the diode's drain down to the sinks' cut it to 57 mV (attempts 37 and
+39).
+
+Fix: a cascode in the diode's branch (xmhd1, xmhd2, gate on the sinks'
+cascode bias), so that the diode's drain sits near the sinks' drains; 2 um
+diode fingers against 4.2 um sink fingers, which left the least spread; the
+CMFB tail at 1.5 ib and the diode at 1.5 times the area, so that the diode's
+threshold offset counts for less while its pole rises (its current grows by
+half, its gate area and the sinks' together by a quarter) and the loop gain
+stays (the pair's transconductance grows by half, the mirror's gain falls by
+as much). Each opamp draws 5 uA more at 10 uA of bias. The attempts, each
+`signoff sim` of opamp_step (and opamp_loop where given) on the extracted
+opamp; the range is the nominal signed common mode over HPF1's and HPF2's
+networks, both stages and the four 0 V and 0.5 V periods, at the four
+corners:
+
+| Attempt | Change | Nominal range (mV) | cm_pm_deg tt / ss_cold / ss_hot / ff_hot | Worst of 10 samples, tt / ss_cold / ss_hot / ff_hot (mV) |
+|---|---|---|---|---|
+| before | section 3.26, attempt 35 | -9.3 to 30.2 | 57.4 / 62.9 / 58.7 / 51.2 | 38.5 / 38.0 / 58.1 / 48.9 |
+| 36 | matched 1 um fingers, sinks 18 um | -177 to -28 (loop at its limit) | not run | not run |
+| 37 | matched 1 um fingers, sinks 24 um | -81 to 59 | 53.2 / 71.0 / 56.9 / 37.6 | not run |
+| 38 | diode cascode (1.5 um), fingers as before | 24 to 67 | 33.5 / 37.6 / 41.9 / 34.6 | not run |
+| 39 | diode cascode, matched 1 um fingers, sinks 22 um | -5.5 to 51.5 | not run | not run |
+| 40 | 39 with a 20 um / 1 um tail; or with a copy of the enable switch's drop under the diode; or a 3 um cascode | spans of 49, 59 and 62 mV | not run | not run |
+| 41 | diode cascode, four 2 um diode fingers, sinks 17.28 um | 18 to 32 | not run | not run |
+| 42 | 41 with 16 um sinks | -8.6 to 8.1 | 44.9 / 49.9 / 53.1 / 42.5 | not run |
+| 43 | 42 with a 3 um cascode and 16.8 um sinks | -6.3 to 11.5 | 52.3 / 57.1 / 56.9 / 47.7 | 42.1 / 34.8 / 34.8 / 40.0 |
+| 44 | 43 with the tail at 1.5 ib, six 2 um diode fingers, a 4.5 um cascode | -8.5 to 14.8 | 62.0 / 67.1 / 65.8 / 56.7 | 38.9 / 31.4 / 31.9 / 35.0 |
+
+Attempt 38's and 42's narrow cascode leaves the diode near the edge of
+saturation, where its transconductance falls, so the mirror's small-signal
+gain and the loop's crossover rose (14 to 21 MHz in HPF2's stage 2). In
+attempt 43 the worst samples were all HPF2's stage 2 in sample 8, at
+-42.1 mV at tt. Attempt 44 is kept. In the same runs opamp_gain read 56.23,
+55.53, 54.44 and 56.51 dB (ss_hot still short of 55 dB), opamp_settle 141.3,
+159.9, 181.6 and 133.7 ns in HPF1, and opamp_idle_power 273.7 uW at tt and
+323.6 uW at ff_hot (`signoff sim` of signoff/olavex_opamp.toml). Its margin
+over mismatch is thin, 1.1 mV at tt, and ten samples give no more than
+that; more diode area or current would cost the idle power at tt, which has
+1.3 uW left.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
