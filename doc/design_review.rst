@@ -299,9 +299,9 @@ that covers it. The status is that of the current tree.
        chosen so that the nominal common mode stays centred (design notes,
        section 3.18)
      - opamp_cm_mismatch and opamp_cm_pm
-     - met at tt, the locked row's only corner (38.5 mV); unmet at ss_hot
-       and ff_hot (58.1 and 48.9 mV, signoff sim), pending as
-       opamp_cm_mismatch_corners (design notes, section 3.26)
+     - met at every corner: 38.9, 31.4, 31.9 and 35.0 mV in the project
+       row opamp_cm_mismatch_corners, after a cascoded mirror diode
+       (design notes, section 3.27)
    * - D6
      - sense nodes, sense-reset stacks, HPF1's virtual grounds and its
        resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
@@ -358,7 +358,8 @@ current tree.
      - critical
      - the plan budgets the pole's loss and its spread (E3a to E3e)
      - opamp_dc at every corner and over mismatch; tran_sndr_mismatch
-     - open: opamp_gain pending; tran_sndr_mismatch met, 0.35 dB to spare
+     - open: opamp_gain pending; tran_sndr_mismatch unmet in sample 2
+       (55.50 dB) after the CMFB change redrew the samples
    * - E4
      - the model's fit reads filter states that a 10 ns step has not
        resolved, so its two paths' poles and delays differ at ss_hot

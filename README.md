@@ -54,31 +54,30 @@ against.
 
 doc/datasheet.md is the IP's datasheet. It holds every row of the
 specification with its figure at each corner, generated from the clean-clone
-CI run of commit 8b0680e, together with the model, the decimator and the known
+CI run of commit 738fd77, together with the model, the decimator and the known
 limits. The table below repeats the transistor rows of that run. Every bench
 that holds an opamp simulates the drawn opamp as the project extracts it, with
 every other block as schematic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| opamp DC gain (dB) | >= 55 | 56.23 | 55.50 | 54.31 | 56.51 | unmet at ss_hot |
-| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 142.6 | 160.5 | 183.6 | 134.6 | unmet at ss_cold and ss_hot |
-| opamp output common mode error (mV) | <= 40 | 9.3 | 6.2 | 30.2 | 18.2 | met |
-| same, worst of 10 mismatch samples (mV) | <= 40 | 38.5 | 38.0 | 58.1 | 48.9 | met at tt, the row's only corner; unmet at ss_hot and ff_hot |
-| opamp phase margin (deg) | >= 45 | 63.1 | 65.2 | 66.8 | 60.2 | met |
-| opamp CMFB phase margin (deg) | >= 45 | 57.4 | 62.9 | 58.7 | 51.2 | met |
-| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 72.9 | 75.9 | 68.2 | 69.3 | met |
-| same, 3 mismatch samples at tt (dB) | >= 62 | 64.0, 62.4, 68.4 | | | | met |
-| power at tt, phase ports included (mW) | <= 1.2 | 1.120 | | | | met |
-| model against transistors, fundamental (dB) | <= 0.5 | 0.036 | 0.032 | 0.060 | 0.062 | met |
+| opamp DC gain (dB) | >= 55 | 56.23 | 55.53 | 54.44 | 56.51 | unmet at ss_hot |
+| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 141.3 | 159.9 | 181.6 | 133.7 | unmet at ss_cold and ss_hot |
+| opamp output common mode error (mV) | <= 40 | 6.7 | 6.3 | 8.5 | 14.8 | met |
+| same, worst of 10 mismatch samples at each corner (mV) | <= 40 | 38.9 | 31.4 | 31.9 | 35.0 | met |
+| opamp phase margin (deg) | >= 45 | 63.0 | 65.1 | 68.0 | 60.1 | met |
+| opamp CMFB phase margin (deg) | >= 45 | 62.0 | 67.1 | 65.8 | 56.7 | met |
+| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 75.9 | 75.8 | 70.4 | 66.0 | met |
+| same, 3 mismatch samples at tt (dB) | >= 62 | 73.5, 55.5, 70.5 | | | | unmet in sample 2 |
+| power at tt, phase ports included (mW) | <= 1.2 | 1.139 | | | | met |
+| model against transistors, fundamental (dB) | <= 0.5 | 0.037 | 0.032 | 0.063 | 0.065 | met |
 
-The mismatch samples of the common-mode row at ss_cold, ss_hot and ff_hot come
-from `signoff sim` of opamp_step with its samples at each corner, because the
-locked row names no corners and signoff draws its samples at tt alone. A row
-that is not met stands in signoff/pending with its reason and best figure.
-That CI run took 4345 s of wall time on 8 cores. It ended SIGNOFF FAIL only
-because two rows on the pending list had become met, and these were then
-taken off the list.
+The common-mode samples at every corner are the project row
+opamp_cm_mismatch_corners, because the locked row names no corners and signoff
+draws its samples at tt alone. A row that is not met stands in signoff/pending
+with its reason and best figure. That CI run ended SIGNOFF FAIL: the miss of
+tran_sndr_mismatch was not yet on the pending list, and the model bench at
+ff_hot passed its 20-minute time-out, which is now 40 minutes.
 
 ### 3.1 Drawn opamp
 
@@ -90,9 +89,9 @@ the modulator's run time at that of the schematic and makes one layout give
 one netlist (design notes, sections 3.25 and 4.9). signoff/olavex_opamp.toml
 holds the drawn cell to the kit's DRC, and that extracted netlist to LVS
 against the schematic less its wire-load estimates, to pex and to the idle
-power row. In the CI run of commit 8b0680e it met DRC and LVS (61 devices),
-held 955.0 fF of wiring on 32311 um^2, and read an idle power of 267.8, 221.8
-and 316.9 uW at tt, ss_hot and ff_hot against 275 uW.
+power row. In the CI run of commit 738fd77 it met DRC and LVS (63 devices),
+held 992.8 fF of wiring on 32126 um^2, and read an idle power of 273.7, 229.0
+and 323.6 uW at tt, ss_hot and ff_hot against 275 uW.
 
 The loop itself was checked with its difference equations alone
 (benches/ideal_loop.py, no circuit): 72.2 dB SNDR in the 30 kHz band for the

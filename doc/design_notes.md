@@ -959,7 +959,14 @@ attempt 43 the worst samples were all HPF2's stage 2 in sample 8, at
 323.6 uW at ff_hot (`signoff sim` of signoff/olavex_opamp.toml). Its margin
 over mismatch is thin, 1.1 mV at tt, and ten samples give no more than
 that; more diode area or current would cost the idle power at tt, which has
-1.3 uW left.
+1.3 uW left. The CI run of commit 738fd77 read the same common-mode, margin,
+gain, settling and idle-power figures. In that run the whole modulator read
+75.87, 75.84, 70.44 and 66.00 dB at tt, ss_cold, ss_hot and ff_hot and
+1.139 mW, but tran_sndr_mismatch missed in sample 2 at 55.50 dB, with its
+image at -55.5 dBc (62.35 dB in sample 2 before the change, whose draws
+differ); the model fitted to that sample reads 62.73 dB, and the run retried
+one of its segments at reltol 1e-3. That miss is listed as unmet and its
+cause is not traced.
 
 ## 4 Runs
 
