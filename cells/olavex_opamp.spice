@@ -50,7 +50,7 @@ xmp1n   o1n     gate1n  vdd     vdd  sg13_lv_pmos w=24u    l=0.5u   ng=6  as=8.1
 * level shifter
 * the source current cancels most of the sinks, so the diode carries about
 * 4.5 uA and the output mirror sees a large relative swing (class AB); the
-* CMFB sinks (about 11 uA, 2.2 x the pair's branch) are the largest share of
+* CMFB sinks (about 11 uA, 1.4 x the pair's branch) are the largest share of
 * the node's current, which gives the CMFB its hold on the common mode
 xmq1p   gate1p  gate1p  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmq1n   gate1n  gate1n  vdd     vdd  sg13_lv_pmos w=1.6u   l=0.5u   ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
