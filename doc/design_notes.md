@@ -949,9 +949,9 @@ corners:
 | 43 | 42 with a 3 um cascode and 16.8 um sinks | -6.3 to 11.5 | 52.3 / 57.1 / 56.9 / 47.7 | 42.1 / 34.8 / 34.8 / 40.0 |
 | 44 | 43 with the tail at 1.5 ib, six 2 um diode fingers, a 4.5 um cascode | -8.5 to 14.8 | 62.0 / 67.1 / 65.8 / 56.7 | 38.9 / 31.4 / 31.9 / 35.0 |
 
-Attempt 38's and 42's narrow cascode leaves the diode near the edge of
-saturation, where its transconductance falls, so the mirror's small-signal
-gain and the loop's crossover rose (14 to 21 MHz in HPF2's stage 2). In
+With attempt 38's and 42's 1.5 um cascode the loop's crossover rose (14 to
+21 MHz in HPF2's stage 2), and with a 3 um or 4.5 um one it did not; the
+diode's operating point behind that was not read. In
 attempt 43 the worst samples were all HPF2's stage 2 in sample 8, at
 -42.1 mV at tt. Attempt 44 is kept. In the same runs opamp_gain read 56.23,
 55.53, 54.44 and 56.51 dB (ss_hot still short of 55 dB), opamp_settle 141.3,
@@ -964,8 +964,10 @@ gain, settling and idle-power figures. In that run the whole modulator read
 75.87, 75.84, 70.44 and 66.00 dB at tt, ss_cold, ss_hot and ff_hot and
 1.139 mW, but tran_sndr_mismatch missed in sample 2 at 55.50 dB, with its
 image at -55.5 dBc (62.35 dB in sample 2 before the change, whose draws
-differ); the model fitted to that sample reads 62.73 dB, and the run retried
-one of its segments at reltol 1e-3. That miss is listed as unmet and its
+differ); the model fitted to that sample reads 62.73 dB. The same sample
+run with every segment at reltol 1e-3 (`signoff sim` of a copy of the
+modulator bench) read 55.51 dB and -55.57 dBc, so the image is the sample's
+circuit, not the bench's tolerance. That miss is listed as unmet and its
 cause is not traced.
 
 ## 4 Runs
