@@ -39,7 +39,7 @@ xclk    clk rst_n pa pab pb pbb pae pbe ra rb rst rstb sel vdd vddd 0 olavex_clk
 *===============================================================================
 
 * Charge per edge at each port of olavex on bench phases, tt, divided by vdd,
-* rounded up by about 10 %. pab and pbb carry the common-mode compensation
+* rounded up by 10 to 25 %. pab and pbb carry the common-mode compensation
 * capacitors of both filters of a path.
 xlpa    pa      0       cparasitic c=450f
 xlpb    pb      0       cparasitic c=450f

@@ -17,6 +17,8 @@ rinn    sn      inn     100
 
 * clocks, 1 ns edges, through 50 ohm
 * both paths sample at the same instants, 15 ns after each zero crossing
+* the ground switches of a run on p1 here; in olavex they run on p2b, which
+* is high from 1 ns after the sampling instant on, so the sampled charge is the same
 vp1     c1      0       pwl(0 {vdd} 200n {vdd} 201n 0 420n 0 421n {vdd} 611n {vdd} 612n 0)
 vp2e    c2e     0       pwl(0 0 203n 0 204n {vdd} 414.5n {vdd} 415.5n 0 614n 0 615n {vdd} 813.7n {vdd} 814.7n 0)
 rp1     c1      p1      50

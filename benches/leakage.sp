@@ -31,7 +31,7 @@ option abstol=1e-12
 set devices = ( xa1.xsxp       xa1.xsxn       xa1.xsap1      xa1.xsan1      xa1.xsap2      xa1.xsan2      xa1.xsap       xa1.xsan     )
 set side_a  = ( xa1.bp         xa1.bn         xa1.cap        xa1.can        xa1.cap        xa1.can        xa1.ap         xa1.an       )
 set side_b  = ( xa1.xp         xa1.xn         xa1.xp         xa1.xn         xa1.xn         xa1.xp         xa1.ap         xa1.an       )
-set gates   = ( p1e            p1e            rel1           rel1           p1             p1             p1             p1           )
+set gates   = ( p1e            p1e            rel1           rel1           p1             p1             p2b            p2b          )
 foreach filter xal xb2
   set devices = ( $devices {$filter}.xsxp {$filter}.xsxn {$filter}.xscp1 {$filter}.xscn1 {$filter}.xscp2 {$filter}.xscn2 )
   set side_a  = ( $side_a  {$filter}.bp   {$filter}.bn   {$filter}.cap   {$filter}.can   {$filter}.cap   {$filter}.can   )

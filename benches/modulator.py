@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import devices   # noqa: E402
 import measure   # noqa: E402
 import spectrum  # noqa: E402
 
@@ -170,12 +171,14 @@ def input_sources(vdd, amplitude, shift, burst):
 
 
 def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, step=STEP, start=None,
-         companion=False, amplitude=AMPLITUDE, burst=False):
+         companion=False, amplitude=AMPLITUDE, burst=False, stress=None):
     """One segment of the bench, from 'shift' for 'length' seconds.
 
     A segment after the first starts from the node voltages that the one
     before it wrote (start), with every source moved back by 'shift'. With
     companion, the clock generator drives the phase ports from clk and rst_n.
+    With stress, a list of devices, the segment also prints each device's
+    largest terminal voltages.
     """
     if 0 < shift <= RELEASE + RAMP:
         raise ValueError("a later segment must start after the release")
@@ -219,6 +222,7 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
         ".save v(dout) i(vvdd) i(vvddd) i(vvrefp)" + "".join(f" i(v{port})" for port in PORTS if not companion),
         *(f".save v(xdut.{path}.v1p) v(xdut.{path}.v1n) v(xdut.{path}.v2p) v(xdut.{path}.v2n)"
           for path in ("xpa", "xpb")),
+        *(devices.save_nodes(stress) if stress else []),
         f".tran 2n {length:.12g} 0 {step:.12g}",
         ".control",
         "set num_threads=1",
@@ -237,6 +241,8 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
             f"meas tran supply_w avg supply from={measure_from:.12g} to={length:.12g}",
             f"meas tran phase_w avg phases from={measure_from:.12g} to={length:.12g}",
         ]
+    if stress:
+        lines += ["* largest terminal voltages of every MOS device", *devices.measure_lines(stress)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -244,6 +250,26 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
+# The bench's instance of olavex, its nodes in port order, for the device list
+DUT_NODES = ["vinp", "vinn", *PORTS, "vrefp", "vrefn", "dout", "vdd", "vddd", "0"]
+
+
+def mos_devices(netlist):
+    """Every MOS device of olavex in this bench, its terminals as ngspice names them."""
+    texts = [Path(netlist).read_text(), *((ROOT / "cells" / f"{name}.spice").read_text() for name in PARENTS)]
+    return devices.flatten(devices.read_cells(texts), "olavex", "xdut", DUT_NODES)
+
+
+def stress_figures(folder, found, readings):
+    """The largest |VGD|, |VGS| and |VDS| of any device, and which device."""
+    figures, table = devices.report(found, devices.worst(readings))
+    (folder / "stress.txt").write_text("\n".join(table) + "\n")
+    lines = [f"stress_{kind}_v = {value:.4f}" for kind, (value, _) in figures.items()]
+    lines.append(f"stress_v = {max(value for value, _ in figures.values()):.4f}")
+    lines += [f"largest {kind}: {value:.4f} V in {name}" for kind, (value, name) in figures.items()]
+    return lines
+
+
 def edges(count, first=LATENCY):
     """Times of the clock edges from edge 'first' on."""
     return RELEASE + (first + np.arange(count)) * PERIOD
@@ -331,9 +357,10 @@ def model_agreement(folder, level):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-modulator transient")
-    parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion"], default="bench",
+    parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion", "stress"], default="bench",
                         help="bench phases at the bench's settings (default), the same at reltol 1e-4, "
-                             "or phases from the companion clock generator")
+                             "phases from the companion clock generator, or bench phases with the largest "
+                             "terminal voltages of every MOS device")
     parser.add_argument("--level", type=float, default=None,
                         help="tone level in dBFS of the 0.4 V full scale (default: the bench's -6 dBFS)")
     parser.add_argument("--burst", action="store_true",
@@ -347,6 +374,10 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        stress = mos_devices(netlist) if mode == "stress" else None
+    except devices.NetlistError as error:
+        sys.exit(f"device list: {error}")
     count = START_UP + RECORD
     stop = RELEASE + (LATENCY + count) * PERIOD
     record_from = RELEASE + (LATENCY + START_UP) * PERIOD
@@ -357,13 +388,14 @@ def main(argv=None):
     # every retry of that time point starts from the same iterate. A segment
     # that stops is run again from its own start with the next settings.
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    pieces, supply, phases, retries = [], [], [], 0
+    pieces, supply, phases, readings, retries = [], [], [], [], 0
     start = None
     for index, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
         for options, step in settings:
             log = run_segment(folder / f"segment{index:02d}",
                               deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step, start,
-                                   companion=mode == "companion", amplitude=amplitude, burst=args.burst))
+                                   companion=mode == "companion", amplitude=amplitude, burst=args.burst,
+                                   stress=stress))
             if log is not None:
                 break
             retries += 1
@@ -379,6 +411,11 @@ def main(argv=None):
             weight = end - max(begin, record_from)
             supply.append((measured(log, "supply_w"), weight))
             phases.append((measured(log, "phase_w"), weight))
+        if stress:
+            try:
+                readings.append(devices.read_log(log, len(stress)))
+            except devices.NetlistError as error:
+                sys.exit(f"segment {index}: {error}")
         start = folder / f"segment{index:02d}" / "end.ic"
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -413,6 +450,8 @@ def main(argv=None):
     ]
     if args.burst:
         lines += overload_figures(bits, states)
+    if stress:
+        lines += stress_figures(folder, stress, readings)
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
 

@@ -9,12 +9,16 @@
 * source and the ground switch, tau = 11.7 ns at 4.2 pF, 15 ns at the slow corners
 xrp     inp  ap  vss  rppd w=6.5u l=66u
 xrn     inn  an  vss  rppd w=6.5u l=66u
-* transfer: a to ground in p1, 0.2 mA from the source
+* transfer: a to ground whenever p2 is low, 0.2 mA from the source. On p2b,
+* a is held from 1 ns after the sampling instant, so that the plates that
+* move while bp floats (p2b on Ccm, the DAC's new code) cannot lift a above
+* vdd through Cin: the charge on bp is fixed when p2e falls, whatever a does
+* after it. The gate also holds a in the non-overlap gaps and in reset.
 * 12 um for about 17 ohm: at the end of the transfer a sits at the source
 * current times this switch, a part of the input 200 ns after its sample,
 * and the two paths' switch mismatch turned that part into a path mismatch
-xsap    ap   p1  vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-xsan    an   p1  vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xsap    ap   p2b  vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xsan    an   p2b  vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 * sampling capacitors and their top-plate switches
 * Cin 4.2 pF: 1 % / sqrt(2800 um^2) for the path-gain image
