@@ -217,7 +217,7 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
         "* load on dout",
         "xcload dout   0      cparasitic c=100f",
         "",
-        "xdut   vinp vinn " + " ".join(PORTS) + " vrefp vrefn dout vdd vddd 0 olavex",
+        "xdut   " + " ".join(DUT_NODES) + " olavex",
         "",
         ".save v(dout) i(vvdd) i(vvddd) i(vvrefp)" + "".join(f" i(v{port})" for port in PORTS if not companion),
         *(f".save v(xdut.{path}.v1p) v(xdut.{path}.v1n) v(xdut.{path}.v2p) v(xdut.{path}.v2n)"

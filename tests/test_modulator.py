@@ -103,3 +103,14 @@ def test_measured_fails_when_missing_repeated_or_garbled():
         modulator.measured("power_w = 1e-3\npower_w = 2e-3\n", "power_w")
     with pytest.raises(ValueError):
         modulator.measured("power_w = failed\n", "power_w")
+
+
+def test_stress_deck_saves_the_terminals_and_prints_each_device():
+    found = [("xdut.xm1", "sg13_lv_nmos", "xdut.a", "pa", "0", "0"),
+             ("xdut.xm2", "sg13_lv_pmos", "xdut.a", "pb", "vdd", "vdd")]
+    text = modulator.deck(1.2, 1.2, "header", "netlist", 0.0, 1e-6, 0.5e-6, stress=found)
+    assert ".save v(xdut.a)" in text and ".save v(pa)" in text and ".save v(0)" not in text
+    assert text.index('echo "stress 1 ') > text.index('echo "stress 0 ') > text.index("\nrun\n")
+    assert "let s_vgd = vecmax(abs(v(pa) - v(xdut.a)))" in text
+    plain = modulator.deck(1.2, 1.2, "header", "netlist", 0.0, 1e-6, 0.5e-6)
+    assert "stress" not in plain and "vecmax" not in plain
