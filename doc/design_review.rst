@@ -389,3 +389,10 @@ current tree.
      - read by the next review
      - open
 
+   * - E8
+     - HPF1's input end of Cin rode above vdd while bp floated: xsap 1.87 V
+       drain to gate at ff_hot, 0 dBFS
+     - critical
+     - transfer switches on p2b (design notes, section 3.28)
+     - device_stress at ff_hot
+     - met: 1.589 V

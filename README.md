@@ -77,7 +77,11 @@ opamp_cm_mismatch_corners, because the locked row names no corners and signoff
 draws its samples at tt alone. A row that is not met stands in signoff/pending
 with its reason and best figure. That CI run ended SIGNOFF FAIL: the miss of
 tran_sndr_mismatch was not yet on the pending list, and the model bench at
-ff_hot passed its 20-minute time-out, which is now 40 minutes.
+ff_hot passed its 20-minute time-out, which is now 40 minutes. The row
+device_stress came after that run: the largest voltage between two terminals
+of any device of olavex, over a whole run with a 0 dBFS tone at ff_hot, is
+1.589 V against the kit's 1.6 V (`signoff sim` of modulator_stress at commit
+81ee2c7, extracted opamp).
 
 ### 3.1 Drawn opamp
 
@@ -133,7 +137,7 @@ The project keeps one block a file.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
-| benches/ | ngspice decks, the modulator bench, the spectrum and accuracy measurements |
+| benches/ | ngspice decks, the modulator bench, the spectrum, accuracy and device-voltage measurements |
 | layout/ | the Magic scripts that draw and extract the opamp, the writer of its merged netlist and the script of its PNG |
 | model/ | olavex_model.sv, the block characterisation that fits its parameters, and the overload and two-tone measurements |
 | rtl/, tb/ | the decimator olavex_decimator and its testbenches |

@@ -9,7 +9,7 @@ SG13G2 at 1.2 V, and why.
 
 | Item | Original | Olavex | Reason |
 |---|---|---|---|
-| Process | 0.25 um CMOS, MIM capacitors | SG13G2 thin-oxide sg13_lv devices, cap_cmim, rppd | the kit on hand; thin oxide keeps every gate within its 1.5 V rating without a booster |
+| Process | 0.25 um CMOS, MIM capacitors | SG13G2 thin-oxide sg13_lv devices, cap_cmim, rppd | the kit on hand, with no booster; at ff_hot with a full-scale tone no device sees more than 1.589 V between two of its terminals, under the kit's 1.6 V (row device_stress, section 4.15) |
 | Supply | 0.8 V | 1.2 V (1.08 to 1.32 V) | the kit's core supply; the sg13_lv switches still barely pass mid-rail at 1.08 V and -20 C, so the switched-opamp technique is kept |
 | Output stage | switchable output pairs | two class-AB output pairs with Miller capacitors, released to ground when off | class-AB drives the 11 pF feedback capacitors from little quiescent current; the release to ground gives the charge copy a defined start |
 | State scaling | A1 = A2 = 0.5 | HPF1 state scaled by 0.75 and HPF2 by 0.8 | keeps HPF1 within the 1.0 Vpp range where the gain row holds, with the same bitstream |
@@ -970,6 +970,45 @@ modulator bench) read 55.51 dB and -55.57 dBc, so the image is the sample's
 circuit, not the bench's tolerance. That miss is listed as unmet and its
 cause is not traced.
 
+### 3.28 HPF1's input transfer switches above the kit's 1.6 V
+
+Seen: the whole modulator at ff_hot with a 0 dBFS tone, with the largest
+terminal voltages of every device recorded (bench modulator_stress, section
+4.15, `signoff sim` of commit 4a524a9 with that bench added, extracted opamp), read
+1.871 to 1.873 V from drain to gate on HPF1's transfer switches xsap and xsan
+in both paths, and 1.730 to 1.736 V from gate to drain on HPF1's DAC
+switches, against the 1.6 V that the kit's sg13_lv model cards give for every
+pair of terminals. No bench had read device voltages before.
+
+Cause: xsap and xsan grounded the input end of Cin (ap, an) in p1 only. At the
+sampling instant p2e falls and bp floats until p1e rises 4 ns later. In that
+gap p2 falls, so p2b lifts the free plate of the common-mode capacitor Ccm,
+and the DAC plates take the new code. ap is held only through the 2.65 kohm
+rppd, so it rode up with bp through Cin, above vdd, until p1 rose and the
+switch grounded it. What drove the DAC switches past 1.6 V was not traced.
+
+Fix: xsap and xsan have their gates on p2b, the complement of the sampling
+phase, in place of p1. ap is held from the fall of p2, 1 ns after the
+sampling instant, through p1 and both non-overlap gaps, and released when p2
+rises. The charge on bp is fixed when p2e falls, so the sampling instant and
+the sampled charge stay as they were, and the transfer sees ap at ground as
+before. In reset, when p2b is high, both paths hold their input ends, so the
+input source sees both rppd in parallel; it does so in the non-overlap gaps
+too. The whole run then read 1.589 V (section 4.15), and the DAC switches
+1.588 V at most. HPF1's rppd, Cin and sampling switches are unchanged.
+
+In the same change (`signoff sim` at commit 81ee2c7, extracted opamp) the
+whole modulator read 73.19, 73.59 and 73.01 dB at tt, ss_cold and ss_hot
+(75.87, 75.84 and 70.44 dB in the CI run of commit 738fd77) and 1.140 mW at
+tt; ff_hot read 68.44 dB (66.00 dB). tt samples 1 to 3 read 67.18, 55.06 and
+70.01 dB, so sample 2 still misses. The opamp rows, whose benches load the
+opamp with HPF1's network, read opamp_settle 141.7, 159.9, 181.7 and 133.8 ns
+and the worst of 10 common-mode samples 38.96, 31.47, 31.97 and 35.00 mV at
+tt, ss_cold, ss_hot and ff_hot. The model's peak SNDR read 65.66, 68.56,
+59.23 and 63.94 dB at the four corners and 66.65, 62.51, 64.33, 66.25 and
+56.99 dB in tt samples 1 to 5, so model_sndr still misses at ss_hot and
+model_sndr_mismatch in sample 5.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -1703,3 +1742,35 @@ database with OpenSTA at the slow and fast Liberty corners with a 5 % derate.
 These are `signoff sim` runs at tt of the working tree on top of commit
 6bdf980. At 40 % utilisation the flow took 385 s, so 25 % was kept for
 CI's time.
+
+### 4.15 Device voltages (bench modulator_stress of signoff/olavex.toml)
+
+benches/modulator.py stress runs the deck of section 4.5 with a 0 dBFS tone
+(0.4 V peak differential) and records, in every segment, the largest |VGD|,
+|VGS| and |VDS| of every MOS device of olavex over all time points
+(benches/devices.py lists the 402 devices from the netlists, with the
+extracted opamp, and names their terminals as ngspice does). The bench
+prints the largest of each kind with its device, and writes every device's
+figures, largest first, to stress.txt. The row device_stress holds the
+largest to the kit's 1.6 V at ff_hot, the highest supply.
+
+`signoff sim signoff/olavex.toml modulator_stress --corner ff_hot` at commit
+81ee2c7 (extracted opamp, 2040 samples, 2853 s of CPU):
+
+| Device | Kind | Largest (V) |
+|---|---|---|
+| HPF1's opamp, output PMOS xmp2n, both paths | VDS | 1.589 |
+| HPF1's DAC switches xdpp, xdpn, path B | VGD | 1.588 |
+| HPF1's opamp, output PMOS xmp2p, both paths | VGS | 1.568 |
+| HPF1's other DAC switches, both paths | VGD | 1.575 |
+| HPF2's early ground switches xsbp, xsbn | VGD | 1.562 to 1.569 |
+| HPF1's early ground switches xsbp, xsbn | VGD | 1.518 to 1.535 |
+
+A 4 us run of the same deck with the node voltages written out placed the
+first two: HPF1's stage-2 outputs dip to -0.27 V when they are released at
+the rise of p1, and the DAC plate of path B dips to -0.27 V at the rise of its
+p2, the edge at which p2b takes the free plate of Ccm down and p2e grounds
+bp. HPF2's bp in path B dips to -0.28 V at the first such edge after the
+release. The first 4 us read the same figures as the whole run, to 1 mV, so
+the stress comes with the phases' edges rather than with the signal.
+
