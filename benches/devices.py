@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # devices.py : every MOS device under an instance, and its terminal voltages
 # ==============================================================================
@@ -13,8 +12,6 @@ over. Any other card, or an instance of a cell that is neither defined nor
 one of the kit's, stops the reading.
 """
 import re
-import sys
-from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PASSIVE = ("cap_cmim", "cparasitic", "rppd", "rsil", "rhigh")
@@ -174,15 +171,3 @@ def report(devices, values):
     table += [f"{devices[i][0]:<36} {devices[i][1]:<13} " + " ".join(f"{v:7.3f}" for v in values[i]) for i in order]
     return figures, table
 
-
-def main(argv):
-    """devices.py TOP_CELL INSTANCE NODE,NODE,... NETLIST...: list the devices."""
-    if len(argv) < 4:
-        sys.exit("usage: devices.py TOP_CELL INSTANCE NODES NETLIST...")
-    cells = read_cells(Path(p).read_text() for p in argv[3:])
-    for device in flatten(cells, argv[0], argv[1], argv[2].split(",")):
-        print(" ".join(device))
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

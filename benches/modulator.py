@@ -57,6 +57,10 @@ DRIVER = {
 }
 PORTS = ["pa", "pab", "pb", "pbb", "pae", "pbe", "ra", "rb", "rst", "rstb", "sel"]
 
+# The bench's instance of olavex, its nodes in port order; the device list
+# flattens the same
+DUT_NODES = ["vinp", "vinn", *PORTS, "vrefp", "vrefn", "dout", "vdd", "vddd", "0"]
+
 # Simulator settings of this bench alone, chosen for run time and shown
 # against reltol 1e-4 by the accuracy run of the design notes. trtol stays at
 # its default: at 20 a comparator's regeneration fell between two time points
@@ -250,10 +254,6 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
-# The bench's instance of olavex, its nodes in port order, for the device list
-DUT_NODES = ["vinp", "vinn", *PORTS, "vrefp", "vrefn", "dout", "vdd", "vddd", "0"]
-
-
 def mos_devices(netlist):
     """Every MOS device of olavex in this bench, its terminals as ngspice names them."""
     texts = [Path(netlist).read_text(), *((ROOT / "cells" / f"{name}.spice").read_text() for name in PARENTS)]

@@ -3,13 +3,14 @@
 # ==============================================================================
 import subprocess
 import sys
-from pathlib import Path
 import shutil
+from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import devices  # noqa: E402
+import modulator  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "devices_small.spice"
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,9 +34,7 @@ def test_the_input_transfer_switch_of_path_a_in_the_whole_modulator():
     texts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in
              ["olavex_opamp", "olavex_lshift", "olavex_comp", "olavex_bias", "olavex_outmux",
               "olavex_hpf1", "olavex_hpf2", "olavex_path", "olavex"]]
-    nodes = ["vinp", "vinn", "pa", "pab", "pb", "pbb", "pae", "pbe", "ra", "rb", "rst", "rstb", "sel",
-             "vrefp", "vrefn", "dout", "vdd", "vddd", "0"]
-    found = {d[0]: d for d in devices.flatten(devices.read_cells(texts), "olavex", "xdut", nodes)}
+    found = {d[0]: d for d in devices.flatten(devices.read_cells(texts), "olavex", "xdut", modulator.DUT_NODES)}
     assert found["xdut.xpa.xh1.xsap"][2:] == ("xdut.xpa.xh1.ap", "pbb", "0", "0")
     assert found["xdut.xpb.xh1.xsan"][2:] == ("xdut.xpb.xh1.an", "pab", "0", "0")
     assert found["xdut.xpa.xh1.xop.xm1p"][1:4] == ("sg13_lv_pmos", "xdut.xpa.xh1.xop.firstp", "xdut.xpa.xh1.xp")
