@@ -29,6 +29,13 @@ PERIOD     = 1 / FS
 RELEASE    = 1.0e-6           # rst falls at this clock edge, edge 0
 START_UP   = 40               # samples dropped ahead of the record
 RECORD     = 2000
+# The stress mode's tone and record. The tone lies 12.5 kHz above fs/4, inside
+# the band, so its phase at the sampling instants turns by half a turn in 200
+# samples; as the instants fall four to a tone period, a quarter turn brings
+# every point of the tone's waveform under an instant, and half a turn does so
+# twice.
+STRESS_TONE   = 1.2625e6
+STRESS_RECORD = 200
 LATENCY    = 2                # edges from release to the first bit on dout
 TONE       = 1.2525e6
 FULL_SCALE = 0.4              # peak differential
@@ -162,12 +169,14 @@ def burst_end():
     return measure.burst_end_time(TONE, RELEASE)
 
 
-def input_sources(vdd, amplitude, shift, burst):
+def input_sources(vdd, amplitude, shift, burst, tone=TONE):
     """The tone on each side, with the overload burst ahead of it when asked."""
-    phase = (360.0 * TONE * shift) % 360.0
+    if burst and tone != TONE:
+        raise ValueError("the overload burst is timed on the bench's tone")
+    phase = (360.0 * tone * shift) % 360.0
     if not burst:
-        return [f"vinp   inp_s  0      sin({vdd / 2} {amplitude / 2} {TONE} 0 0 {phase:.12g})",
-                f"vinn   inn_s  0      sin({vdd / 2} {-amplitude / 2} {TONE} 0 0 {phase:.12g})"]
+        return [f"vinp   inp_s  0      sin({vdd / 2} {amplitude / 2} {tone} 0 0 {phase:.12g})",
+                f"vinn   inn_s  0      sin({vdd / 2} {-amplitude / 2} {tone} 0 0 {phase:.12g})"]
     level = (f"((time + {shift:.12g}) < {burst_end():.12g} ? {measure.BURST_LEVEL * FULL_SCALE / 2:.12g} : {amplitude / 2:.12g})"
              f" * sin({2 * np.pi * TONE:.12g} * (time + {shift:.12g}))")
     return [f"binp   inp_s  0      v = {vdd / 2} + {level}",
@@ -175,14 +184,14 @@ def input_sources(vdd, amplitude, shift, burst):
 
 
 def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, step=STEP, start=None,
-         companion=False, amplitude=AMPLITUDE, burst=False, stress=None):
+         companion=False, amplitude=AMPLITUDE, burst=False, stress=None, tone=TONE):
     """One segment of the bench, from 'shift' for 'length' seconds.
 
     A segment after the first starts from the node voltages that the one
     before it wrote (start), with every source moved back by 'shift'. With
     companion, the clock generator drives the phase ports from clk and rst_n.
     With stress, a list of devices, the segment also prints each device's
-    largest terminal voltages.
+    largest terminal voltages. tone is the input's frequency in Hz.
     """
     if 0 < shift <= RELEASE + RAMP:
         raise ValueError("a later segment must start after the release")
@@ -211,7 +220,7 @@ def deck(vdd, vddd, header, netlist, shift, length, record_from, options=FAST, s
         "rvrefn vrefn_s vrefn 50",
         "",
         "* IF input, 100 ohm per side",
-        *input_sources(vdd, amplitude, shift, burst),
+        *input_sources(vdd, amplitude, shift, burst, tone),
         "rinp   inp_s  vinp   100",
         "rinn   inn_s  vinn   100",
         "",
@@ -378,7 +387,8 @@ def main(argv=None):
         stress = mos_devices(netlist) if mode == "stress" else None
     except devices.NetlistError as error:
         sys.exit(f"device list: {error}")
-    count = START_UP + RECORD
+    record = STRESS_RECORD if mode == "stress" else RECORD
+    count = START_UP + record
     stop = RELEASE + (LATENCY + count) * PERIOD
     record_from = RELEASE + (LATENCY + START_UP) * PERIOD
     bounds = [0.0] + [RELEASE + k * PERIOD + BOUNDARY for k in range(segment, LATENCY + count, segment)] + [stop]
@@ -395,7 +405,7 @@ def main(argv=None):
             log = run_segment(folder / f"segment{index:02d}",
                               deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step, start,
                                    companion=mode == "companion", amplitude=amplitude, burst=args.burst,
-                                   stress=stress))
+                                   stress=stress, tone=STRESS_TONE if stress else TONE))
             if log is not None:
                 break
             retries += 1
@@ -426,7 +436,6 @@ def main(argv=None):
     power = sum(value * weight for value, weight in supply) / sum(weight for _, weight in supply) + phase_power
     bits = samples(time, dout, SAMPLE_AT, count) > vddd / 2
     np.savetxt(folder / "dout.txt", bits.astype(int), fmt="%d")
-    result = spectrum.measure(folder / "dout.txt", skip=START_UP)
     glitches = extra_transitions(time, dout, vddd / 2, count)
 
     # A filter's output is read just before each edge: at the end of its
@@ -436,10 +445,15 @@ def main(argv=None):
     peaks = {"hpf1": peak([states[2][START_UP:], states[4][START_UP:]]),
              "hpf2": peak([states[3][START_UP:], states[5][START_UP:]])}
 
-    lines = [
-        f"sndr_db = {result['sndr_db']:.3f}",
-        f"fund_dbfs = {result['fund_dbfs']:.3f}",
-        f"image_dbc = {result['image_dbc']:.3f}",
+    # The spectrum takes the whole record of 2000 samples; the stress mode's
+    # shorter record has no spectrum figures.
+    lines = []
+    if record == RECORD:
+        result = spectrum.measure(folder / "dout.txt", skip=START_UP)
+        lines += [f"sndr_db = {result['sndr_db']:.3f}",
+                  f"fund_dbfs = {result['fund_dbfs']:.3f}",
+                  f"image_dbc = {result['image_dbc']:.3f}"]
+    lines += [
         f"power_mw = {power * 1e3:.4f}",
         f"phase_power_mw = {phase_power * 1e3:.4f}",
         f"hpf1_peak_v = {peaks['hpf1']:.4f}",

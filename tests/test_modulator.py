@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import modulator  # noqa: E402
+import spectrum  # noqa: E402
 
 
 def test_samples_read_each_edge_plus_offset():
@@ -114,3 +115,19 @@ def test_stress_deck_saves_the_terminals_and_prints_each_device():
     assert "let s_vgd = vecmax(abs(v(pa) - v(xdut.a)))" in text
     plain = modulator.deck(1.2, 1.2, "header", "netlist", 0.0, 1e-6, 0.5e-6)
     assert "stress" not in plain and "vecmax" not in plain
+
+
+def test_stress_record_turns_the_tone_by_half_a_turn_inside_the_band():
+    # 12.5 kHz above fs/4: 200 samples move the tone's phase at the sampling
+    # instants by 12.5e3 * 200 / 5e6 = 0.5 of a turn
+    turn = (modulator.STRESS_TONE - modulator.FS / 4) * modulator.STRESS_RECORD / modulator.FS
+    assert turn == pytest.approx(0.5, rel=1e-9)
+    assert spectrum.BAND_LOW_HZ < modulator.STRESS_TONE < spectrum.BAND_HIGH_HZ
+
+
+def test_deck_drives_the_tone_it_is_given():
+    text = modulator.deck(1.2, 1.2, "header", "netlist", 0.0, 1e-6, 0.5e-6, tone=modulator.STRESS_TONE)
+    assert "0.6 0.1 1262500.0 0 0 0)" in text and "0.6 -0.1 1262500.0 0 0 0)" in text
+    assert "1252500" not in text
+    plain = modulator.deck(1.2, 1.2, "header", "netlist", 0.0, 1e-6, 0.5e-6)
+    assert "0.6 0.1 1252500.0 0 0 0)" in plain
