@@ -79,9 +79,10 @@ with its reason and best figure. That CI run ended SIGNOFF FAIL: the miss of
 tran_sndr_mismatch was not yet on the pending list, and the model bench at
 ff_hot passed its 20-minute time-out, which is now 40 minutes. The row
 device_stress came after that run: the largest voltage between two terminals
-of any device of olavex, over a whole run with a 0 dBFS tone at ff_hot, is
-1.589 V against the kit's 1.6 V (`signoff sim` of modulator_stress at commit
-81ee2c7, extracted opamp).
+of any device of olavex, over 240 samples of a 0 dBFS tone at 1.2625 MHz at
+ff_hot, is 1.5888 V against the kit's 1.6 V (`signoff sim` of
+modulator_stress at commit d7e3ddd, extracted opamp; a whole run of 2040
+samples read the same, design notes, section 4.15).
 
 ### 3.1 Drawn opamp
 

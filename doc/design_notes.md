@@ -1009,6 +1009,35 @@ tt, ss_cold, ss_hot and ff_hot. The model's peak SNDR read 65.66, 68.56,
 56.99 dB in tt samples 1 to 5, so model_sndr still misses at ss_hot and
 model_sndr_mismatch in sample 5.
 
+### 3.29 CI ran past its time
+
+Seen: CI on a clean clone of commit 1ab0103 did not finish within the
+7200 s that CI is given. The run of commit 5ba52be had taken 7137 s, against
+4813 s in the CI run of commit 4a524a9, before the row device_stress. In the
+run of 5ba52be the
+stress run (bench modulator_stress at ff_hot, 2040 samples at 0 dBFS, section
+4.15) started only after the seven whole-modulator runs and the model's runs
+had ended, and took about 45 minutes with the rest of the machine idle.
+
+Cause: signoff queues the runs in the order of the rows, the specification's
+rows first, and the project's rows put device_stress after the 40 runs of
+opamp_cm_mismatch_corners. The one long run came last, and it ran a whole
+record of 2040 samples for a figure that comes with the phases' edges: the
+first 4 us of that run read the same figures as the whole run.
+
+Fix: the stress mode runs 40 + 200 samples with its tone at 1.2625 MHz, 12.5
+kHz above fs/4 and inside the band, in place of the bench's 1.2525 MHz. In
+200 samples the tone's phase at the sampling instants turns by half a turn,
+and as the instants fall four to a tone period, every point of the tone's
+waveform comes under an instant twice. The spectrum, which takes the whole
+record of 2000 samples, is not measured in that mode. device_stress is now
+the first of the project's rows. `signoff sim` at ff_hot read 1.5888 V with
+245 s of CPU (commit d7e3ddd), 1.5886 V over 40 + 500 samples of the
+1.2525 MHz tone (1037 s, a version of the bench that was not committed), and
+1.5888 V over the whole record in the CI run of commit 5ba52be. HPF1's largest state before an edge read 0.512 V with the
+new tone and 0.455 V with the old one over 540 samples, so the shorter run
+does not take the filters through smaller swings.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
@@ -1746,25 +1775,36 @@ CI's time.
 ### 4.15 Device voltages (bench modulator_stress of signoff/olavex.toml)
 
 benches/modulator.py stress runs the deck of section 4.5 with a 0 dBFS tone
-(0.4 V peak differential) and records, in every segment, the largest |VGD|,
-|VGS| and |VDS| of every MOS device of olavex over all time points
-(benches/devices.py lists the 402 devices from the netlists, with the
-extracted opamp, and names their terminals as ngspice does). The bench
-prints the largest of each kind with its device, and writes every device's
-figures, largest first, to stress.txt. The row device_stress holds the
-largest to the kit's 1.6 V at ff_hot, the highest supply.
+(0.4 V peak differential) at 1.2625 MHz over 40 + 200 samples, and records,
+in every segment, the largest |VGD|, |VGS| and |VDS| of every MOS device of
+olavex over all time points (benches/devices.py lists the 402 devices from
+the netlists, with the extracted opamp, and names their terminals as ngspice
+does). The tone lies 12.5 kHz above fs/4, so that its phase at the sampling
+instants turns by half a turn in the record, and every point of its waveform
+comes under a sampling instant twice (section 3.29). The bench prints the
+largest of each kind with its device, and writes every device's figures,
+largest first, to stress.txt; it prints no spectrum figures. The row
+device_stress holds the largest to the kit's 1.6 V at ff_hot, the highest
+supply.
 
 `signoff sim signoff/olavex.toml modulator_stress --corner ff_hot` at commit
-81ee2c7 (extracted opamp, 2040 samples, 2853 s of CPU):
+d7e3ddd (extracted opamp, 240 samples, 245 s of CPU, two segments retried at
+tighter settings):
 
 | Device | Kind | Largest (V) |
 |---|---|---|
-| HPF1's opamp, output PMOS xmp2n, both paths | VDS | 1.589 |
+| HPF1's opamp, output PMOS xmp2n, both paths | VDS | 1.588 to 1.589 |
 | HPF1's DAC switches xdpp, xdpn, path B | VGD | 1.588 |
-| HPF1's opamp, output PMOS xmp2p, both paths | VGS | 1.568 |
-| HPF1's other DAC switches, both paths | VGD | 1.575 |
-| HPF2's early ground switches xsbp, xsbn | VGD | 1.562 to 1.569 |
-| HPF1's early ground switches xsbp, xsbn | VGD | 1.518 to 1.535 |
+| HPF1's other DAC switches, both paths | VGD | 1.573 to 1.580 |
+| HPF1's opamp, output PMOS xmp2p, both paths | VGS | 1.566 to 1.568 |
+| HPF2's early ground switches xsbp, xsbn | VGD | 1.560 to 1.569 |
+| HPF1's early ground switches xsbp, xsbn | VGD | 1.517 to 1.535 |
+
+The same bench over the whole record of 2040 samples with the 1.2525 MHz tone
+of section 4.5 read 1.589 V (`signoff sim` at commit 81ee2c7, 2853 s of CPU;
+1.5888 V in the CI run of commit 5ba52be), with the same two devices first,
+and over 40 + 500 samples of that tone 1.5886 V (`signoff sim` of a version
+of the bench between commits 1ab0103 and d7e3ddd, not committed).
 
 A 4 us run of the same deck with the node voltages written out placed the
 first two: HPF1's stage-2 outputs dip to -0.27 V when they are released at
@@ -1773,4 +1813,3 @@ p2, the edge at which p2b takes the free plate of Ccm down and p2e grounds
 bp. HPF2's bp in path B dips to -0.28 V at the first such edge after the
 release. The first 4 us read the same figures as the whole run, to 1 mV, so
 the stress comes with the phases' edges rather than with the signal.
-
