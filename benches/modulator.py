@@ -29,19 +29,20 @@ PERIOD     = 1 / FS
 RELEASE    = 1.0e-6           # rst falls at this clock edge, edge 0
 START_UP   = 40               # samples dropped ahead of the record
 RECORD     = 2000
-# The stress mode's tone and record. The tone lies 12.5 kHz above fs/4, inside
-# the band, so its phase at the sampling instants turns by half a turn in 200
-# samples; as the instants fall four to a tone period, a quarter turn brings
-# every point of the tone's waveform under an instant, and half a turn does so
-# twice.
-STRESS_TONE   = 1.2625e6
-STRESS_RECORD = 200
 LATENCY    = 2                # edges from release to the first bit on dout
 TONE       = 1.2525e6
 FULL_SCALE = 0.4              # peak differential
 AMPLITUDE  = 0.2              # -6 dBFS
 SAMPLE_AT  = 100e-9           # dout is read mid-period
 STATE_AT   = -2e-9            # filter outputs are read 2 ns before an edge
+
+# The stress mode's tone and record. The tone lies 12.5 kHz above fs/4, inside
+# the band, so its phase at the sampling instants turns by half a turn in 200
+# samples; as the instants fall four to a tone period, a quarter turn brings
+# every point of the tone's waveform under an instant, and half a turn does so
+# twice.
+STRESS_TONE   = FS / 4 + 12.5e3
+STRESS_RECORD = 200
 
 # Phase contract at its worst: 3 ns non-overlap, early phases 1 ns ahead,
 # 1 ns edges (10 to 90 %, so 1.25 ns ramps). Complements and releases move

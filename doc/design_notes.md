@@ -1014,10 +1014,10 @@ model_sndr_mismatch in sample 5.
 Seen: CI on a clean clone of commit 1ab0103 did not finish within the
 7200 s that CI is given. The run of commit 5ba52be had taken 7137 s, against
 4813 s in the CI run of commit 4a524a9, before the row device_stress. In the
-run of 5ba52be the
-stress run (bench modulator_stress at ff_hot, 2040 samples at 0 dBFS, section
-4.15) started only after the seven whole-modulator runs and the model's runs
-had ended, and took about 45 minutes with the rest of the machine idle.
+run of 5ba52be the stress run (bench modulator_stress at ff_hot, 2040
+samples at 0 dBFS, section 4.15) started only after the seven
+whole-modulator runs and the model's runs had ended, and took about 45
+minutes with the rest of the machine idle.
 
 Cause: signoff queues the runs in the order of the rows, the specification's
 rows first, and the project's rows put device_stress after the 40 runs of
@@ -1034,9 +1034,10 @@ record of 2000 samples, is not measured in that mode. device_stress is now
 the first of the project's rows. `signoff sim` at ff_hot read 1.5888 V with
 245 s of CPU (commit d7e3ddd), 1.5886 V over 40 + 500 samples of the
 1.2525 MHz tone (1037 s, a version of the bench that was not committed), and
-1.5888 V over the whole record in the CI run of commit 5ba52be. HPF1's largest state before an edge read 0.512 V with the
-new tone and 0.455 V with the old one over 540 samples, so the shorter run
-does not take the filters through smaller swings.
+1.5888 V over the whole record in the CI run of commit 5ba52be. HPF1's
+largest state before an edge read 0.512 V with the new tone and 0.455 V with
+the old one over 540 samples, so the shorter run does not take the filters
+through smaller swings.
 
 ## 4 Runs
 
