@@ -299,9 +299,10 @@ that covers it. The status is that of the current tree.
        chosen so that the nominal common mode stays centred (design notes,
        section 3.18)
      - opamp_cm_mismatch and opamp_cm_pm
-     - met at every corner: 38.9, 31.4, 31.9 and 35.0 mV in the project
+     - met at every corner: 39.0, 31.5, 32.0 and 35.0 mV in the project
        row opamp_cm_mismatch_corners, after a cascoded mirror diode
-       (design notes, section 3.27)
+       (design notes, section 3.27); opamp_cm_pm 56.7 deg or more with one
+       reference per opamp (E1)
    * - D6
      - sense nodes, sense-reset stacks, HPF1's virtual grounds and its
        resistor-side nodes dip 0.3 to 0.45 V below ground at ff_hot, with the
@@ -343,7 +344,7 @@ current tree.
      - one reference per opamp; CMFB tail and mirror diode doubled (design
        notes, section 3.26)
      - opamp_pm and opamp_cm_pm at every corner
-     - met: 51.2 deg or more (HPF2, stage 2)
+     - met: 56.7 deg or more (ff_hot)
    * - E2
      - Magic writes the merged extraction in another order each run, so CI
        runs of one circuit differ at round-off and in mismatch draws
@@ -359,7 +360,7 @@ current tree.
      - the plan budgets the pole's loss and its spread (E3a to E3e)
      - opamp_dc at every corner and over mismatch; tran_sndr_mismatch
      - open: opamp_gain pending; tran_sndr_mismatch unmet in sample 2
-       (55.50 dB) after the CMFB change redrew the samples
+       (55.06 dB) after the CMFB change redrew the samples
    * - E4
      - the model's fit reads filter states that a 10 ns step has not
        resolved, so its two paths' poles and delays differ at ss_hot
@@ -388,7 +389,6 @@ current tree.
        take parameters
      - read by the next review
      - open
-
    * - E8
      - HPF1's input end of Cin rode above vdd while bp floated: xsap 1.87 V
        drain to gate at ff_hot, 0 dBFS

@@ -54,35 +54,32 @@ against.
 
 doc/datasheet.md is the IP's datasheet. It holds every row of the
 specification with its figure at each corner, generated from the clean-clone
-CI run of commit 738fd77, together with the model, the decimator and the known
+CI run of commit c2cb660, together with the model, the decimator and the known
 limits. The table below repeats the transistor rows of that run. Every bench
 that holds an opamp simulates the drawn opamp as the project extracts it, with
 every other block as schematic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| opamp DC gain (dB) | >= 55 | 56.23 | 55.53 | 54.44 | 56.51 | unmet at ss_hot |
-| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 141.3 | 159.9 | 181.6 | 133.7 | unmet at ss_cold and ss_hot |
-| opamp output common mode error (mV) | <= 40 | 6.7 | 6.3 | 8.5 | 14.8 | met |
-| same, worst of 10 mismatch samples at each corner (mV) | <= 40 | 38.9 | 31.4 | 31.9 | 35.0 | met |
+| opamp DC gain (dB) | >= 55 | 56.23 | 55.52 | 54.44 | 56.51 | unmet at ss_hot |
+| opamp recovery and settling, 0.5 V to 0.1 % (ns) | <= 150 | 141.7 | 159.8 | 181.7 | 133.8 | unmet at ss_cold and ss_hot |
+| opamp output common mode error (mV) | <= 40 | 6.7 | 6.3 | 8.5 | 14.9 | met |
+| same, worst of 10 mismatch samples at each corner (mV) | <= 40 | 39.0 | 31.5 | 32.0 | 35.0 | met |
 | opamp phase margin (deg) | >= 45 | 63.0 | 65.1 | 68.0 | 60.1 | met |
 | opamp CMFB phase margin (deg) | >= 45 | 62.0 | 67.1 | 65.8 | 56.7 | met |
-| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 75.9 | 75.8 | 70.4 | 66.0 | met |
-| same, 3 mismatch samples at tt (dB) | >= 62 | 73.5, 55.5, 70.5 | | | | unmet in sample 2 |
-| power at tt, phase ports included (mW) | <= 1.2 | 1.139 | | | | met |
-| model against transistors, fundamental (dB) | <= 0.5 | 0.037 | 0.032 | 0.063 | 0.065 | met |
+| whole-modulator SNDR, -6 dBFS at 1.2525 MHz (dB) | >= 62 | 73.2 | 73.6 | 73.0 | 68.4 | met |
+| same, 3 mismatch samples at tt (dB) | >= 62 | 67.2, 55.1, 70.0 | | | | unmet in sample 2 |
+| power at tt, phase ports included (mW) | <= 1.2 | 1.140 | | | | met |
+| model against transistors, fundamental (dB) | <= 0.5 | 0.036 | 0.032 | 0.064 | 0.051 | met |
+| largest voltage between two terminals of any device, 0 dBFS (V) | <= 1.6 | | | | 1.589 | met |
 
 The common-mode samples at every corner are the project row
 opamp_cm_mismatch_corners, because the locked row names no corners and signoff
 draws its samples at tt alone. A row that is not met stands in signoff/pending
-with its reason and best figure. That CI run ended SIGNOFF FAIL: the miss of
-tran_sndr_mismatch was not yet on the pending list, and the model bench at
-ff_hot passed its 20-minute time-out, which is now 40 minutes. The row
-device_stress came after that run: the largest voltage between two terminals
-of any device of olavex, over 240 samples of a 0 dBFS tone at 1.2625 MHz at
-ff_hot, is 1.5888 V against the kit's 1.6 V (`signoff sim` of
-modulator_stress at commit d7e3ddd, extracted opamp; a whole run of 2040
-samples read the same, design notes, section 4.15).
+with its reason and best figure; that CI run ended SIGNOFF OPEN for both
+configurations. The last row is device_stress, read at ff_hot over 240
+samples of a 0 dBFS tone at 1.2625 MHz against the kit's 1.6 V for its
+thin-oxide devices (design notes, section 4.15).
 
 ### 3.1 Drawn opamp
 
@@ -94,7 +91,7 @@ the modulator's run time at that of the schematic and makes one layout give
 one netlist (design notes, sections 3.25 and 4.9). signoff/olavex_opamp.toml
 holds the drawn cell to the kit's DRC, and that extracted netlist to LVS
 against the schematic less its wire-load estimates, to pex and to the idle
-power row. In the CI run of commit 738fd77 it met DRC and LVS (63 devices),
+power row. In the CI run of commit c2cb660 it met DRC and LVS (63 devices),
 held 992.8 fF of wiring on 32126 um^2, and read an idle power of 273.7, 229.0
 and 323.6 uW at tt, ss_hot and ff_hot against 275 uW.
 
