@@ -140,18 +140,16 @@ LEVEL_BENCHES := modulator_level_m20 modulator_level_m12 modulator_level_m6 modu
 levels: build
 	signoff sim benches/design_runs.toml $(LEVEL_BENCHES) --corner tt --samples 0 -j 4 --out build/levels
 
-# Datasheet plots from the level runs (make levels), the opamp step at tt and
-# the model bench's sweep. LEVEL_CURVE=--ideal-loop draws the ideal loop's
-# difference equations in place of the model.
+# Datasheet plots from the level runs (make levels), and from the opamp step
+# at tt and the model bench's sweep of the sign-off run (make signoff), so that
+# the plots show the runs of the datasheet's table. LEVEL_CURVE=--ideal-loop
+# draws the ideal loop's difference equations in place of the model.
 LEVEL_RUNS  := build/levels/spec
-STEP_RUN    := build/datasheet/step/spec/opamp_step/tt
+STEP_RUN    ?= build/signoff/olavex/spec/opamp_step/tt
 MODEL_SWEEP ?= build/signoff/olavex/spec/model/tt/sweep.txt
 LEVEL_CURVE ?= --sweep $(MODEL_SWEEP)
 
-$(STEP_RUN)/step_outputs.txt: benches/opamp_step.sp benches/opamp_networks.inc build/netlists.ok $(LAYOUT)
-	signoff sim signoff/olavex.toml opamp_step --corner tt --samples 0 --out build/datasheet/step
-
-datasheet-plots: $(STEP_RUN)/step_outputs.txt
+datasheet-plots:
 	$(PYTHON) benches/plot_spectrum.py $(LEVEL_RUNS)/modulator_level_m6/tt/dout.txt doc/datasheet_spectrum.png --skip 40
 	$(PYTHON) benches/plot_levels.py doc/datasheet_levels.png $(LEVEL_CURVE) \
 	  --point=-20:$(LEVEL_RUNS)/modulator_level_m20/tt/figures.txt \

@@ -120,7 +120,7 @@ flow under `$FLOW_HOME`, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make model` | the block characterisation and the real-number model at one corner (benches/model.py) |
 | `make overload` | the whole modulator at ss_cold with 100 us at twice full scale ahead of the tone |
 | `make levels` | the whole modulator at -20, -12, -6 and -3 dBFS at tt |
-| `make datasheet-plots` | the datasheet's spectrum, SNDR-against-level and opamp-step pictures |
+| `make datasheet-plots` | the datasheet's spectrum, SNDR-against-level and opamp-step pictures, from `make levels` and the sign-off run of `make signoff` |
 | `make decimator`, `make decimator-reset` | the decimator's self-checking testbench and its reset test in Icarus |
 | `make flow` | the decimator through the stock OpenROAD flow, with its setup and hold slack and route violations |
 

@@ -274,8 +274,8 @@ because the noise in the three signal bins then reads as signal.
 The settling plot is the slowest 0.5 V step of the opamp_step bench at tt
 (extracted opamp, output stage 2 of the HPF1 opamp), timed from the output
 stage's enable edge. It reaches the 0.1 % band at 141.7 ns against the 150 ns
-limit. benches/plot_step.py drew it from the step outputs of the opamp_step
-run at tt in the CI run of section 4.2.
+limit. benches/plot_step.py, as `make datasheet-plots` calls it, drew it from
+the step outputs of the opamp_step run at tt in the CI run of section 4.2.
 
 ![Opamp recovery and settling at tt](datasheet_step.png)
 
@@ -396,12 +396,12 @@ At ss_hot the fit gives the two nominal paths first-resonator poles of
 0.99184 and 0.99118 (CI run of section 4.2), a spread that the transistor
 modulator does not show: its path-mismatch image reads -84.5 dBc there in the
 same run. The fit reads the filter outputs while they still move (Olavex
-design notes, section 3.24). Section 6 lists what follows from that. After a 100 us burst
-at twice full scale the model recovers in 5.4 us at tt and in 4.6 to 6.2 us
-at the other corners and in the mismatch samples (CI run of commit 8b0680e,
-with the hold window of design notes, section 4.13), and the transistors in
-5.4 us at ss_cold (`make overload`, on the opamp before section 3.26 of the
-design notes), with neither path left holding one decision.
+design notes, section 3.24). Section 6 lists what follows from that. After a
+100 us burst at twice full scale the model recovers in 5.4 us at tt and in 4.6
+to 6.2 us at the other corners and in the mismatch samples (CI run of commit
+8b0680e, with the hold window of design notes, section 4.13), and the
+transistors in 5.4 us at ss_cold (`make overload`, on the opamp before section
+3.26 of the design notes), with neither path left holding one decision.
 
 ### 5.2 Decimator
 
