@@ -377,6 +377,8 @@ set y 0.0
 set pmos_low ""
 set pmos_high 0
 set row_right 0
+set below_type ""
+set below_end 0
 
 foreach row $row_list {
     lassign $row type fingers
@@ -437,12 +439,17 @@ foreach row $row_list {
         }
     }
 
-    # tap
+    # tap: it runs to the end of the longer of this row and the row of the
+    # same type below, so that the tie above a row spans all of it and every
+    # point of diffusion is within 20 um of a tie (LU.a, LU.b). The fingers of
+    # the first NMOS row, the widest, reach 21.8 um above their own tie.
+    set tap_end $row_end
+    if {$type eq $below_type && $below_end > $tap_end} {set tap_end $below_end}
     set tap_y [expr {$y + $tap_height / 2.0}]
     set tap_x1 [expr {$column_x($power) + 0.6}]
-    rect $tap_diff $tap_x1 $y [expr {$row_end + 0.5}] [expr {$y + $tap_height}]
-    rect $tap_contact [expr {$tap_x1 + 0.1}] [expr {$tap_y - 0.15}] [expr {$row_end + 0.4}] [expr {$tap_y + 0.15}]
-    rect metal1 [expr {$column_x($power) - 0.15}] [expr {$tap_y - 0.2}] [expr {$row_end + 0.45}] [expr {$tap_y + 0.2}]
+    rect $tap_diff $tap_x1 $y [expr {$tap_end + 0.5}] [expr {$y + $tap_height}]
+    rect $tap_contact [expr {$tap_x1 + 0.1}] [expr {$tap_y - 0.15}] [expr {$tap_end + 0.4}] [expr {$tap_y + 0.15}]
+    rect metal1 [expr {$column_x($power) - 0.15}] [expr {$tap_y - 0.2}] [expr {$tap_end + 0.45}] [expr {$tap_y + 0.2}]
     square via1 $column_x($power) $tap_y $via_size
     rect metal2 [expr {$column_x($power) - 0.15}] [expr {$tap_y - 0.15}] [expr {$column_x($power) + 0.15}] [expr {$tap_y + 0.65}]
     square via2 $column_x($power) [expr {$tap_y + 0.5}] $via_size
@@ -504,6 +511,8 @@ foreach row $row_list {
         set pmos_high $y
     }
     if {$row_end > $row_right} {set row_right $row_end}
+    set below_type $type
+    set below_end $row_end
 }
 
 # one n-well over every PMOS row
