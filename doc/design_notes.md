@@ -1455,7 +1455,7 @@ The wiring follows four rules, all set in the floorplan tables of the script.
 
 Four problems were met on the way, all in the layout. The n-well first stopped short of the left end of the PMOS tap strips (NW.e), so it now starts at the vdd column. Magic names a generated cell from a short hash of its parameters, and two finger sizes once got one cell (Cnt.e, M1.b and an LVS size error), so finger and capacitor cells are named after their size. In the first column order sense1 ran beside o1n only (18.9 fF to o1n against 3.7 fF to o1p). The output NMOS was also tried as four fingers of 6 um, which shortens its row, but the extracted idle power at tt rose from 261.5 to 279.7 uW because its fingers no longer matched the 4 um diodes of the first stage. It is drawn as six fingers of 4 um, as in the schematic.
 
-The kit's latch-up rules LU.a and LU.b allow at most 20 um from any point of P+ Activ in the n-well to an n-well tie, and from any point of N+ Activ outside it to a substrate tie. Of the kit's KLayout decks that the sign-off runs, the one with LU.b flags a shape of N+ Activ only when no part of it comes within 20 um of a tie, and it found nothing in the layout described next. When each tap strip stopped at the end of its own row, part of the last finger of the first NMOS row lay more than 20 um both from the tie below that row and from the end of the shorter second row's tie above it, up to 20.5 um. Running each strip to the end of the longer of its row and the row of the same type below fixed it. The farthest point of N+ Activ is now 15.5 um from a substrate tie, and the farthest point of P+ Activ in the n-well is 10.8 um from an n-well tie. These distances were read once from the GDS of `make layout` by a KLayout script that is not in the project. The script takes the Euclidean distance to the nearest tie at every corner of the Activ and on a 50 nm grid inside it. With the longer strips, 19 of the extracted wiring capacitances to vss or vdd changed, none by more than 0.11 fF (firstn to vss, 36.59 to 36.70 fF).
+The kit's latch-up rules LU.a and LU.b allow at most 20 um from any point of P+ Activ in the n-well to an n-well tie, and from any point of N+ Activ outside it to a substrate tie. Of the kit's KLayout decks that the sign-off runs, the one with LU.b flags a shape of N+ Activ only when no part of it comes within 20 um of a tie, and it found nothing in the layout described next. When each tap strip stopped at the end of its own row, part of the last finger of the first NMOS row lay more than 20 um both from the tie below that row and from the end of the shorter second row's tie above it, up to 20.5 um. The longer strips of the first paragraph fixed it. The farthest point of N+ Activ is now 15.5 um from a substrate tie, and the farthest point of P+ Activ in the n-well is 10.8 um from an n-well tie. These distances were read once from the GDS of `make layout` by a KLayout script that is not in the project. The script takes the Euclidean distance to the nearest tie at every corner of the Activ and on a 50 nm grid inside it. With the longer strips, 19 of the extracted wiring capacitances to vss or vdd changed, none by more than 0.11 fF (firstn to vss, 36.59 to 36.70 fF).
 
 The sign-off results below come from `signoff run signoff/olavex_opamp.toml` at commit 558d8d0 (SIGNOFF OPEN), with the 0.8 um release switches. CI repeats that run on every commit.
 
