@@ -1,6 +1,7 @@
 # ==============================================================================
 # characterise.py : block runs and the fit of olavex_model's parameters
 # ==============================================================================
+import concurrent.futures
 import os
 import re
 import sys
@@ -34,6 +35,7 @@ STATE_AT      = -2e-9          # states read 2 ns before an edge
 DECISION_AT   = -5e-9          # comparator bit read before the path's next edge
 FIT_GUARD_V   = 0.45           # samples past this are left out of the fit
 AGREEMENT     = 0.9            # bits that must follow the state past the threshold
+BLOCK_LANES   = 2              # block runs at a time: the filter run, and the others in turn
 
 # Swing at which the opamp's gain starts to fall and where it reaches its
 # end-of-swing figure, differential; olavex_model takes both from here
@@ -396,30 +398,47 @@ def characterise(folder, temperature_c=None):
     if temperature_c is None:
         temperature_c = temperature_of(header)
 
-    opamp_dc = blocks.deck("olavex opamp gain over the swing", header, netlist, blocks.bench_text("opamp_dc.sp"))
-    gains = gain_over_swing(blocks.run_ngspice(folder, "opamp_dc", opamp_dc))
-
     applied1, applied2 = loop_pattern(FIT_EDGES), fit_pattern(FIT_EDGES, FIT_SEED)
-    # the whole-modulator bench's settings and its tighter retries
-    for attempt, (options, _) in enumerate(modulator.RETRY):
-        try:
-            blocks.run_ngspice(folder, "filter", filter_deck(vdd, header, netlist, applied1, applied2, options=options),
-                               ["filter.txt"])
-            break
-        except blocks.BlockError:
-            if attempt == len(modulator.RETRY) - 1:
-                raise
-    fits = fit_filter(folder / "filter.txt", applied1, applied2, gains)
 
-    settling = blocks.settling(folder / "settling", header, netlist)
+    def filter_run():
+        # the whole-modulator bench's settings and its tighter retries
+        for attempt, (options, _) in enumerate(modulator.RETRY):
+            try:
+                blocks.run_ngspice(folder, "filter",
+                                   filter_deck(vdd, header, netlist, applied1, applied2, options=options),
+                                   ["filter.txt"])
+                return
+            except blocks.BlockError:
+                if attempt == len(modulator.RETRY) - 1:
+                    raise
+
+    def other_runs():
+        opamp_dc = blocks.deck("olavex opamp gain over the swing", header, netlist,
+                               blocks.bench_text("opamp_dc.sp"))
+        return {
+            "gains": gain_over_swing(blocks.run_ngspice(folder, "opamp_dc", opamp_dc)),
+            "settling": blocks.settling(folder / "settling", header, netlist),
+            "skew": blocks.clock_skew(folder / "clkgen", header, netlist, vdd)["skew_s"],
+            "noise": blocks.opamp_noise(folder / "noise", header, netlist, vdd, temperature_c),
+            "swing": blocks.swing_limit(folder / "swing", header, netlist, vdd)["swing_v"],
+        }
+
+    # The filter run takes about as long as all the other block runs in turn,
+    # so it runs on a lane of its own beside them: two ngspice runs at a time,
+    # each on one thread. Every deck is the same as run one after another.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_LANES) as lanes:
+        filtered = lanes.submit(filter_run)
+        others = lanes.submit(other_runs)
+        runs = others.result()
+        filtered.result()
+
+    fits = fit_filter(folder / "filter.txt", applied1, applied2, runs["gains"])
+    gains, settling, skew, noise, swing = (runs[key] for key in ("gains", "settling", "skew", "noise", "swing"))
     for fit in fits:
         fit.update(settle1=settling["hpf1"]["error_per_v2"], settle2=settling["hpf2"]["error_per_v2"])
     # the filter run has bench phases, so the clock generator's skew is added
-    skew = blocks.clock_skew(folder / "clkgen", header, netlist, vdd)["skew_s"]
     fits[1]["delay"] += skew
-    noise = blocks.opamp_noise(folder / "noise", header, netlist, vdd, temperature_c)
     input_weight = 0.5 * (abs(fits[0]["in"]) + abs(fits[1]["in"]))
-    swing = blocks.swing_limit(folder / "swing", header, netlist, vdd)["swing_v"]
     return {"a": fits[0], "b": fits[1], "gain1": gains["hpf1"], "gain2": gains["hpf2"], "swing": swing,
             "skew": skew, "noise": noise_estimate(temperature_c, noise["held_variance_v2"], input_weight),
             "temperature": temperature_c}
