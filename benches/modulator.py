@@ -4,8 +4,9 @@
 # ==============================================================================
 import argparse
 import os
+import pickle
 import re
-import resource
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -318,14 +319,19 @@ def measured(log, name):
 
 
 def run_segment(folder, text):
-    """Run one segment's deck; returns its log, or None when ngspice stopped."""
+    """Run one segment's deck. Returns its log, or None when ngspice stopped,
+    and the user CPU seconds of that ngspice run alone, read from its own
+    exit, so that the fit running alongside is not counted."""
     folder.mkdir(exist_ok=True)
     (folder / "segment.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    stopped = done.returncode != 0 or "Timestep too small" in log or not (folder / "end.ic").exists()
-    return None if stopped else log
+    with open(folder / "ngspice.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "segment.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "ngspice.log").read_text()
+    stopped = process.returncode != 0 or "Timestep too small" in log or not (folder / "end.ic").exists()
+    return (None if stopped else log), usage.ru_utime
 
 
 def overload_figures(bits, states):
@@ -349,12 +355,77 @@ def overload_figures(bits, states):
     ]
 
 
-def model_agreement(folder, level):
+# ------------------------------------------------------------------------------
+# The model's own fit, alongside the transistor run
+# ------------------------------------------------------------------------------
+FIT_RESULT = "fit.pickle"
+
+
+def mismatch_sample(header):
+    """True when the header draws mismatch (a kit section named *_mismatch):
+    a sample of tran_sndr_mismatch, which no model row judges."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        sys.exit(f"header: {error}")
+    sections = re.findall(r"^\.lib\s+\S+\s+(\S+)\s*$", text, re.M | re.I)
+    if not sections:
+        sys.exit(f"header {header}: no .lib section read")
+    return any(section.lower().endswith("_mismatch") for section in sections)
+
+
+def fit_only(folder):
+    """The block fit of this corner (model/characterise.py) into
+    folder/fit, its parameters or its error written to fit.pickle."""
+    import model as model_bench
+    try:
+        result = {"fit": model_bench.characterise.characterise(folder / "fit")}
+    except model_bench.characterise.BLOCK_ERRORS as error:
+        result = {"error": str(error)}
+    (folder / "fit").mkdir(parents=True, exist_ok=True)
+    with open(folder / "fit" / FIT_RESULT, "wb") as handle:
+        pickle.dump(result, handle)
+    return 0 if "fit" in result else 1
+
+
+def start_fit(folder):
+    """The fit as a child process in its own session, which runs beside the
+    segments and is stopped with all its ngspice runs if the bench stops."""
+    (folder / "fit" / FIT_RESULT).unlink(missing_ok=True)
+    (folder / "fit").mkdir(parents=True, exist_ok=True)
+    with open(folder / "fit" / "fit.log", "w") as output:
+        return subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "fit"], stdout=output,
+                                stderr=subprocess.STDOUT, start_new_session=True)
+
+
+def stop_fit(process):
+    if process is not None and process.poll() is None:
+        try:
+            os.killpg(process.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+        process.wait()
+
+
+def fitted(folder, process):
+    """The parameters of the child's fit, once it has ended."""
+    process.wait()
+    try:
+        with open(folder / "fit" / FIT_RESULT, "rb") as handle:
+            result = pickle.load(handle)
+    except (OSError, pickle.UnpicklingError, EOFError) as error:
+        sys.exit(f"model comparison: the fit left no result (exit {process.returncode}): {error}; "
+                 f"see {folder / 'fit' / 'fit.log'}")
+    if "fit" not in result:
+        sys.exit(f"model comparison: {result.get('error', 'no fit')}")
+    return result["fit"]
+
+
+def model_agreement(folder, fit, level):
     """The model from this corner's own fit on this run's stimulus: its
     fundamental against the transistors' (model_agreement)."""
     import model as model_bench
     try:
-        fit = model_bench.characterise.characterise(folder / "fit")
         figures = model_bench.agreement(folder, fit, level)
     except (*model_bench.characterise.BLOCK_ERRORS, model_bench.BenchError, spectrum.RecordError) as error:
         sys.exit(f"model comparison: {error}")
@@ -367,10 +438,12 @@ def model_agreement(folder, level):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-modulator transient")
-    parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion", "stress"], default="bench",
+    parser.add_argument("mode", nargs="?", choices=["bench", "reference", "companion", "stress", "fit"],
+                        default="bench",
                         help="bench phases at the bench's settings (default), the same at reltol 1e-4, "
-                             "phases from the companion clock generator, or bench phases with the largest "
-                             "terminal voltages of every MOS device")
+                             "phases from the companion clock generator, bench phases with the largest "
+                             "terminal voltages of every MOS device, or the block fit of the model "
+                             "comparison alone, which the default mode starts beside its segments")
     parser.add_argument("--level", type=float, default=None,
                         help="tone level in dBFS of the 0.4 V full scale (default: the bench's -6 dBFS)")
     parser.add_argument("--burst", action="store_true",
@@ -381,6 +454,8 @@ def main(argv=None):
     settings = {"reference": REFERENCE_RETRY, "companion": COMPANION_RETRY}.get(mode, RETRY)
     segment = COMPANION_SEGMENT if mode == "companion" else SEGMENT
     folder = Path(os.environ["SIGNOFF_DIR"])
+    if mode == "fit":
+        return fit_only(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -388,6 +463,21 @@ def main(argv=None):
         stress = mos_devices(netlist) if mode == "stress" else None
     except devices.NetlistError as error:
         sys.exit(f"device list: {error}")
+
+    # The model comparison's block fit does not depend on this run, so it
+    # runs beside the segments, at the nominal corners only: model_agreement
+    # names no samples.
+    fitting = None
+    if mode == "bench" and not args.burst and not mismatch_sample(header):
+        fitting = start_fit(folder)
+    try:
+        return run_and_measure(args, mode, settings, segment, folder, vdd, vddd, header, netlist, amplitude,
+                               stress, fitting)
+    finally:
+        stop_fit(fitting)
+
+
+def run_and_measure(args, mode, settings, segment, folder, vdd, vddd, header, netlist, amplitude, stress, fitting):
     record = STRESS_RECORD if mode == "stress" else RECORD
     count = START_UP + record
     stop = RELEASE + (LATENCY + count) * PERIOD
@@ -398,15 +488,17 @@ def main(argv=None):
     # ngspice does not recover once a device returns NaN in a Newton step:
     # every retry of that time point starts from the same iterate. A segment
     # that stops is run again from its own start with the next settings.
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # cpu adds up every ngspice run of the segments, stopped ones included.
+    cpu = 0.0
     pieces, supply, phases, readings, retries = [], [], [], [], 0
     start = None
     for index, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
         for options, step in settings:
-            log = run_segment(folder / f"segment{index:02d}",
-                              deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step, start,
-                                   companion=mode == "companion", amplitude=amplitude, burst=args.burst,
-                                   stress=stress, tone=STRESS_TONE if stress else TONE))
+            log, used = run_segment(folder / f"segment{index:02d}",
+                                    deck(vdd, vddd, header, netlist, begin, end - begin, record_from, options, step,
+                                         start, companion=mode == "companion", amplitude=amplitude,
+                                         burst=args.burst, stress=stress, tone=STRESS_TONE if stress else TONE))
+            cpu += used
             if log is not None:
                 break
             retries += 1
@@ -428,7 +520,6 @@ def main(argv=None):
             except devices.NetlistError as error:
                 sys.exit(f"segment {index}: {error}")
         start = folder / f"segment{index:02d}" / "end.ic"
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # Figures
     waves = np.concatenate(pieces)
@@ -470,14 +561,15 @@ def main(argv=None):
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
 
-    # The model's own fit comes after the transistor figures are on record,
+    # The model comparison comes after the transistor figures are on record,
     # so that a fit that stops still leaves them in the log.
-    if mode == "bench" and not args.burst:
-        more = model_agreement(folder, 20 * np.log10(amplitude / FULL_SCALE))
+    if fitting is not None:
+        more = model_agreement(folder, fitted(folder, fitting), 20 * np.log10(amplitude / FULL_SCALE))
         with open(folder / "figures.txt", "a") as record:
             record.write("\n".join(more) + "\n")
         print("\n".join(more))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

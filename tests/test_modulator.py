@@ -131,3 +131,147 @@ def test_deck_drives_the_tone_it_is_given():
     assert "1252500" not in text
     plain = modulator.deck(1.2, 1.2, "header", "netlist", 0.0, 1e-6, 0.5e-6)
     assert "0.6 0.1 1252500.0 0 0 0)" in plain
+
+
+# ------------------------------------------------------------------------------
+# The model comparison's fit beside the segments
+# ------------------------------------------------------------------------------
+NOMINAL_HEADER = """* signoff header
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerCAP.lib cap_typ
+.option seed=1
+"""
+SAMPLE_HEADER = NOMINAL_HEADER.replace("mos_tt\n", "mos_tt_mismatch\n")
+
+
+def test_mismatch_sample_reads_the_kit_sections(tmp_path):
+    nominal, sample = tmp_path / "nominal.spice", tmp_path / "sample.spice"
+    nominal.write_text(NOMINAL_HEADER)
+    sample.write_text(SAMPLE_HEADER)
+    assert modulator.mismatch_sample(nominal) is False
+    assert modulator.mismatch_sample(sample) is True
+
+
+def test_mismatch_sample_fails_on_a_missing_or_unread_header(tmp_path):
+    with pytest.raises(SystemExit):
+        modulator.mismatch_sample(tmp_path / "none.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no sections here\n.option seed=1\n")
+    with pytest.raises(SystemExit):
+        modulator.mismatch_sample(garbled)
+
+
+BURN = """
+import os
+while os.times().user < {burn}:
+    for _ in range(100000):
+        pass
+"""
+FAKE_NGSPICE = """#!{python}
+# a stand-in for ngspice: burns {burn} s of its own user CPU, then prints a log
+from pathlib import Path
+""" + BURN + """
+print("{message}")
+if {writes}:
+    Path("end.ic").write_text(".ic v(a)=0\\n")
+"""
+
+
+def fake_ngspice(folder, monkeypatch, burn, message, writes=True):
+    bin_folder = folder / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable, burn=burn, message=message, writes=writes))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{__import__('os').environ['PATH']}")
+
+
+def test_run_segment_counts_its_own_cpu_alone(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 0.4, "supply_w = 1e-3")
+    # a busy sibling that ends and is waited for during the segment is not counted
+    import subprocess
+    import threading
+    sibling = subprocess.Popen([sys.executable, "-c", BURN.format(burn=0.4)])
+    waiter = threading.Thread(target=sibling.wait)
+    waiter.start()
+    log, used = modulator.run_segment(tmp_path / "segment00", "* deck\n")
+    waiter.join()
+    assert "supply_w = 1e-3" in log
+    assert 0.4 <= used < 0.7
+
+
+def test_run_segment_reports_a_stop(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 0.05, "doAnalyses: TRAN:  Timestep too small")
+    log, used = modulator.run_segment(tmp_path / "segment00", "* deck\n")
+    assert log is None and used > 0
+    (tmp_path / "bin" / "ngspice").unlink()
+    (tmp_path / "bin").rmdir()
+    fake_ngspice(tmp_path, monkeypatch, 0.05, "done", writes=False)
+    log, _ = modulator.run_segment(tmp_path / "segment01", "* deck\n")
+    assert log is None
+
+
+def test_fit_mode_writes_the_parameters_or_the_error(tmp_path, monkeypatch):
+    import characterise
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(characterise, "characterise", lambda folder: {"a": {"pole1": 0.99}, "gain1": (56.0, 50.0)})
+    assert modulator.main(["fit"]) == 0
+    assert modulator.fitted(tmp_path, _Ended(0)) == {"a": {"pole1": 0.99}, "gain1": (56.0, 50.0)}
+
+    def stops(folder):
+        raise characterise.FitError("comparator bits follow the state in 50% of samples")
+    monkeypatch.setattr(characterise, "characterise", stops)
+    assert modulator.main(["fit"]) == 1
+    with pytest.raises(SystemExit, match="50% of samples"):
+        modulator.fitted(tmp_path, _Ended(1))
+
+
+def test_fitted_fails_without_a_result(tmp_path):
+    (tmp_path / "fit").mkdir()
+    with pytest.raises(SystemExit, match="left no result"):
+        modulator.fitted(tmp_path, _Ended(1))
+    (tmp_path / "fit" / modulator.FIT_RESULT).write_bytes(b"not a pickle")
+    with pytest.raises(SystemExit, match="left no result"):
+        modulator.fitted(tmp_path, _Ended(0))
+
+
+def test_stop_fit_ends_the_fit_and_its_runs(tmp_path):
+    import os
+    import subprocess
+    import time
+    marker = tmp_path / "grandchild.pid"
+    child = subprocess.Popen([sys.executable, "-c",
+                              "import subprocess, sys, time\n"
+                              "p = subprocess.Popen(['sleep', '60'])\n"
+                              f"open({str(marker)!r}, 'w').write(str(p.pid))\n"
+                              "time.sleep(60)\n"], start_new_session=True)
+    for _ in range(100):
+        if marker.exists() and marker.read_text():
+            break
+        time.sleep(0.05)
+    grandchild = int(marker.read_text())
+    modulator.stop_fit(child)
+    assert child.returncode is not None
+    for _ in range(100):
+        try:
+            os.kill(grandchild, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.05)
+    else:
+        pytest.fail("the fit's ngspice stand-in outlived stop_fit")
+    modulator.stop_fit(child)   # an ended fit is left as it is
+    modulator.stop_fit(None)
+
+
+class _Ended:
+    """A child process that has already ended with this code."""
+
+    def __init__(self, code):
+        self.returncode = code
+
+    def wait(self):
+        return self.returncode
+
+    def poll(self):
+        return self.returncode
