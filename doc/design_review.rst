@@ -49,7 +49,10 @@ that of the current tree.
        weight of -0.39986 under the fault, and the model then fails
        model_im3 (-25.01 dBc at tt, -19.83 dBc at ss_hot, model bench on a
        patched copy; design notes, section 3.24); signoff's faults check
-       caught it in the CI run of commit 2738dda
+       caught it in the CI run of commit 2738dda. The faults check now
+       judges it on the project row dac_polarity, which reads -0.3999 under
+       the fault against 0.3751 on the clean circuit (signoff sim at tt;
+       design notes, section 3.30)
    * - R4
      - a difference of input time constant between the paths is a sampling
        skew (150 to 210 ps at 20 ns and 1 um rppd)

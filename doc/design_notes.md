@@ -712,8 +712,9 @@ operating point, and an overdriven HPF1).
 With that fit the slip on the second DAC gives weights of -0.39986 in both
 paths at tt, and the model reads 30.7 dB SNDR and -25.2 dBc IM3 (model bench
 at tt on a patched copy of the working tree on top of commit 0f036b7). The
-fault is judged on model_im3, which every corner meets on the clean
-circuit, since model_sndr misses at ss_hot. With the block runs added, CI at
+faults check now judges the slip on the project row dac_polarity (section
+3.30); model_im3, which every corner meets on the clean circuit, fails under
+it as well in the runs below. With the block runs added, CI at
 commit f037cf2 stopped the copy's model bench in the settling run at tt,
 ss_cold and ss_hot ("the steps are too small to fit"): opamp_step's HPF2
 network holds the patched cell, whose DAC now subtracts from the copied input,
@@ -1038,6 +1039,51 @@ the first of the project's rows. `signoff sim` at ff_hot read 1.5888 V with
 largest state before an edge read 0.512 V with the new tone and 0.455 V with
 the old one over 540 samples, so the shorter run does not take the filters
 through smaller swings.
+
+### 3.30 CI ran past its time on a slower machine
+
+Seen: CI on a clean clone of commit a4ca4f4 did not finish within its 7200 s,
+where the CI run of commit c2cb660 had taken 5207 s. In a CI run of commit
+3be3bae on an AMD EPYC at 2.0 GHz with 8 cores, the spec check took 8081 s
+and the whole-modulator runs took 4248 to 5031 s of one thread each, against
+1650 to 2699 s in the CI run of commit c2cb660; the ff_hot run ran past the
+bench's 90-minute time-out. The layout change between those commits does not
+account for it: one segment deck took 144.8 s with the new extracted opamp
+and 149.5 s with the old one, side by side on that machine.
+
+Cause: the spec check is bound by the work, not by its longest run. One
+segment deck of the tt run took 121 to 145 s on that machine with at most two
+other runs beside it; eight
+copies of a shorter deck side by side took 27.7 to 32.7 s each against 20.5 s
+alone, and four 22.7 to 23.9 s, so eight runs at a time do the work of about
+5.3 runs alone. The seven whole-modulator runs each made the model
+comparison's block fit after their segments (about 1000 s of one thread
+with the other runs alongside), the mismatch samples too, though
+model_agreement names no samples; the fit ran its six block runs one after
+another; and the planted fault on the second DAC ran the model bench at four
+corners, which the faults check runs after the spec check.
+
+Fix:
+- The whole-modulator bench starts the block fit as a child process beside
+  its segments, at the nominal corners only; a mismatch sample (a header with
+  the kit's *_mismatch sections) makes no model comparison. cpu_s adds up the
+  segments' own ngspice runs, each read from its own exit, so the fit is not
+  counted in modulator_cpu.
+- The characterisation runs its filter run on one lane and the other block
+  runs in turn on a second, two ngspice runs at a time. The decks are those
+  that ran one after another. On the header and netlist of a `signoff sim`
+  run of the modulator at ff_hot on commit 3be3bae, the fit took 389 s
+  against 676 s, the two side by side on that machine, and gave identical
+  parameters.
+- The project row dac_polarity (benches/dac_polarity.py) fits the DAC weights
+  from the fit's filter run over 60 samples, with the opamp's gain taken as
+  flat, and takes the smallest with its designed sign (-DAC1, +DAC2). The
+  fault on the second DAC is judged on it: `signoff sim signoff/olavex.toml
+  dac_polarity --corner tt` (extracted opamp) read 0.3751 on the clean
+  circuit (DAC1 -0.3751, DAC2 0.3998 in both paths) and -0.3999 on a patched
+  copy, in 94 s each.
+- The whole-modulator bench's time-out is 120 minutes; it only catches a
+  run that hangs.
 
 ## 4 Runs
 
