@@ -398,6 +398,12 @@ def start_fit(folder):
                                 stderr=subprocess.STDOUT, start_new_session=True)
 
 
+def exit_on_sigterm():
+    """A time-out's SIGTERM ends the bench as sys.exit does, through the
+    finally that stops the fit in its own session."""
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
+
+
 def stop_fit(process):
     if process is not None and process.poll() is None:
         try:
@@ -469,6 +475,7 @@ def main(argv=None):
     # names no samples.
     fitting = None
     if mode == "bench" and not args.burst and not mismatch_sample(header):
+        exit_on_sigterm()
         fitting = start_fit(folder)
     try:
         return run_and_measure(args, mode, settings, segment, folder, vdd, vddd, header, netlist, amplitude,

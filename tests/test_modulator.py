@@ -275,3 +275,41 @@ class _Ended:
 
     def poll(self):
         return self.returncode
+
+
+def test_sigterm_stops_the_bench_and_its_fit(tmp_path):
+    # a stand-in of the bench's main with its SIGTERM handler and stop_fit: a
+    # SIGTERM while the segments run reaches the finally that stops the fit
+    import os
+    import signal
+    import subprocess
+    import time
+    marker = tmp_path / "fit.pid"
+    script = tmp_path / "bench.py"
+    script.write_text(
+        "import signal, subprocess, sys, time\n"
+        f"sys.path.insert(0, {str(Path(__file__).resolve().parent.parent / 'benches')!r})\n"
+        "import modulator\n"
+        "modulator.exit_on_sigterm()\n"
+        "fit = subprocess.Popen(['sleep', '60'], start_new_session=True)\n"
+        f"open({str(marker)!r}, 'w').write(str(fit.pid))\n"
+        "try:\n"
+        "    time.sleep(60)\n"
+        "finally:\n"
+        "    modulator.stop_fit(fit)\n")
+    bench = subprocess.Popen([sys.executable, str(script)])
+    for _ in range(200):
+        if marker.exists() and marker.read_text():
+            break
+        time.sleep(0.05)
+    fit = int(marker.read_text())
+    bench.send_signal(signal.SIGTERM)
+    assert bench.wait(timeout=10) == 128 + signal.SIGTERM
+    for _ in range(100):
+        try:
+            os.kill(fit, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.05)
+    else:
+        pytest.fail("the fit outlived the bench's SIGTERM")
