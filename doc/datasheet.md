@@ -240,10 +240,10 @@ Each row is measured under the conditions below.
 
 The project row dac_polarity came after that run, so the table does not hold
 it: the smallest fitted DAC weight of either filter in either path, taken with
-its designed sign (-DAC1, +DAC2), at least 0 at tt. `signoff sim` of its bench
-at tt (extracted opamp, commit a4ca4f4 with the bench added) read 0.3751, from
-DAC1 weights of -0.3751 and DAC2 weights of 0.3998 in both paths; it is the
-row on which signoff judges the planted fault on the second DAC.
+its designed sign (-DAC1, +DAC2), at least 0 at tt. The CI run of commit
+0340198 (clean clone, extracted opamp) read 0.3751, from DAC1 weights of
+-0.3751 and DAC2 weights of 0.3998 in both paths; it is the row on which
+signoff judges the planted fault on the second DAC.
 
 The modulator's power includes the 0.065 mW that the phase sources deliver
 into the phase ports at tt. olavex_clkgen draws a further 86.4 uW from vdd at

@@ -1085,6 +1085,16 @@ Fix:
 - The whole-modulator bench's time-out is 120 minutes; it only catches a
   run that hangs.
 
+CI on a clean clone of commit 0340198, alone on the same machine, passed in
+5508 s: the spec check took 5376 s and the faults check 94 s. The six
+whole-modulator runs other than ff_hot wrote their figures 63 to 73 minutes
+into the run; ff_hot, whose segments stopped 11 times at reltol 2e-3 and ran
+again at 1e-3, took 4329 s of one thread and wrote its figures after 89
+minutes. The 162 values that the CI run of commit 3be3bae had written to its
+olavex values.csv before it stopped, the model rows among them, are the same
+in this run, and so are the SNDR figures of the whole-modulator runs; the
+cpu_s figures, 2892 to 4329 s, are lower than that run's.
+
 ## 4 Runs
 
 The runs below are benches of signoff/olavex.toml, which CI runs, or design
