@@ -235,31 +235,41 @@ def test_fitted_fails_without_a_result(tmp_path):
         modulator.fitted(tmp_path, _Ended(0))
 
 
-def test_stop_fit_ends_the_fit_and_its_runs(tmp_path):
-    import os
-    import subprocess
+def pid_from(marker, tries=200):
+    """The process number that a child writes to marker, once it has."""
     import time
+    for _ in range(tries):
+        if marker.exists() and marker.read_text():
+            return int(marker.read_text())
+        time.sleep(0.05)
+    pytest.fail(f"{marker} was not written")
+
+
+def gone(pid, tries=100):
+    """True once no process has this number, within tries x 50 ms."""
+    import os
+    import time
+    for _ in range(tries):
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            return True
+        time.sleep(0.05)
+    return False
+
+
+def test_stop_fit_ends_the_fit_and_its_runs(tmp_path):
+    import subprocess
     marker = tmp_path / "grandchild.pid"
     child = subprocess.Popen([sys.executable, "-c",
                               "import subprocess, sys, time\n"
                               "p = subprocess.Popen(['sleep', '60'])\n"
                               f"open({str(marker)!r}, 'w').write(str(p.pid))\n"
                               "time.sleep(60)\n"], start_new_session=True)
-    for _ in range(100):
-        if marker.exists() and marker.read_text():
-            break
-        time.sleep(0.05)
-    grandchild = int(marker.read_text())
+    grandchild = pid_from(marker)
     modulator.stop_fit(child)
     assert child.returncode is not None
-    for _ in range(100):
-        try:
-            os.kill(grandchild, 0)
-        except ProcessLookupError:
-            break
-        time.sleep(0.05)
-    else:
-        pytest.fail("the fit's ngspice stand-in outlived stop_fit")
+    assert gone(grandchild), "the fit's ngspice stand-in outlived stop_fit"
     modulator.stop_fit(child)   # an ended fit is left as it is
     modulator.stop_fit(None)
 
@@ -280,10 +290,8 @@ class _Ended:
 def test_sigterm_stops_the_bench_and_its_fit(tmp_path):
     # a stand-in of the bench's main with its SIGTERM handler and stop_fit: a
     # SIGTERM while the segments run reaches the finally that stops the fit
-    import os
     import signal
     import subprocess
-    import time
     marker = tmp_path / "fit.pid"
     script = tmp_path / "bench.py"
     script.write_text(
@@ -298,18 +306,7 @@ def test_sigterm_stops_the_bench_and_its_fit(tmp_path):
         "finally:\n"
         "    modulator.stop_fit(fit)\n")
     bench = subprocess.Popen([sys.executable, str(script)])
-    for _ in range(200):
-        if marker.exists() and marker.read_text():
-            break
-        time.sleep(0.05)
-    fit = int(marker.read_text())
+    fit = pid_from(marker)
     bench.send_signal(signal.SIGTERM)
     assert bench.wait(timeout=10) == 128 + signal.SIGTERM
-    for _ in range(100):
-        try:
-            os.kill(fit, 0)
-        except ProcessLookupError:
-            break
-        time.sleep(0.05)
-    else:
-        pytest.fail("the fit outlived the bench's SIGTERM")
+    assert gone(fit), "the fit outlived the bench's SIGTERM"
