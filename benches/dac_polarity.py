@@ -18,9 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-import blocks        # noqa: E402
 import characterise  # noqa: E402
-import modulator     # noqa: E402
 
 # 60 edges, 30 samples a path: 26 after the fit's skip, above the fit's 20
 EDGES = 60
@@ -54,16 +52,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     applied1, applied2 = characterise.loop_pattern(EDGES), characterise.fit_pattern(EDGES, characterise.FIT_SEED)
     try:
-        # the whole-modulator bench's settings and its tighter retries
-        for attempt, (options, _) in enumerate(modulator.RETRY):
-            try:
-                blocks.run_ngspice(folder, "filter", characterise.filter_deck(vdd, header, netlist, applied1,
-                                                                              applied2, options=options),
-                                   ["filter.txt"])
-                break
-            except blocks.BlockError:
-                if attempt == len(modulator.RETRY) - 1:
-                    raise
+        characterise.run_filter(folder, vdd, header, netlist, applied1, applied2)
         fits = characterise.fit_filter(folder / "filter.txt", applied1, applied2, FLAT)
         margin = sign_margin(fits)
     except characterise.BLOCK_ERRORS as error:

@@ -389,6 +389,19 @@ def fit_filter(path, applied1, applied2, gains):
     return fits
 
 
+def run_filter(folder, vdd, header, netlist, applied1, applied2):
+    """The filter run into folder/filter.txt at the whole-modulator bench's
+    settings, with its tighter retries."""
+    for attempt, (options, _) in enumerate(modulator.RETRY):
+        try:
+            blocks.run_ngspice(folder, "filter", filter_deck(vdd, header, netlist, applied1, applied2,
+                                                             options=options), ["filter.txt"])
+            return
+        except blocks.BlockError:
+            if attempt == len(modulator.RETRY) - 1:
+                raise
+
+
 def characterise(folder, temperature_c=None):
     """Run the block decks at the signoff corner and return the model's
     parameters, both paths and the opamp's."""
@@ -399,18 +412,6 @@ def characterise(folder, temperature_c=None):
         temperature_c = temperature_of(header)
 
     applied1, applied2 = loop_pattern(FIT_EDGES), fit_pattern(FIT_EDGES, FIT_SEED)
-
-    def filter_run():
-        # the whole-modulator bench's settings and its tighter retries
-        for attempt, (options, _) in enumerate(modulator.RETRY):
-            try:
-                blocks.run_ngspice(folder, "filter",
-                                   filter_deck(vdd, header, netlist, applied1, applied2, options=options),
-                                   ["filter.txt"])
-                return
-            except blocks.BlockError:
-                if attempt == len(modulator.RETRY) - 1:
-                    raise
 
     def other_runs():
         opamp_dc = blocks.deck("olavex opamp gain over the swing", header, netlist,
@@ -427,7 +428,7 @@ def characterise(folder, temperature_c=None):
     # so it runs on a lane of its own beside them: two ngspice runs at a time,
     # each on one thread. Every deck is the same as run one after another.
     with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_LANES) as lanes:
-        filtered = lanes.submit(filter_run)
+        filtered = lanes.submit(run_filter, folder, vdd, header, netlist, applied1, applied2)
         others = lanes.submit(other_runs)
         runs = others.result()
         filtered.result()
